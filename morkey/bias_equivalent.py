@@ -4,30 +4,59 @@ import pathlib
 import re
 import sys
 
-from morkey import measure, spice
+import numpy as np
+
+from morkey import measure, sequence, spice
 
 ROWS = 16
+COLUMNS = 16
 FORCED_ROW = 7
 NEIGHBOUR_FORCE = 0.2   # V, far beyond any cell's own offset
+PAIR_FORCE = 0.02       # V on one pull-up or access gate, for the weights
 SEARCH_MV = 64.0
 STEPS = 9               # 128 mV / 2^9 = 0.25 mV, inside the 0.5 mV asked for
 BUFFER_A_OFFSET = 0.005
 BUFFER_A_INPUT = "xa_in"   # input fingers of buffer A in morkey_bias, by name
+DEFAULT_CODE = 8
 
-# Phase edges in ns, as the sequencer drives them
-RESET_NS, BIAS_NS, RELEASE_NS, RAMP_NS = 20.0, 60.0, 120.0, 130.0
-STOP_NS = RAMP_NS + 400.0
+# Wire loads of the array, as tools/gen_array.py estimates them
+BITLINE_FF = 8.0
+WORDLINE_FF = 10.0
+BUS_FF = 20.0
+NODE_FF = 3.8           # cell node at word-line close, single-cell .ac at tt
+
+START_NS = 20.0
 EDGE_NS = 0.2
 
-# LANES: name, bus select, neighbour state, buffer A offset
+# LANES: name, generator, neighbour state, forced pair
 LANES = [
-    ("bl_zeros", "bl", 0, False),
-    ("bl_ones", "bl", 1, False),
-    ("blb_zeros", "blb", 0, False),
-    ("blb_ones", "blb", 1, False),
-    ("unbiased", "none", 0, False),
-    ("unbiased_offset_a", "none", 0, True),
+    ("bl_zeros", "bl", 0, None),
+    ("bl_ones", "bl", 1, None),
+    ("blb_zeros", "blb", 0, None),
+    ("blb_ones", "blb", 1, None),
+    ("unbiased", "none", 0, None),
+    ("unbiased_pullup", "none", 0, "pullup"),
+    ("unbiased_access", "none", 0, "access"),
+    ("unbiased_offset_a", "offset", 0, None),
 ]
+
+# GENERATORS: name, SEL_BL, SEL_BLB, bias subcircuit
+GENERATORS = [
+    ("bl", "high", "low", "morkey_bias"),
+    ("blb", "low", "high", "morkey_bias"),
+    ("none", "low", "low", "morkey_bias"),
+    ("offset", "low", "low", "morkey_bias_offset"),
+]
+
+FORCED_DEVICES = {"pullup": "xpu_q", "access": "xax_q"}
+
+
+def times():
+    return sequence.phase_starts(START_NS)
+
+
+def stop_ns():
+    return times()["PRE"] + 2 * sequence.PERIOD_NS
 
 
 def subckt(netlist_text, name):
@@ -37,12 +66,12 @@ def subckt(netlist_text, name):
     return match.group(0)
 
 
-def gate_source(subckt_text, new_name, devices, value, parameters=""):
+def gate_source(subckt_text, new_name, devices, value, parameters="", suffix="forced"):
     """A copy of a subcircuit with a source in series with the gates of the named devices.
 
     Those gates sit at their old gate node minus value, so a positive value raises an nfet's
-    threshold, or lowers an input's level by that much. Devices that share a gate node share
-    one source.
+    threshold, lowers a pfet's, or lowers an input's level by that much. Devices that share
+    a gate node share one source.
     """
     lines = subckt_text.splitlines()
     wanted = {device.lower() for device in devices}
@@ -54,15 +83,19 @@ def gate_source(subckt_text, new_name, devices, value, parameters=""):
             wanted.discard(tokens[0].lower())
             if tokens[2] not in gates:
                 gates.append(tokens[2])
-            tokens[2] = f"{tokens[2]}_forced"
+            tokens[2] = f"{tokens[2]}_{suffix}"
             body.append(" ".join(tokens))
         else:
             body.append(line)
     if wanted:
         raise spice.SimulationError(f"the subcircuit has no device {', '.join(sorted(wanted))}")
-    body += [f"vforce_{gate} {gate}_forced {gate} {{-({value})}}" for gate in gates]
-    ports = " ".join(lines[0].split()[2:])
-    return "\n".join([f".subckt {new_name} {ports} {parameters}".rstrip(), *body, f".ends {new_name}"])
+    source = "vforce" if suffix == "forced" else f"vforce_{suffix}"
+    body += [f"{source}_{gate} {gate}_{suffix} {gate} {{-({value})}}" for gate in gates]
+    header = lines[0].split()[2:]
+    ports = [token for token in header if "=" not in token]
+    kept = [token for token in header if "=" in token and token.split("=")[0] not in parameters]
+    tail = " ".join(kept + ([parameters] if parameters else []))
+    return "\n".join([f".subckt {new_name} {' '.join(ports)} {tail}".rstrip(), *body, f".ends {new_name}"])
 
 
 def devices_named(subckt_text, prefix):
@@ -79,6 +112,11 @@ def forced_bitcell(netlist_text):
     if [port.upper() for port in ports] != ["BL", "BLB", "WL", "VDDA", "VSS"]:
         raise spice.SimulationError(f"unexpected bitcell ports {ports}")
     return gate_source(text, "morkey_bitcell_forced", ["xpd_q"], "vx", "vx=0")
+
+
+def pair_bitcell(forced_text, pair):
+    """The forced bitcell with PAIR_FORCE more on the BL side of one more pair."""
+    return gate_source(forced_text, f"morkey_bitcell_{pair}", [FORCED_DEVICES[pair]], PAIR_FORCE, suffix=pair)
 
 
 def offset_bias(netlist_text, prefix):
@@ -100,73 +138,103 @@ def pwl(name, node, changes, initial):
 
 
 def controls():
-    high, low = "vdd", "0"
+    """The controls of one power-up at the sequencer's own phase lengths."""
+    levels = {1: "vdd", 0: "0"}
     lines = []
-    lines += pwl("wl_all", "wl_all", [(RESET_NS, high), (RELEASE_NS, low)], low)
-    lines += pwl("rail_dis", "rail_dis", [(RELEASE_NS, low)], high)
-    lines += pwl("pwr_en", "pwr_en", [(RAMP_NS, high)], low)
-    lines += pwl("bias_en", "bias_en", [(BIAS_NS, high), (RELEASE_NS, low)], low)
-    lines += pwl("bus_dis", "bus_dis", [(BIAS_NS, low)], high)
-    lines += pwl("pass", "pass", [(RELEASE_NS, low)], high)
-    lines += pwl("pre_n", "pre_n", [(RAMP_NS, low)], high)
+    for node, changes in sequence.power_up_edges(START_NS).items():
+        lines += pwl(node, node, [(at, levels[level]) for at, level in changes], levels[sequence.IDLE_LEVELS[node]])
     for node in ("a0", "a1", "a2", "a3", "wl_en", "sae", "wr_bl", "wr_blb", "low"):
         lines.append(f"r{node} {node} 0 1k")
     lines.append("rhigh high vdd 1k")
     for bit in range(4):
-        lines.append(f"rcode{bit} code{bit} {'vdd' if (8 >> bit) & 1 else '0'} 1k")
+        lines.append(f"rcode{bit} code{bit} {'vdd' if (DEFAULT_CODE >> bit) & 1 else '0'} 1k")
     return lines
 
 
-def generators():
-    """One bias generator for each bus select, and one more with buffer A moved."""
+def lanes_of(generator):
+    return [lane for lane in LANES if lane[1] == generator]
+
+
+def generator(name, sel_bl, sel_blb, cell):
+    """One bias generator with its own decoder, loaded on both buses and on every word line
+    as the whole array loads them. The columns that the bench does not hold are one lumped
+    column of scaled pass and access devices, wire and node capacitance."""
     codes = "code0 code1 code2 code3"
-    tail = "bus_dis wr_bl wr_blb"
-    return [
-        f"xgen_bl {codes} bias_en high low {tail} bus_bl_bl bus_blb_bl vdd 0 morkey_bias",
-        f"xgen_blb {codes} bias_en low high {tail} bus_bl_blb bus_blb_blb vdd 0 morkey_bias",
-        f"xgen_none {codes} bias_en low low {tail} bus_bl_none bus_blb_none vdd 0 morkey_bias",
-        f"xgen_offset {codes} bias_en low low {tail} bus_bl_offset bus_blb_offset vdd 0 morkey_bias_offset",
+    others = COLUMNS - len(lanes_of(name))
+    wordlines = " ".join(f"wl{row}_{name}" for row in range(ROWS))
+    lines = [
+        f"* generator {name}",
+        f"xgen_{name} {codes} bias_en {sel_bl} {sel_blb} bus_dis wr_bl wr_blb bus_bl_{name} bus_blb_{name} vdd 0 {cell}",
+        f"xdecoder_{name} a0 a1 a2 a3 wl_en wl_all {wordlines} vdd 0 morkey_decoder",
+        f"cwire_bus_bl_{name} bus_bl_{name} 0 {BUS_FF}f",
+        f"cwire_bus_blb_{name} bus_blb_{name} 0 {BUS_FF}f",
     ]
+    pass_width = 0.84 * others
+    access_width = 0.42 * others
+    for side in ("bl", "blb"):
+        bitline = f"{side}_others_{name}"
+        lines += [
+            f"xpass_{side}_others_{name} {bitline} pass bus_{side}_{name} 0 sky130_fd_pr__nfet_01v8"
+            f" w={pass_width:g} l=0.15 ad={0.29 * pass_width:g} as={0.29 * pass_width:g}"
+            f" pd={2 * pass_width + 0.58:g} ps={2 * pass_width + 0.58:g}",
+            f"cwire_{side}_others_{name} {bitline} 0 {BITLINE_FF * others:g}f",
+        ]
+        for row in range(ROWS):
+            node = f"node_{side}_others_{name}_{row}"
+            lines += [
+                f"xaccess_{side}_others_{name}_{row} {bitline} wl{row}_{name} {node} 0 sky130_fd_pr__nfet_01v8"
+                f" w={access_width:g} l=0.5 ad={0.29 * access_width:g} as={0.29 * access_width:g}"
+                f" pd={2 * access_width + 0.58:g} ps={2 * access_width + 0.58:g}",
+                f"cnode_{side}_others_{name}_{row} {node} 0 {NODE_FF * others:g}f",
+            ]
+    lines += [f"cwire_wl{row}_{name} wl{row}_{name} 0 {WORDLINE_FF}f" for row in range(ROWS)]
+    return lines
 
 
-def lane(name, select, neighbours, offset):
-    generator = "offset" if offset else select
+def lane(name, generator_name, neighbours, pair):
+    cell = f"morkey_bitcell_{pair}" if pair else "morkey_bitcell_forced"
     lines = [f"* lane {name}"]
     for row in range(ROWS):
-        force = f"{{vx_{name}}}" if row == FORCED_ROW else (NEIGHBOUR_FORCE if neighbours else -NEIGHBOUR_FORCE)
-        lines.append(f"x{name}_r{row} bl_{name} blb_{name} wl{row} vdda 0 morkey_bitcell_forced vx={force}")
+        if row == FORCED_ROW:
+            lines.append(f"x{name}_r{row} bl_{name} blb_{name} wl{row}_{generator_name} vdda 0 {cell} vx={{vx_{name}}}")
+        else:
+            force = NEIGHBOUR_FORCE if neighbours else -NEIGHBOUR_FORCE
+            lines.append(f"x{name}_r{row} bl_{name} blb_{name} wl{row}_{generator_name} vdda 0 "
+                         f"morkey_bitcell_forced vx={force}")
     lines += [
-        f"xpass_{name} bl_{name} blb_{name} bus_bl_{generator} bus_blb_{generator} pass 0 morkey_bitline_pass",
+        f"xpass_{name} bl_{name} blb_{name} bus_bl_{generator_name} bus_blb_{generator_name} pass 0 morkey_bitline_pass",
         f"xcolumn_{name} bl_{name} blb_{name} pre_n sae dout_{name} vdd 0 morkey_column",
-        f"cwire_bl_{name} bl_{name} 0 8f",
-        f"cwire_blb_{name} blb_{name} 0 8f",
+        f"cwire_bl_{name} bl_{name} 0 {BITLINE_FF}f",
+        f"cwire_blb_{name} blb_{name} 0 {BITLINE_FF}f",
     ]
     return lines
+
+
+def forced_nodes():
+    return [f"v(x{name}_r{FORCED_ROW}.{node})" for name, *_ in LANES for node in ("q", "qb")]
 
 
 def deck(header, netlist_path, netlist_text, buffer_a_device):
-    wordlines = " ".join(f"wl{row}" for row in range(ROWS))
+    forced = forced_bitcell(netlist_text)
     lines = [
         "* bias_equivalent: forced-offset search in one column",
         f".include {header}",
         f".include {netlist_path}",
-        forced_bitcell(netlist_text),
+        forced,
+        *[pair_bitcell(forced, pair) for pair in FORCED_DEVICES],
         offset_bias(netlist_text, buffer_a_device),
         "vsupply vdd 0 {vdd}",
         *[f".param vx_{name}=0" for name, *_ in LANES],
-        f"xdecoder a0 a1 a2 a3 wl_en wl_all {wordlines} vdd 0 morkey_decoder",
         "xswitch pwr_en rail_dis vdda vdd 0 morkey_switch",
         "cwire_rail vdda 0 50f",
-        # the decoder sees the gates of 16 cells a row in the array, 6 here
-        *[f"cwire_wl{row} wl{row} 0 25f" for row in range(ROWS)],
-        *generators(),
         *controls(),
     ]
-    for name, select, neighbours, offset in LANES:
-        lines += lane(name, select, neighbours, offset)
+    for name, sel_bl, sel_blb, cell in GENERATORS:
+        lines += generator(name, sel_bl, sel_blb, cell)
+    for name, generator_name, neighbours, pair in LANES:
+        lines += lane(name, generator_name, neighbours, pair)
     lines += [
-        ".save v(vdda) " + " ".join(f"v(x{name}_r{FORCED_ROW}.q) v(x{name}_r{FORCED_ROW}.qb)"
-                                    for name, *_ in LANES),
+        ".save v(vdda) " + " ".join(forced_nodes()),
         ".control",
         "set num_threads=1",
         *search_script(),
@@ -180,11 +248,12 @@ def deck(header, netlist_path, netlist_text, buffer_a_device):
 # SEARCH
 
 def run_and_read():
-    lines = ["reset", f"tran 1n {STOP_NS}n"]
+    stop = stop_ns()
+    lines = ["reset", f"tran 1n {stop}n"]
     for name, *_ in LANES:
         cell = f"x{name}_r{FORCED_ROW}"
-        lines += [f"meas tran q_{name} find v({cell}.q) at={STOP_NS - 5}n",
-                  f"meas tran qb_{name} find v({cell}.qb) at={STOP_NS - 5}n",
+        lines += [f"meas tran q_{name} find v({cell}.q) at={stop - 5}n",
+                  f"meas tran qb_{name} find v({cell}.qb) at={stop - 5}n",
                   f"let split_{name} = q_{name} - qb_{name}"]
     return lines
 
@@ -198,7 +267,8 @@ def search_script():
         lines += [f"alterparam vx_{name} = {value / 1000}" for name in names]
         lines += run_and_read()
         if label == "low":
-            lines += ["set wr_singlescale", "set wr_vecnames", "wrdata rail.txt v(vdda)"]
+            lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                      "wrdata nodes.txt v(vdda) " + " ".join(forced_nodes())]
         for name in names:
             lines += [f"let end_{label}_{name} = split_{name}", f"print end_{label}_{name}"]
     for name in names:
@@ -243,6 +313,33 @@ def figures(flips):
     }
 
 
+def weights(flips):
+    """Weight of the pull-up and access pairs against the pull-down pair.
+
+    A pair forced towards a one by PAIR_FORCE moves the pull-down flip point down by its
+    weight times PAIR_FORCE.
+    """
+    force_mv = 1000 * PAIR_FORCE
+    return {pair: (flips["unbiased"] - flips[f"unbiased_{pair}"]) / force_mv for pair in FORCED_DEVICES}
+
+
+def close_levels(table):
+    """Lowest forced-cell node from the start of Close to the start of the ramp, and each
+    lane's node common mode at the end of Close."""
+    t = times()
+    time = table["time"]
+    inside = (time >= t["CLOSE"] * 1e-9) & (time <= t["RAMP"] * 1e-9)
+    if not np.any(inside):
+        raise measure.MeasurementError("the node table does not cover Close and Float")
+    lowest = min(float(np.min(table[node][inside])) for node in forced_nodes())
+    common = {}
+    for name, *_ in LANES:
+        q, qb = (measure.value_at(time, table[f"v(x{name}_r{FORCED_ROW}.{node})"], t["FLOAT"] * 1e-9)
+                 for node in ("q", "qb"))
+        common[name] = (q + qb) / 2
+    return lowest, common
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -257,8 +354,14 @@ def main():
     for name, value in figures(flips).items():
         print(f"bias equivalent, lane {name}:")
         print(f"offset_mv = {value:.2f}")
-    rail = measure.read_table(folder / "rail.txt", ["v(vdda)"])
-    ramp = measure.rise_time(rail["time"], rail["v(vdda)"], 0.1 * vdd, 0.9 * vdd, RAMP_NS * 1e-9)
+    for pair, weight in weights(flips).items():
+        print(f"{pair}_weight = {weight:.3f}")
+    table = measure.read_table(folder / "nodes.txt", ["v(vdda)", *forced_nodes()])
+    lowest, common = close_levels(table)
+    for name, level in common.items():
+        print(f"close_common_mode_mv_{name} = {1000 * level:.1f}")
+    print(f"close_node_min_v = {lowest:.4f}")
+    ramp = measure.rise_time(table["time"], table["v(vdda)"], 0.1 * vdd, 0.9 * vdd, times()["RAMP"] * 1e-9)
     print(f"ramp_ns = {ramp * 1e9:.1f}")
     print(f"unbiased_flip_mv = {flips['unbiased']:.2f}")
     print(f"unbiased_flip_offset_a_mv = {flips['unbiased_offset_a']:.2f}")

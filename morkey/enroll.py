@@ -2,6 +2,7 @@
 import argparse
 import pathlib
 import sys
+import time
 
 import numpy as np
 
@@ -9,6 +10,25 @@ from morkey import measure, puf, spice
 
 BLOCKS = ["morkey_bitcell", "morkey_bitline_pass", "morkey_array", "morkey_decoder",
           "morkey_switch", "morkey_bias", "morkey_column"]
+
+
+class Progress:
+    """Prints each phase of the enrollment as the simulation reaches it."""
+
+    def __init__(self):
+        self.passes = 0
+        self.shown = None
+        self.started = time.monotonic()
+
+    def __call__(self, line):
+        picoseconds, phase = line.split()
+        if phase == "RESET":
+            self.passes += 1
+        if not self.passes or phase in ("ACCESS", "SENSE") or (phase == "PRE" and self.shown == "reads"):
+            return
+        self.shown = "reads" if phase == "PRE" else phase.lower()
+        print(f"  pass {self.passes}  {self.shown:10s} at {int(picoseconds) / 1e6:6.3f} us simulated,"
+              f" {time.monotonic() - self.started:4.0f} s", flush=True)
 
 
 def main():
@@ -22,8 +42,10 @@ def main():
         sys.exit(f"enroll: {vvp} is missing; run make first")
     folder = pathlib.Path(arguments.folder).resolve()
     netlists = [spice.ROOT / f"spice/{block}.spice" for block in BLOCKS]
+    print(f"enrolling seed {arguments.seed} at code {arguments.code}, schematic at tt, 1.8 V, 27 C", flush=True)
     try:
-        mask, enrolled, _, rail = puf.enroll(netlists, vvp, arguments.seed, folder, arguments.code)
+        mask, enrolled, _, rail, _, _ = puf.enroll(netlists, vvp, arguments.seed, folder, arguments.code,
+                                                   progress=Progress())
     except (measure.MeasurementError, spice.SimulationError) as error:
         sys.exit(f"enroll: {error}")
 

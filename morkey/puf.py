@@ -3,27 +3,40 @@ import os
 import pathlib
 import sys
 
+import re
+
 import numpy as np
 
-from morkey import kit, measure, spice
+from morkey import kit, measure, sequence, spice
 from morkey.cosim import sequencer_netlist
 
 PERIOD_NS = 10.0
 ENROLL, READ_KEY, PATTERN = 0b00, 0b01, 0b10
 START_NS = 60.0
+CLOCK_SHARPNESS = 10   # tanh(10 sin(wt)) rises from 10 to 90 % in 2.2 / (10 w), 0.35 ns at 100 MHz
 DEFAULT_CODE = 8
 
 # A cell's pull-up pair counts at 0.2 of its pull-down pair: a 20 mV forced offset on one
 # pull-up gate was balanced by 3.7 to 4.2 mV on a pull-down gate (single cell, tt, 27 C, 80 ns ramp).
 PULLUP_WEIGHT = 0.2
 
-# Phase clocks of one power-up and of the pattern test, with margin for the sequencer's own idle clocks.
-POWER_UP_CLOCKS = 4 + 6 + 1 + 40 + 16 * 3 + 2
+# Clocks of one power-up with its 16 reads and power-down, and of the pattern test. DONE rises
+# half a clock after the last power-down clock, so three clocks of margin hold it.
+POWER_UP_CLOCKS = sum(sequence.phase_clocks().values()) + 16 * 3 + 2
 PATTERN_EXTRA_CLOCKS = 2 * (16 * 2 + 16 * 3)
-MARGIN_CLOCKS = 40
+MARGIN_CLOCKS = 3
 
-SAVED = ["v(sae)", "v(pwr_en)", "v(wl_en)", "v(done)", "v(fail)", "v(xmacro.vdda)", "i(vmacro)",
-         *[f"v(dout{column})" for column in range(measure.COLUMNS)]]
+# Cells at the four corners of the array, whose nodes give the common mode at the end of Close
+PROBED_CELLS = [(0, 0), (0, 15), (15, 0), (15, 15)]
+NODE_PROBES = [f"v(xmacro.xarray.xcell_{row}_{column}.{node})"
+               for row, column in PROBED_CELLS for node in ("q", "qb")]
+
+SAVED = ["v(sae)", "v(pwr_en)", "v(wl_en)", "v(wl_all)", "v(done)", "v(fail)", "v(xmacro.vdda)", "i(vmacro)",
+         *[f"v(dout{column})" for column in range(measure.COLUMNS)], *NODE_PROBES]
+
+# ngspice's own counts of a transient, as rusage prints them
+COUNTS = {"timepoints": "Transient timepoints", "iterations": "Transient iterations",
+          "cpu_s": "Transient analysis time"}
 
 
 def stimulus(command, code, stop_ns):
@@ -31,7 +44,10 @@ def stimulus(command, code, stop_ns):
     lines = [
         "vmacro vdd_macro 0 {vdd}",
         "vio vdd 0 {vdd}",
-        f"vclock clock_source 0 pulse(0 {{vdd}} {PERIOD_NS / 2}n 0.1n 0.1n {PERIOD_NS / 2 - 0.1}n {PERIOD_NS}n)",
+        # A clock with 0.35 ns edges (10 to 90 %) and no corners. A pulse source sets a breakpoint
+        # at each of its corners, which doubled the timepoints of a power-up for the same reads.
+        f"bclock clock_source 0 v={{vdd}}/2*(1+tanh({CLOCK_SHARPNESS}*sin(2*pi*{1e3 / PERIOD_NS:g}e6"
+        f"*(time-{PERIOD_NS / 2 + 0.05:g}e-9))))",
         "rclock clock_source clk 50",
         "vreset reset_source 0 pwl(0 0 25n 0 25.1n {vdd})",
         "rreset reset_source rst_n 1k",
@@ -67,10 +83,13 @@ def deck(title, header, netlists, vvp, command, stop_ns, table, code=DEFAULT_COD
         *sequencer_netlist(str(vvp), include_cells=False),
         *stimulus(command, code, stop_ns),
         ".save " + " ".join(SAVED),
+        # KLU gave the same 256 reads as the default solver with 0.66 of its CPU time.
+        ".option klu",
         f".tran 1n {stop_ns}n",
         ".control",
         "set num_threads=1",
         "run",
+        "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
@@ -110,6 +129,62 @@ def check_done(table, vdd):
         raise measure.MeasurementError("the sequencer never raised DONE")
 
 
+def reset_starts(table, vdd):
+    """Start of Reset of each power-up, where WL_ALL rises."""
+    starts = measure.crossings(table["time"], table["v(wl_all)"], vdd / 2, +1)
+    if len(starts) == 0:
+        raise measure.MeasurementError("WL_ALL never rises")
+    return starts
+
+
+def close_common_mode(table, vdd):
+    """Common mode of the probed cell nodes at the end of Close, in V, one value a power-up."""
+    levels = []
+    for start in reset_starts(table, vdd):
+        at = sequence.phase_starts(start * 1e9)["FLOAT"] * 1e-9
+        nodes = [measure.value_at(table["time"], table[probe], at) for probe in NODE_PROBES]
+        levels.append(float(np.mean(nodes)))
+    return levels
+
+
+def phase_energy(table, vdd, read_end):
+    """Energy drawn by the macro in each phase of the first power-up and its 16 reads, in J."""
+    starts = sequence.phase_starts(reset_starts(table, vdd)[0] * 1e9)
+    edges = [("reset", starts["RESET"]), ("bias", starts["BIAS"]), ("close", starts["CLOSE"]),
+             ("float", starts["FLOAT"]), ("ramp", starts["RAMP"]), ("reads", starts["PRE"])]
+    bounds = [at * 1e-9 for _, at in edges] + [read_end]
+    if not all(a < b for a, b in zip(bounds, bounds[1:])):
+        raise measure.MeasurementError("the phases of the first power-up are out of order")
+    supply = np.full_like(table["time"], vdd)
+    current = -table["i(vmacro)"]
+    return {name: measure.energy(table["time"], current, supply, bounds[index], bounds[index + 1])
+            for index, (name, _) in enumerate(edges)}
+
+
+def counts(log):
+    """ngspice's timepoints, iterations and CPU seconds of the transient in a log."""
+    found = {}
+    for name, label in COUNTS.items():
+        match = re.findall(rf"^{label}(?: \(seconds\))?\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+        if not match:
+            raise spice.SimulationError(f"the log has no '{label}' count")
+        found[name] = float(match[-1])
+    return found
+
+
+def flip_report(mask, enrolled, readout, die):
+    """One line for each selected cell whose unbiased read differs from its enrolled value."""
+    lines = []
+    for row, column in zip(*np.nonzero(mask & (readout != enrolled))):
+        pairs = {device: die[f"{device}_q"][row, column] - die[f"{device}_qb"][row, column]
+                 for device in ("pd", "pu", "ax")}
+        estimate = pairs["pd"] + PULLUP_WEIGHT * pairs["pu"]
+        lines.append(f"flipped cell row {row} column {column}: enrolled {enrolled[row, column]} read "
+                     f"{readout[row, column]}, pair differences pd {pairs['pd']:+.1f} pu {pairs['pu']:+.1f} "
+                     f"ax {pairs['ax']:+.1f} mV, pd + {PULLUP_WEIGHT} pu {estimate:+.1f} mV")
+    return lines
+
+
 def row_hex(bits):
     """Column 0 is the least significant bit."""
     return f"{sum(1 << column for column, bit in enumerate(bits) if bit):04x}"
@@ -123,12 +198,16 @@ def same_die(first, second):
             raise spice.SimulationError(f"the {device} pairs differ between the two decks: not the same die")
 
 
-def enroll(netlists, vvp, seed, folder, code=DEFAULT_CODE):
-    """Both biased power-ups at tt, 1.8 V, 27 C on the kit's mismatch section."""
+def enroll(netlists, vvp, seed, folder, code=DEFAULT_CODE, progress=None):
+    """Both biased power-ups at tt, 1.8 V, 27 C on the kit's mismatch section.
+
+    Returns the mask, the enrolled values, the die's delvto, the rail at the first read, the
+    common mode at the end of Close in each pass and ngspice's counts.
+    """
     stop = START_NS + PERIOD_NS * (2 * POWER_UP_CLOCKS + MARGIN_CLOCKS)
     header = [f".lib {spice.MODELS} tt_mm", f".option seed={seed}", ".temp 27", ".param vdd=1.8"]
     log = spice.run(deck("puf enrollment, tt 1.8 V 27 C", header, netlists, vvp, ENROLL, stop, "enroll.txt",
-                         code), folder, "enroll")
+                         code), folder, "enroll", progress=progress)
     die = kit.read_array_delvto(log, "xmacro.xarray")
     table = measure.read_table(pathlib.Path(folder) / "enroll.txt", SAVED)
     check_done(table, 1.8)
@@ -136,7 +215,7 @@ def enroll(netlists, vvp, seed, folder, code=DEFAULT_CODE):
     if len(reads) != 2 * measure.ROWS:
         raise measure.MeasurementError(f"enrollment gave {len(reads)} row reads, not 32")
     mask, enrolled = measure.select(reads[:16], reads[16:])
-    return mask, enrolled, die, rail_at_first_read_pct(table, 1.8)
+    return mask, enrolled, die, rail_at_first_read_pct(table, 1.8), close_common_mode(table, 1.8), counts(log)
 
 
 def main():
@@ -155,7 +234,7 @@ def main():
 
     # ENROLLMENT AT TYPICAL
     folder = folder / "puf"
-    mask, enrolled, enroll_die, rail_enroll = enroll([netlist], vvp, seed, folder)
+    mask, enrolled, enroll_die, rail_enroll, enroll_common, enroll_counts = enroll([netlist], vvp, seed, folder)
 
     # UNBIASED POWER-UP AND PATTERN AT THE CORNER
     corner_stop = START_NS + PERIOD_NS * (POWER_UP_CLOCKS + PATTERN_EXTRA_CLOCKS + MARGIN_CLOCKS)
@@ -170,10 +249,11 @@ def main():
     readout = reads[:16]
     pattern = measure.pattern_errors(reads[16:32], measure.parity_pattern()) \
         + measure.pattern_errors(reads[32:], measure.parity_pattern(invert=True))
-    start = START_NS * 1e-9
     read_end = measure.crossings(table["time"], table["v(sae)"], vdd / 2, -1)[measure.ROWS - 1]
-    supply = np.full_like(table["time"], vdd)
-    joules = measure.energy(table["time"], -table["i(vmacro)"], supply, start, read_end)
+    phases = phase_energy(table, vdd, read_end)
+    joules = sum(phases.values())
+    key_common = close_common_mode(table, vdd)[0]
+    corner_counts = counts(log)
 
     # FIGURES
     sigma = measure.offset_sigma(enroll_die["pd_q"], enroll_die["pd_qb"], enroll_die["pu_q"],
@@ -187,6 +267,16 @@ def main():
     print(f"energy_pj_per_bit = {joules * 1e12 / (measure.ROWS * measure.COLUMNS):.4f}")
     print(f"rail_first_read_pct = {min(rail_enroll, rail_at_first_read_pct(table, vdd)):.2f}")
     print(f"cell_offset_sigma_mv = {sigma:.2f}")
+    for name, value in phases.items():
+        print(f"energy_{name}_pj = {value * 1e12:.2f}")
+    for index, level in enumerate(enroll_common):
+        print(f"close_common_mode_enroll{index + 1}_mv = {1000 * level:.1f}")
+    print(f"close_common_mode_key_mv = {1000 * key_common:.1f}")
+    for deck_name, found in (("enroll", enroll_counts), ("corner", corner_counts)):
+        for name, value in found.items():
+            print(f"{deck_name}_{name} = {value:.0f}")
+    for line in flip_report(mask, enrolled, readout, enroll_die):
+        print(line)
     for row in range(measure.ROWS):
         print(f"row {row:2d} mask {row_hex(mask[row])} enrolled {row_hex(enrolled[row] == 1)}")
     (folder / "mask.txt").write_text(

@@ -3,6 +3,7 @@ import os
 import pathlib
 import re
 import subprocess
+import time
 
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -23,23 +24,40 @@ class SimulationError(RuntimeError):
     """ngspice failed or printed an error."""
 
 
-def run(deck, folder, name, timeout=3600):
-    """Writes and runs one deck in batch mode; returns its log text."""
+def run(deck, folder, name, timeout=3600, progress=None):
+    """Writes and runs one deck in batch mode; returns its log text.
+
+    progress, if given, is called with each new line of progress.txt, which the sequencer's
+    d_cosim wrapper writes in the run folder at every phase change.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
+    progress_path = folder / "progress.txt"
     deck_path.write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", "-o", str(log_path), str(deck_path)],
-            cwd=folder, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck_path}: no answer within {timeout} s") from None
+    progress_path.unlink(missing_ok=True)
+    with open(folder / f"{name}.stderr", "w") as errors:
+        process = subprocess.Popen(["ngspice", "-b", "-o", str(log_path), str(deck_path)], cwd=folder,
+                                   stdout=subprocess.DEVNULL, stderr=errors)
+    started = time.monotonic()
+    shown = 0
+    while process.poll() is None:
+        if time.monotonic() - started > timeout:
+            process.kill()
+            process.wait()
+            raise SimulationError(f"{deck_path}: no answer within {timeout} s")
+        if progress and progress_path.is_file():
+            text = progress_path.read_text()
+            complete = text.splitlines() if text.endswith("\n") else text.splitlines()[:-1]
+            for line in complete[shown:]:
+                progress(line)
+            shown = max(shown, len(complete))
+        time.sleep(0.5 if progress else 0.1)
     log = log_path.read_text() if log_path.exists() else ""
-    if result.returncode != 0:
-        raise SimulationError(f"{deck_path}: ngspice exit {result.returncode}\n{tail(log)}")
+    if process.returncode != 0:
+        raise SimulationError(f"{deck_path}: ngspice exit {process.returncode}\n{tail(log)}")
     for line in log.splitlines():
         if _FATAL.search(line) and "warning" not in line.lower():
             raise SimulationError(f"{deck_path}: {line.strip()}")

@@ -43,15 +43,17 @@ module morkey_seq (
 
   localparam int RESET_CLOCKS      = 4;
   localparam int BIAS_CLOCKS       = 6;
-  localparam int RELEASE_CLOCKS    = 1;
-  localparam int RAMP_CLOCKS       = 40;
+  localparam int CLOSE_CLOCKS      = 3;
+  localparam int FLOAT_CLOCKS      = 1;
+  localparam int RAMP_CLOCKS       = 30;
   localparam int POWER_DOWN_CLOCKS = 2;
 
   typedef enum logic [3:0] {
     IDLE,
     RESET,
     BIAS,
-    RELEASE,
+    CLOSE,
+    FLOAT,
     RAMP,
     PRE,
     ACCESS,
@@ -117,11 +119,17 @@ module morkey_seq (
 
       BIAS:
         if (count == 6'd0) begin
-          phase_next = RELEASE;
-          count_next = 6'(RELEASE_CLOCKS - 1);
+          phase_next = CLOSE;
+          count_next = 6'(CLOSE_CLOCKS - 1);
         end
 
-      RELEASE:
+      CLOSE:
+        if (count == 6'd0) begin
+          phase_next = FLOAT;
+          count_next = 6'(FLOAT_CLOCKS - 1);
+        end
+
+      FLOAT:
         if (count == 6'd0) begin
           phase_next = RAMP;
           count_next = 6'(RAMP_CLOCKS - 1);
@@ -214,13 +222,26 @@ module morkey_seq (
         sel_blb_next = command == CMD_ENROLL && sweep_next == 3'd1;
       end
 
-      RELEASE: begin
+      // The word lines close while PASS and the buffers still hold the
+      // bitlines, so the access channel charge leaves through the buses.
+      CLOSE, FLOAT: begin
+        bias_en_next = 1'b1;
+        bus_dis_next = 1'b0;
+        pass_next    = phase_next == CLOSE;
+        sel_bl_next  = command == CMD_ENROLL && sweep_next == 3'd0;
+        sel_blb_next = command == CMD_ENROLL && sweep_next == 3'd1;
+      end
+
+      // No precharge during the ramp: VDD on the bitlines would leak through
+      // the closed access devices into the unresolved cells.
+      RAMP: begin
+        pwr_en_next   = 1'b1;
         rail_dis_next = 1'b0;
         bus_dis_next  = 1'b0;
         pass_next     = 1'b0;
       end
 
-      RAMP, PRE: begin
+      PRE: begin
         pwr_en_next   = 1'b1;
         rail_dis_next = 1'b0;
         bus_dis_next  = 1'b0;
@@ -433,5 +454,16 @@ module morkey_seq_cosim (
     .KEY       (key),
     .KEY_VALID (key_valid)
   );
+
+  // PROGRESS
+  // Every phase change is written to progress.txt in the simulation folder and flushed, so a
+  // user waiting on a long transient can follow it.
+  integer progress;
+  initial progress = $fopen("progress.txt", "w");
+
+  always @(sequencer.phase) begin
+    $fwrite(progress, "%0t %s\n", $time, sequencer.phase.name());
+    $fflush(progress);
+  end
 
 endmodule

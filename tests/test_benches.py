@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from morkey import bias_equivalent, measure, puf, spice
+from morkey import bias_equivalent, measure, puf, sequence, spice
 
 NETLIST = """* cells
 .subckt morkey_bitcell BL BLB WL VDDA VSS
@@ -55,11 +55,61 @@ def search_log(low, high, flips):
     return "\n".join(lines)
 
 
+FLIPS = {"bl_zeros": -16.0, "bl_ones": -17.0, "blb_zeros": 15.0, "blb_ones": 18.0, "unbiased": 0.2,
+         "unbiased_pullup": -3.8, "unbiased_access": 1.2, "unbiased_offset_a": 0.3}
+
+
 def test_bias_equivalent_signs_of_the_two_passes():
-    flips = {"bl_zeros": -16.0, "bl_ones": -17.0, "blb_zeros": 15.0, "blb_ones": 18.0,
-             "unbiased": 0.2, "unbiased_offset_a": 0.3}
-    found = bias_equivalent.flip_points(search_log(-1.2, 1.3, flips))
+    found = bias_equivalent.flip_points(search_log(-1.2, 1.3, FLIPS))
     assert bias_equivalent.figures(found) == {"bl_zeros": 16.0, "bl_ones": 17.0, "blb_zeros": 15.0, "blb_ones": 18.0}
+
+
+def test_pair_weights_from_the_flip_shifts():
+    weights = bias_equivalent.weights(FLIPS)
+    assert weights["pullup"] == pytest.approx(0.2)
+    assert weights["access"] == pytest.approx(-0.05)
+
+
+def test_pair_bitcell_forces_one_more_gate():
+    forced = bias_equivalent.forced_bitcell(NETLIST.replace(
+        "xpd_qb qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25",
+        "xpd_qb qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25\n"
+        "xpu_q q qb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1.5"))
+    text = bias_equivalent.pair_bitcell(forced, "pullup")
+    assert text.splitlines()[0] == ".subckt morkey_bitcell_pullup BL BLB WL VDDA VSS vx=0"
+    assert "xpd_q q qb_forced VSS VSS" in text
+    assert "xpu_q q qb_pullup VDDA VDDA" in text
+    assert f"vforce_pullup_qb qb_pullup qb {{-({bias_equivalent.PAIR_FORCE})}}" in text
+    with pytest.raises(spice.SimulationError):
+        bias_equivalent.pair_bitcell(forced, "access")
+
+
+def close_table(dip, dip_lane):
+    t = bias_equivalent.times()
+    time = np.linspace(0, bias_equivalent.stop_ns() * 1e-9, 2001)
+    table = {"time": time, "v(vdda)": np.zeros_like(time)}
+    for name, *_ in bias_equivalent.LANES:
+        for node, level in (("q", 0.14), ("qb", 0.12)):
+            wave = np.full_like(time, level)
+            if name == dip_lane and node == "q":
+                wave[np.argmin(abs(time - (t["CLOSE"] + 5) * 1e-9))] = dip
+            table[f"v(x{name}_r{bias_equivalent.FORCED_ROW}.{node})"] = wave
+    return table
+
+
+def test_close_levels_find_the_lowest_node_and_the_common_mode():
+    lowest, common = bias_equivalent.close_levels(close_table(-0.07, "blb_ones"))
+    assert lowest == pytest.approx(-0.07)
+    assert common["unbiased"] == pytest.approx(0.13)
+    lowest, _ = bias_equivalent.close_levels(close_table(0.05, "bl_zeros"))
+    assert lowest == pytest.approx(0.05)
+
+
+def test_close_levels_without_a_lane_fail():
+    table = close_table(0.0, "bl_zeros")
+    del table[f"v(xunbiased_r{bias_equivalent.FORCED_ROW}.qb)"]
+    with pytest.raises(KeyError):
+        bias_equivalent.close_levels(table)
 
 
 def test_search_range_without_the_flip_point_fails():
@@ -101,3 +151,93 @@ def test_another_die_is_refused():
     other = dict(die, pd_q=die["pd_q"] + np.eye(16))
     with pytest.raises(spice.SimulationError):
         puf.same_die(die, other)
+
+
+def power_up_table(starts_ns, common_levels, current_ma=1.0):
+    """WL_ALL rising at each start, probed nodes at a level for each power-up, a constant current."""
+    time = np.linspace(0, 3e-6, 30001)
+    wl_all = np.zeros_like(time)
+    nodes = np.zeros_like(time)
+    for start, level in zip(starts_ns, common_levels):
+        wl_all[(time > start * 1e-9) & (time < (start + 100) * 1e-9)] = 1.8
+        nodes[time > start * 1e-9] = level
+    table = {"time": time, "v(wl_all)": wl_all, "i(vmacro)": np.full_like(time, -current_ma * 1e-3)}
+    for probe in puf.NODE_PROBES:
+        table[probe] = nodes.copy()
+    return table
+
+
+def test_close_common_mode_of_each_power_up():
+    table = power_up_table([100, 1200], [0.12, 0.09])
+    assert puf.close_common_mode(table, 1.8) == pytest.approx([0.12, 0.09])
+    table = power_up_table([100, 1200], [0.09, 0.12])
+    assert puf.close_common_mode(table, 1.8) == pytest.approx([0.09, 0.12])
+
+
+def test_close_common_mode_without_wl_all_fails():
+    table = power_up_table([100], [0.12])
+    table["v(wl_all)"][:] = 0
+    with pytest.raises(measure.MeasurementError):
+        puf.close_common_mode(table, 1.8)
+
+
+def test_phase_energy_splits_a_constant_current_by_phase_length():
+    table = power_up_table([100], [0.12], current_ma=1.0)
+    clocks = sequence.phase_clocks()
+    read_end = (100 + 10 * sum(clocks.values()) + 480) * 1e-9
+    energy = puf.phase_energy(table, 1.8, read_end)
+    for phase in sequence.PHASES:
+        assert energy[phase.lower()] == pytest.approx(1e-3 * 1.8 * clocks[phase] * 10e-9, rel=1e-3)
+    assert energy["reads"] == pytest.approx(1e-3 * 1.8 * 480e-9, rel=1e-3)
+    with pytest.raises(measure.MeasurementError):
+        puf.phase_energy(table, 1.8, 200e-9)
+
+
+LOG = """Total iterations = 13622
+Transient iterations = 13558
+Transient timepoints = 2337
+Total analysis time (seconds) = 147.1
+Transient analysis time = 146.9
+"""
+
+
+def test_counts_read_the_transient_lines():
+    assert puf.counts(LOG) == {"timepoints": 2337, "iterations": 13558, "cpu_s": 146.9}
+
+
+def test_counts_without_a_line_fail():
+    with pytest.raises(spice.SimulationError):
+        puf.counts(LOG.replace("Transient timepoints", "Timepoints"))
+
+
+def test_flip_report_names_each_flipped_cell():
+    die = {f"{device}_{side}": np.zeros((16, 16)) for device in ("pd", "pu", "ax") for side in ("q", "qb")}
+    die["pd_q"][3, 5] = 4.0
+    die["ax_qb"][3, 5] = 30.0
+    mask = np.zeros((16, 16), dtype=bool)
+    mask[3, 5] = mask[0, 0] = True
+    enrolled = np.zeros((16, 16), dtype=int)
+    enrolled[3, 5] = 1
+    readout = np.zeros((16, 16), dtype=int)
+    lines = puf.flip_report(mask, enrolled, readout, die)
+    assert len(lines) == 1
+    assert "row 3 column 5: enrolled 1 read 0" in lines[0]
+    assert "pd +4.0 pu +0.0 ax -30.0 mV" in lines[0]
+
+
+def clock_wave(time, vdd=1.8):
+    line = [line for line in puf.stimulus(puf.READ_KEY, 8, 1000) if line.startswith("bclock")][0]
+    expression = line.split("v=", 1)[1].replace("{vdd}", str(vdd))
+    return eval(expression, {"tanh": np.tanh, "sin": np.sin, "pi": np.pi, "time": time})
+
+
+def test_clock_rises_mid_period_with_real_edges():
+    time = np.linspace(0, 100e-9, 400001)
+    clock = clock_wave(time)
+    rising = measure.crossings(time, clock, 0.9, +1)
+    assert rising[:3] == pytest.approx([5.05e-9, 15.05e-9, 25.05e-9], abs=2e-12)
+    falling = measure.crossings(time, clock, 0.9, -1)
+    assert falling[falling > 1e-9][0] == pytest.approx(10.05e-9, abs=2e-12)
+    edge = measure.rise_time(time, clock, 0.18, 1.62)
+    assert 0.25e-9 < edge < 0.5e-9
+    assert clock.min() > -1e-6 and clock.max() < 1.8 + 1e-6
