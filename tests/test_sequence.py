@@ -12,7 +12,8 @@ BENCH = ROOT / "tests/cases/sequence_edges_tb.sv"
 def rtl_edges(tmp_path):
     """(ns, level) changes of each power-up control in the RTL, from the start of Reset."""
     vvp = tmp_path / "edges.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(sequence.RTL), str(BENCH)], check=True)
+    subprocess.run(["iverilog", "-g2012", "-s", "sequence_edges_tb", "-o", str(vvp), str(sequence.RTL), str(BENCH)],
+                   check=True)
     output = subprocess.run(["vvp", "-n", str(vvp)], check=True, capture_output=True, text=True).stdout
     changes = {}
     for line in output.splitlines():
