@@ -1,10 +1,10 @@
 .subckt morkey_bitcell BL BLB WL VDDA VSS
 
 * PULL-DOWN PAIR
-* 0.5/0.25 gives 25 mV delvto sigma per device in the kit's expressions, 35 mV for the pair,
-* which carries the decision and sets the cell offset sigma.
-xpd_q    q  qb VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpd_qb   qb q  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 0.5/0.2 gives 31.6 mV delvto sigma per device in the kit's expressions, 44.7 mV for the pair,
+* which carries the decision, outweighs the pull-up and access pairs and sets the cell offset sigma.
+xpd_q    q  qb VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.2  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpd_qb   qb q  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.2  ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * PULL-UP PAIR
 * Long and weak: 7.4 mV sigma per device, a small weight in the decision at every corner,

@@ -76,6 +76,16 @@ def test_which_section_is_slow_for_which_device(tmp_path):
     assert pfet["fs"] < pfet["tt"] < pfet["sf"]
 
 
+def drawn_size(prefix):
+    """Kind, W and L of the BL-side device of a pair, from the bitcell netlist."""
+    for line in (spice.ROOT / "spice/morkey_bitcell.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0] == f"x{prefix}_q":
+            values = dict(word.split("=") for word in words[6:] if "=" in word)
+            return ("pfet" if "pfet" in words[5] else "nfet"), float(values["w"]), float(values["l"])
+    raise AssertionError(f"the bitcell has no x{prefix}_q")
+
+
 def test_bitcell_spread_over_the_array(tmp_path):
     root = spice.ROOT / "spice"
     deck = "\n".join([
@@ -91,7 +101,7 @@ def test_bitcell_spread_over_the_array(tmp_path):
         *kit.array_delvto_lines("xarray"),
         ".endc", ".end", ""])
     shifts = kit.read_array_delvto(spice.run(deck, tmp_path, "array_delvto"), "xarray")
-    sizes = {"pd": ("nfet", 0.5, 0.25), "pu": ("pfet", 0.42, 1.5), "ax": ("nfet", 0.42, 0.5)}
+    sizes = {prefix: drawn_size(prefix) for prefix in ("pd", "pu", "ax")}
     for prefix, (kind, width, length) in sizes.items():
         drawn = np.concatenate([shifts[f"{prefix}_q"].ravel(), shifts[f"{prefix}_qb"].ravel()])
         expected = kit.pelgrom_sigma_mv(kind, width, length)

@@ -1,0 +1,53 @@
+# CPU budget
+
+CI is held to 240 CPU-min for the whole `.ci/run`, and `.ci/run` prints the CPU minutes of each
+configuration from the child processes' times. We budget by count: ngspice prints its timepoints,
+iterations and transient CPU seconds for every whole-macro deck (`enroll_*` and `corner_*` of the
+puf bench), and one iteration of the whole macro costs about 11 ms on this machine.
+
+## Levers measured
+
+Each lever was measured on the same deck: the first 1000 ns of the enrollment deck of die 1 (seed 1)
+at tt, one power-up with its 16 reads, schematic, with the 30-clock Ramp. The reads were compared
+bit by bit with those of the first row.
+
+| Deck setting | Timepoints | Iterations | CPU s | Reads |
+|---|---|---|---|---|
+| default solver, pulse clock with 0.1 ns edges | 4270 | 19160 | 325 | reference |
+| KLU | 4269 | 19004 | 213 | the same 256 |
+| KLU, reltol 2e-3 | 3815 | 17248 | 195 | 3 differ, not taken |
+| KLU, 2 ns step limit | 4110 | 18595 | 199 | the same, not taken (7 %) |
+| KLU, sine clock | 2306 | 13532 | 142 | 2 differ, not taken |
+| KLU, clock without corners, 0.35 ns edges | 2337 | 13622 | 147 | the same 256, taken |
+| the same with a 2 ns step limit | 2038 | 12772 | 147 | 2 differ, not taken |
+
+The pulse source sets a breakpoint at each of its four corners a period, and each breakpoint cuts
+the step, so half of the timepoints came from the clock alone. The clock is now
+`vdd/2 (1 + tanh(10 sin(wt)))`, which crosses mid-rail at the same times with 0.35 ns edges and
+has no corners. The margin after DONE was cut from 40 clocks to 3. The Ramp phase went from 40 to
+30 clocks, which still brings the rail to 95 % before the first read (the `rail_first_read` row).
+
+## Whole-macro decks
+
+One puf run is an enrollment deck at tt (two power-ups, 32 reads) and a corner deck (one power-up,
+16 reads and the pattern test of 32 writes and 32 reads). `signoff sim signoff/morkey.toml puf
+--corner tt` on both dies, with the 40-clock margin still in place, gave:
+
+| Deck | Timepoints | Iterations | CPU s |
+|---|---|---|---|
+| enrollment | 4909 to 4947 | 28814 to 28985 | 316 to 325 |
+| corner, tt | 8188 to 8268 | 45729 to 45869 | 437 |
+
+That is 12.7 CPU-min a puf run before the margin cut.
+
+## Budget by bench
+
+| Bench | Runs in CI | Budget a run | Total |
+|---|---|---|---|
+| puf | 5 corners x 2 dies | 12 CPU-min | 120 CPU-min |
+| bias_equivalent | 5 corners | 6 CPU-min | 30 CPU-min |
+| close_edge | 5 corners | 2 CPU-min | 10 CPU-min |
+| leakage, buffer_loop, bias_startup, switch_ramp | 16 | under 1 CPU-min | 11 CPU-min |
+| buffer_loop under the Miller fault | 5 corners | under 1 CPU-min | 3 CPU-min |
+| drawn array (DRC, LVS, extraction, node capacitance, pass-width fault) | 1 | | 15 CPU-min |
+| tests | 1 | | 2 CPU-min |
