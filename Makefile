@@ -1,10 +1,11 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS := ngspice iverilog vvp signoff
 
-.PHONY: all setup tools rtl netlists test enroll signoff clean
+.PHONY: all setup tools rtl netlists layout test enroll signoff clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 # SET-UP
 setup: build/.setup
@@ -28,6 +29,15 @@ netlists: spice/morkey_array.spice
 
 spice/morkey_array.spice: tools/gen_array.py
 	$(PYTHON) tools/gen_array.py $@
+
+# ARRAY LAYOUT
+layout: build/gds/morkey_array.gds
+
+build/gds/morkey_array.gds: tools/draw_array.py spice/morkey_bitcell.spice spice/morkey_bitline_pass.spice
+	$(KLAYOUT_PYTHON) tools/draw_array.py $@
+
+doc/layout.png: tools/plot_layout.py build/gds/morkey_array.gds
+	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/morkey_array.gds $@
 
 # MAIN JOB AND TESTS
 enroll: setup all

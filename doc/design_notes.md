@@ -125,3 +125,101 @@ now carries. All figures are from schematic simulations at the corner named.
   in the dead time between Release and the ramp (a risk that the plan names). The fs section makes the pull-ups fast and the pull-downs
   slow, so the pull-up pair, which counts at 0.2 of the pull-down pair at tt, weighs more there. The
   row stands in `signoff/pending` until the shift x(c) - x(tt) is measured cell by cell.
+
+## Array layout
+
+The array is drawn by `tools/draw_array.py` (`make layout` writes `build/gds/morkey_array.gds`),
+which takes W and L of every device from `spice/morkey_bitcell.spice` and
+`spice/morkey_bitline_pass.spice`, so a resize changes only those files. `doc/layout.png`
+(`make doc/layout.png`) shows two columns and two rows at the lower left, with the pass row and
+the pins.
+
+The cell is 4.55 um wide and 3.2 um tall (14.6 um2) and is mirror-symmetric about its vertical axis
+except where q and qb cross it. Each half holds, from the cell edge inwards, the nfet stack under
+its bitline (access device above the pull-down, one contact row between them) and then the long
+pull-up in the n-well, which is shared by both halves at the centre. Odd rows are mirrored, so two
+facing rows share their supply rails at one edge and put their bitline contacts back to back at the
+other.
+
+| Layer | Contents |
+|---|---|
+| poly | word line across the cell (the access gates), one gate line for each inverter with a contact tab beside the axis |
+| li | node strap from the access and pull-down drain to the pull-up drain, the drop from each pull-down source to its p-tap, the VDDA strap over the pull-up sources and the n-tap |
+| met1 | VSS rail (over the p-taps) and VDDA rail (over the pull-up sources), bitline contact pads |
+| met2 | BL and BLB at the two cell edges, over the nfet stacks |
+| n-tap, p-tap | one n-tap on the axis at the rail edge, shared with the facing row, and one p-tap below each nfet stack |
+
+The cross-coupling cannot be mirrored, because any wire that crosses the axis meets its own mirror
+image there. q crosses on li to the right gate tab, and qb crosses on metal 1 to the left one. Both
+tabs carry an mcon and metal 1 over their licon, so the two nodes see the same metal near the VSS
+rail, and what differs is the layer of the crossing path.
+
+The 16 pass pairs sit in a row below row 0. Each device lies under its bitline and its partner is its
+mirror image about the column axis. PASS is a poly line across the row. BIAS_BL and BIAS_BLB are
+metal 1 buses below it, and each source reaches its bus by a metal 2 stub, so only the bus side of
+the pair differs. Word lines and PASS leave on poly to metal 1 pins on the left, the VSS rails go to
+a metal 2 strap on the left and the VDDA rails to one on the right.
+
+### Extracted figures
+
+From `signoff run signoff/morkey_array.toml` (extracted, C only) and `signoff extract`:
+
+| Quantity | Extracted | Schematic estimate before |
+|---|---|---|
+| Cell node capacitance, node_capacitance bench | 4.73 fF at tt, 5.36 fF at ss_cold, 4.46 fF at ff_hot | 3.80 fF at tt (same bench with `--schematic`) |
+| q against qb of cell 7_7, tt | 4.727 and 4.753 fF (qb 0.56 % higher) | equal |
+| Bitline wiring | 8.3 fF for inner columns, 7.5 fF for BL0 and BLB15 | 8 fF |
+| Word-line wiring | 13.8 fF | 10 fF |
+| VDDA wiring | 465 fF, of which 279 fF to VSS | 50 fF |
+| BIAS_BL, BIAS_BLB wiring | 18.3, 19.1 fF, of which 11.6 fF between the two buses | 20 fF each |
+| PASS wiring | 7.3 fF | none |
+| Array area (`morkey_array.area_um2`) | 4062 um2 | |
+
+The whole run (DRC, LVS, extraction, the node capacitance row at three corners and the planted
+fault) took 29 s of user and 7 s of system CPU. Inside `signoff sim signoff/morkey.toml leakage
+--corner tt` the extraction and match of the array took about 3 s of a 37 s run, and the leakage
+came out at 0.186 nA, as on the schematic.
+
+### Device names after extraction
+
+The extracted netlist is flat. Its nets keep the schematic's names (`xcell_7_7_q`, `BL7`, `WL7`),
+but its devices are numbered (`X0` to `X1567`), and the numbers follow Magic's extraction order,
+not the schematic. Each device maps back to exactly one schematic device by its nets, which was
+checked for all 1568 devices of the current layout:
+
+| Extracted device | Schematic device |
+|---|---|
+| nfet, gate `xcell_R_C_qb`, source and drain `xcell_R_C_q` and VSS | `xcell_R_C.xpd_q` (and the same with q and qb exchanged for `xpd_qb`) |
+| pfet, gate `xcell_R_C_qb`, source and drain `xcell_R_C_q` and VDDA | `xcell_R_C.xpu_q` |
+| nfet, gate `WLR`, source and drain `BLC` and `xcell_R_C_q` | `xcell_R_C.xax_q` (`BLBC` and `_qb` for `xax_qb`) |
+| nfet, gate PASS, source and drain `BLC` and BIAS_BL | `xpass_C.xpass_bl` (`BLBC` and BIAS_BLB for `xpass_blb`) |
+
+Source and drain are in either order. For example, `X5 xcell_0_0_q xcell_0_0_qb VSS VSS` is
+`xcell_0_0.xpd_q`, `X854 VSS xcell_3_5_q xcell_3_5_qb VSS` is `xcell_3_5.xpd_qb` and
+`X892 xcell_7_7_qb WL7 BLB7 VSS` is `xcell_7_7.xax_qb`. In the macro the drawn mismatch of the
+first is `@m.xmacro.xarray.x5.msky130_fd_pr__nfet_01v8[delvto]` (ngspice at tt_mm, seed 1, printed
+it for `xarray.x5` in a deck of the array alone). Because the numbers change with the layout, a
+reader must build the map from the netlist of the same run.
+
+### Failures met
+
+- **Magic licon.8a at the gate tabs.** The tab under each cross-coupling contact overlapped the
+  licon by 0.05 um at its lower edge and at the axis side, and the rule wants 0.08 um on both sides
+  in one direction. The tab now extends 0.08 um below the licon.
+- **Magic licon.9 + psdm.5a.** The tab licon sat 0.23 um from the pull-up diffusion against
+  0.235 um. It moved to 0.25 um, which still leaves 0.26 um of poly space across the axis.
+- **Magic poly.7 on the pull-down.** The pull-down is 0.5 um wide and the access device 0.42 um,
+  and the width step sat 0.225 um above the pull-down gate, so its extra 0.08 um of drain overhung
+  the gate by less than 0.25 um. The step now sits 0.25 um above the gate.
+- **LVS could not read the schematic.** `spice/morkey_array.spice` calls morkey_bitcell and
+  morkey_bitline_pass but holds neither, and the array's own configuration lists only the array.
+  Its schematic is the list of the three files.
+- **LVS refused ideal elements.** The generated array still had the `cwire_*` wire loads.
+  `tools/gen_array.py` no longer writes them, and the layout's extracted wiring takes their place.
+- **Node capacitance row refused.** The deck holds the rail at 0 V and never uses the corner's
+  supply. The row now gives that as its reason.
+- **q and qb wiring unequal by 0.07 fF.** With metal 1 only on the left tab, the wiring of cell 7_7
+  was 0.98 fF on q and 1.06 fF on qb, most of the difference to VSS. The right tab got an mcon and
+  a metal 1 stub too, which gives 1.060 and 1.087 fF. The remaining 0.6 % of node capacitance is a
+  systematic offset of every cell that no bench has measured yet.
+
