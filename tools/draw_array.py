@@ -301,15 +301,16 @@ def draw_array(layout, sizes):
 
     # TILES
     # Odd rows are mirrored, so facing rows share their rails at one edge and their bitline
-    # contacts at the other.
+    # contacts at the other. Odd columns are mirrored too. q then crosses the axis on li in
+    # even columns and on metal 1 in odd ones, and the small wiring difference between the
+    # two nodes cancels over the array instead of skewing every cell the same way.
     for row in range(ROWS):
         for column in range(COLUMNS):
             x = half + column * pitch
-            if row % 2:
-                trans = db.DCplxTrans(1, 0, True, x, (row + 1) * height)
-            else:
-                trans = db.DCplxTrans(1, 0, False, x, row * height)
-            top.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+            y = (row + 1) * height if row % 2 else row * height
+            angle = 180 if column % 2 else 0
+            mirror = (row % 2) != (column % 2)
+            top.cell.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, angle, mirror, x, y)))
     for column in range(COLUMNS):
         top.cell.insert(db.DCellInstArray(pass_cell.cell_index(), db.DCplxTrans(half + column * pitch, 0)))
 
@@ -346,6 +347,15 @@ def draw_array(layout, sizes):
             top.cut("via", strap_x, y, VIA)
         top.box("met2", strap_x - 0.2, 0, strap_x + 0.2, ROWS * height)
         top.label("met2", name, strap_x, ROWS * height / 2)
+
+    # DUMMY BITLINES
+    # A metal 2 line beyond each outer column, where the next column's bitline would be, gives
+    # BL0 and BLB15 the same neighbour as every other bitline. Each is tied to the nearer strap.
+    bitline_x = half + g["column_x"]
+    for dummy_x, strap_x in ((-bitline_x, -1.3), (array_width + bitline_x, array_width + 1.3)):
+        top.box("met2", dummy_x - 0.15, 0, dummy_x + 0.15, ROWS * height)
+        top.box("met2", min(dummy_x, strap_x) - 0.15, ROWS * height - 0.3, max(dummy_x, strap_x) + 0.15,
+                ROWS * height)
     return top.cell
 
 

@@ -139,7 +139,7 @@ except where q and qb cross it. Each half holds, from the cell edge inwards, the
 its bitline (access device above the pull-down, one contact row between them) and then the long
 pull-up in the n-well, which is shared by both halves at the centre. Odd rows are mirrored, so two
 facing rows share their supply rails at one edge and put their bitline contacts back to back at the
-other.
+other. Odd columns are mirrored too, for the reason given below.
 
 | Layer | Contents |
 |---|---|
@@ -150,15 +150,21 @@ other.
 | n-tap, p-tap | one n-tap on the axis at the rail edge, shared with the facing row, and one p-tap below each nfet stack |
 
 The cross-coupling cannot be mirrored, because any wire that crosses the axis meets its own mirror
-image there. q crosses on li to the right gate tab, and qb crosses on metal 1 to the left one. Both
-tabs carry an mcon and metal 1 over their licon, so the two nodes see the same metal near the VSS
-rail, and what differs is the layer of the crossing path.
+image there. In the drawn cell the left node crosses on li to the right gate tab, and the right node
+crosses on metal 1 to the left one. Both tabs carry an mcon and metal 1 over their licon, so the two
+nodes see the same metal near the VSS rail, and what differs is the layer of the crossing path. That
+leaves 0.027 fF more wiring on the node that crosses on li. Because odd columns are mirrored, q is
+that node in even columns and qb in odd ones, so the difference alternates from column to column and
+cancels over the array (the mean wiring of q and qb over the 256 cells agrees within 0.0001 fF)
+instead of skewing every cell the same way.
 
 The 16 pass pairs sit in a row below row 0. Each device lies under its bitline and its partner is its
 mirror image about the column axis. PASS is a poly line across the row. BIAS_BL and BIAS_BLB are
 metal 1 buses below it, and each source reaches its bus by a metal 2 stub, so only the bus side of
 the pair differs. Word lines and PASS leave on poly to metal 1 pins on the left, the VSS rails go to
-a metal 2 strap on the left and the VDDA rails to one on the right.
+a metal 2 strap on the left and the VDDA rails to one on the right. A dummy metal 2 line beyond each
+outer column, tied to the nearer strap, gives BL0 and BLB15 the neighbour that every other bitline
+has.
 
 ### Extracted figures
 
@@ -166,19 +172,20 @@ From `signoff run signoff/morkey_array.toml` (extracted, C only) and `signoff ex
 
 | Quantity | Extracted | Schematic estimate before |
 |---|---|---|
-| Cell node capacitance, node_capacitance bench | 4.73 fF at tt, 5.36 fF at ss_cold, 4.46 fF at ff_hot | 3.80 fF at tt (same bench with `--schematic`) |
-| q against qb of cell 7_7, tt | 4.727 and 4.753 fF (qb 0.56 % higher) | equal |
-| Bitline wiring | 8.3 fF for inner columns, 7.5 fF for BL0 and BLB15 | 8 fF |
-| Word-line wiring | 13.8 fF | 10 fF |
-| VDDA wiring | 465 fF, of which 279 fF to VSS | 50 fF |
+| Cell node capacitance, node_capacitance bench (smaller node) | 4.73 fF at tt, 5.36 fF at ss_cold, 4.46 fF at ff_hot | 3.80 fF at tt (same bench with `--schematic`) |
+| q against qb of cell 7_7 (odd column), tt | 4.753 and 4.725 fF | equal |
+| Bitline wiring | 8.33 to 8.35 fF, 8.23 fF for BL0 and 8.19 fF for BLB15 | 8 fF |
+| Word-line wiring | 13.9 fF | 10 fF |
+| VDDA wiring | 467 fF, of which 279 fF to VSS | 50 fF |
 | BIAS_BL, BIAS_BLB wiring | 18.3, 19.1 fF, of which 11.6 fF between the two buses | 20 fF each |
 | PASS wiring | 7.3 fF | none |
 | Array area (`morkey_array.area_um2`) | 4062 um2 | |
 
 The whole run (DRC, LVS, extraction, the node capacitance row at three corners and the planted
-fault) took 29 s of user and 7 s of system CPU. Inside `signoff sim signoff/morkey.toml leakage
---corner tt` the extraction and match of the array took about 3 s of a 37 s run, and the leakage
-came out at 0.186 nA, as on the schematic.
+fault) took 31 s of user and 10 s of system CPU, 16 s on the clock. Inside `signoff sim
+signoff/morkey.toml leakage --corner tt` the extraction and match of the array took about 2.3 s of
+a 43 s run, and the header-off current came out at 0.186 nA with the extracted array, as on the
+schematic.
 
 ### Device names after extraction
 
@@ -219,7 +226,10 @@ reader must build the map from the netlist of the same run.
 - **Node capacitance row refused.** The deck holds the rail at 0 V and never uses the corner's
   supply. The row now gives that as its reason.
 - **q and qb wiring unequal by 0.07 fF.** With metal 1 only on the left tab, the wiring of cell 7_7
-  was 0.98 fF on q and 1.06 fF on qb, most of the difference to VSS. The right tab got an mcon and
-  a metal 1 stub too, which gives 1.060 and 1.087 fF. The remaining 0.6 % of node capacitance is a
-  systematic offset of every cell that no bench has measured yet.
+  was 0.98 fF on q and 1.06 fF on qb, most of the difference to VSS, and every cell had the same
+  sign. The right tab got an mcon and a metal 1 stub too, which left 0.027 fF, and mirroring the odd
+  columns makes its sign alternate.
+- **Outer bitlines lighter.** BL0 and BLB15 had 7.5 fF of wiring against 8.3 fF for the others,
+  because they had no neighbouring bitline, so the two lines of the outer columns differed. The
+  dummy lines bring them to 8.2 fF.
 
