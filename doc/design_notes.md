@@ -185,7 +185,10 @@ The whole run (DRC, LVS, extraction, the node capacitance row at three corners a
 fault) took 31 s of user and 10 s of system CPU, 16 s on the clock. Inside `signoff sim
 signoff/morkey.toml leakage --corner tt` the extraction and match of the array took about 2.3 s of
 a 43 s run, and the header-off current came out at 0.186 nA with the extracted array, as on the
-schematic.
+schematic. The other short benches of the models configuration, each run once with `signoff sim
+signoff/morkey.toml BENCH --corner tt` on the extracted array, gave a rail 10 to 90 % time of
+75.4 ns (one column within 4.1 %) and PWR_EN to 95 % in 114 ns, a buffer phase margin of 68.0 deg
+and a bias error of 0.054 mV. They were not run at the other corners.
 
 ### Device names after extraction
 
