@@ -146,15 +146,15 @@ other. Odd columns are mirrored too, for the reason given below.
 | poly | word line across the cell (the access gates), one gate line for each inverter with a contact tab beside the axis |
 | li | node strap from the access and pull-down drain to the pull-up drain, the drop from each pull-down source to its p-tap, the VDDA strap over the pull-up sources and the n-tap |
 | met1 | VSS rail (over the p-taps) and VDDA rail (over the pull-up sources), bitline contact pads |
-| met2 | BL and BLB at the two cell edges, over the nfet stacks |
+| met2 | BL and BLB near the two cell edges, over the nfet stacks |
 | n-tap, p-tap | one n-tap on the axis at the rail edge, shared with the facing row, and one p-tap below each nfet stack |
 
 The cross-coupling cannot be mirrored, because any wire that crosses the axis meets its own mirror
 image there. In the drawn cell the left node crosses on li to the right gate tab, and the right node
 crosses on metal 1 to the left one. Both tabs carry an mcon and metal 1 over their licon, so the two
 nodes see the same metal near the VSS rail, and what differs is the layer of the crossing path. That
-leaves 0.027 fF more wiring on the node that crosses on li. Because odd columns are mirrored, q is
-that node in even columns and qb in odd ones, so the difference alternates from column to column and
+leaves 0.027 fF more wiring on the node that crosses on metal 1. Because odd columns are mirrored, qb is
+that node in even columns and q in odd ones, so the difference alternates from column to column and
 cancels over the array (the mean wiring of q and qb over the 256 cells agrees within 0.0001 fF)
 instead of skewing every cell the same way.
 
