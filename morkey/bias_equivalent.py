@@ -19,11 +19,13 @@ BUFFER_A_OFFSET = 0.005
 BUFFER_A_INPUT = "xa_in"   # input fingers of buffer A in morkey_bias, by name
 DEFAULT_CODE = 8
 
-# Wire loads of the array, as tools/gen_array.py estimates them
-BITLINE_FF = 8.0
-WORDLINE_FF = 10.0
-BUS_FF = 20.0
-NODE_FF = 3.8           # cell node at word-line close, single-cell .ac at tt
+# Wire loads of the drawn array, from its extraction (bitline, word line, one bus, the rail
+# of the eight columns that the bench holds)
+BITLINE_FF = 8.3
+WORDLINE_FF = 13.9
+BUS_FF = 19.0
+RAIL_FF = 234.0
+NODE_FF = 4.7           # cell node of the extracted array at tt
 
 START_NS = 20.0
 EDGE_NS = 0.2
@@ -226,7 +228,7 @@ def deck(header, netlist_path, netlist_text, buffer_a_device):
         "vsupply vdd 0 {vdd}",
         *[f".param vx_{name}=0" for name, *_ in LANES],
         "xswitch pwr_en rail_dis vdda vdd 0 morkey_switch",
-        "cwire_rail vdda 0 50f",
+        f"cwire_rail vdda 0 {RAIL_FF}f",
         *controls(),
     ]
     for name, sel_bl, sel_blb, cell in GENERATORS:

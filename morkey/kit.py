@@ -1,4 +1,6 @@
 """Threshold shifts that the kit draws for the bitcell devices."""
+import re
+
 import numpy as np
 
 from morkey import spice
@@ -16,30 +18,105 @@ def device_vector(path, device):
     return f"@m.{path}.x{device}.msky130_fd_pr__{kind}_01v8[delvto]"
 
 
-def array_delvto_lines(array_path):
-    """Print lines for the delvto of every bitcell device of the array at array_path."""
+def array_body(netlist_text):
+    """Device lines of the morkey_array subcircuit, continuation lines joined."""
     lines = []
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            for device in BITCELL_DEVICES:
-                vector = device_vector(f"{array_path}.xcell_{row}_{column}", device)
-                lines.append(f"print {vector}")
-    return lines
+    inside = False
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "morkey_array":
+            inside = True
+        elif inside and words[0].lower() == ".ends":
+            return lines
+        elif inside and words[0] == "+" and lines:
+            lines[-1] += " " + " ".join(words[1:])
+        elif inside and line[0] == "+" and lines:
+            lines[-1] += " " + line[1:]
+        elif inside and not words[0].startswith("*"):
+            lines.append(line)
+    raise spice.SimulationError("the netlist has no complete morkey_array subcircuit")
 
 
-def read_array_delvto(log, array_path):
+def extracted_devices(body):
+    """Map (device, row, column) to the instance name of each bitcell device of a flat,
+    extracted array. A device is known by its nets: a pull-down is an nfet with the cell's
+    other node on its gate and VSS on one side, a pull-up the same pfet with VDDA, and an
+    access device the nfet from the column's bitline to the node, gated by the row's word line."""
+    cell = re.compile(r"^xcell_(\d+)_(\d+)_(q|qb)$", re.I)
+    found = {}
+    for line in body:
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x"):
+            continue
+        drain, gate, source = (word.lower() for word in words[1:4])
+        kind = "pfet" if "pfet_01v8" in words[5].lower() else "nfet" if "nfet_01v8" in words[5].lower() else None
+        if kind is None:
+            continue
+        sides = {drain, source}
+        key = None
+        gate_cell = cell.match(gate)
+        if gate_cell:
+            row, column, node = int(gate_cell[1]), int(gate_cell[2]), gate_cell[3].lower()
+            own = f"xcell_{row}_{column}_{'qb' if node == 'q' else 'q'}"
+            rail = "vdda" if kind == "pfet" else "vss"
+            if sides == {own, rail}:
+                key = ("pu" if kind == "pfet" else "pd") + ("_q" if node == "qb" else "_qb"), row, column
+        elif gate.startswith("wl") and kind == "nfet":
+            nodes = [cell.match(side) for side in sides]
+            for side, match in zip(sides, nodes):
+                if match and int(match[1]) == int(gate[2:]):
+                    other = (sides - {side}).pop()
+                    node = match[3].lower()
+                    bitline = f"{'bl' if node == 'q' else 'blb'}{int(match[2])}"
+                    if other == bitline:
+                        key = f"ax_{node}", int(match[1]), int(match[2])
+        if key is None:
+            continue
+        if key in found:
+            raise spice.SimulationError(f"two extracted devices stand for {key}")
+        found[key] = words[0].lower()
+    missing = [(device, row, column) for device in BITCELL_DEVICES for row in range(ROWS)
+               for column in range(COLUMNS) if (device, row, column) not in found]
+    if missing:
+        raise spice.SimulationError(f"no extracted device for {missing[0]} and {len(missing) - 1} more")
+    return found
+
+
+def device_vectors(array_path, netlist_text=None):
+    """delvto vector of every bitcell device, by (device, row, column), for a schematic array
+    or for the flat extracted one in netlist_text."""
+    body = array_body(netlist_text) if netlist_text is not None else None
+    if body is not None and not any(line.split()[0].lower().startswith("xcell_") for line in body):
+        names = extracted_devices(body)
+        return {key: f"@m.{array_path}.{name}.msky130_fd_pr__{BITCELL_DEVICES[key[0]]}_01v8[delvto]"
+                for key, name in names.items()}
+    return {(device, row, column): device_vector(f"{array_path}.xcell_{row}_{column}", device)
+            for device in BITCELL_DEVICES for row in range(ROWS) for column in range(COLUMNS)}
+
+
+def cell_node(array_path, row, column, node, netlist_text=None):
+    """The voltage vector of a cell node, in the schematic or the flat extracted array."""
+    body = array_body(netlist_text) if netlist_text is not None else None
+    if body is not None and not any(line.split()[0].lower().startswith("xcell_") for line in body):
+        return f"v({array_path}.xcell_{row}_{column}_{node})"
+    return f"v({array_path}.xcell_{row}_{column}.{node})"
+
+
+def array_delvto_lines(array_path, netlist_text=None):
+    """Print lines for the delvto of every bitcell device of the array at array_path."""
+    return [f"print {vector}" for vector in device_vectors(array_path, netlist_text).values()]
+
+
+def read_array_delvto(log, array_path, netlist_text=None):
     """delvto in mV by device name, each a 16 x 16 array."""
     found = spice.values(log)
-    shifts = {}
-    for device in BITCELL_DEVICES:
-        grid = np.empty((ROWS, COLUMNS))
-        for row in range(ROWS):
-            for column in range(COLUMNS):
-                vector = device_vector(f"{array_path}.xcell_{row}_{column}", device).lower()
-                if vector not in found:
-                    raise spice.SimulationError(f"no delvto for {vector}")
-                grid[row, column] = 1e3 * found[vector]
-        shifts[device] = grid
+    shifts = {device: np.empty((ROWS, COLUMNS)) for device in BITCELL_DEVICES}
+    for (device, row, column), vector in device_vectors(array_path, netlist_text).items():
+        if vector.lower() not in found:
+            raise spice.SimulationError(f"no delvto for {vector.lower()}")
+        shifts[device][row, column] = 1e3 * found[vector.lower()]
     return shifts
 
 

@@ -26,13 +26,13 @@ POWER_UP_CLOCKS = sum(sequence.phase_clocks().values()) + 16 * 3 + 2
 PATTERN_EXTRA_CLOCKS = 2 * (16 * 2 + 16 * 3)
 MARGIN_CLOCKS = 3
 
+ARRAY = "xmacro.xarray"
+
 # Cells at the four corners of the array, whose nodes give the common mode at the end of Close
 PROBED_CELLS = [(0, 0), (0, 15), (15, 0), (15, 15)]
-NODE_PROBES = [f"v(xmacro.xarray.xcell_{row}_{column}.{node})"
-               for row, column in PROBED_CELLS for node in ("q", "qb")]
 
 SAVED = ["v(sae)", "v(pwr_en)", "v(wl_en)", "v(wl_all)", "v(done)", "v(fail)", "v(xmacro.vdda)", "i(vmacro)",
-         *[f"v(dout{column})" for column in range(measure.COLUMNS)], *NODE_PROBES]
+         *[f"v(dout{column})" for column in range(measure.COLUMNS)]]
 
 # ngspice's own counts of a transient, as rusage prints them
 COUNTS = {"timepoints": "Transient timepoints", "iterations": "Transient iterations",
@@ -71,7 +71,17 @@ def macro_instance():
     return [f"xmacro {controls}", f"+ {outputs} vdd_macro 0 morkey_macro"]
 
 
-def deck(title, header, netlists, vvp, command, stop_ns, table, code=DEFAULT_CODE):
+def node_probes(netlist_text=None):
+    """The probed cell nodes, named as in the schematic or in the extracted array."""
+    return [kit.cell_node(ARRAY, row, column, node, netlist_text)
+            for row, column in PROBED_CELLS for node in ("q", "qb")]
+
+
+def saved(netlist_text=None):
+    return SAVED + node_probes(netlist_text)
+
+
+def deck(title, header, netlists, vvp, command, stop_ns, table, code=DEFAULT_CODE, netlist_text=None):
     """A whole-macro deck: the macro first, so that the seed draws the same array at every corner."""
     return "\n".join([
         f"* {title}",
@@ -82,7 +92,7 @@ def deck(title, header, netlists, vvp, command, stop_ns, table, code=DEFAULT_COD
         *macro_instance(),
         *sequencer_netlist(str(vvp), include_cells=False),
         *stimulus(command, code, stop_ns),
-        ".save " + " ".join(SAVED),
+        ".save " + " ".join(saved(netlist_text)),
         # KLU gave the same 256 reads as the default solver with 0.66 of its CPU time.
         ".option klu",
         f".tran 1n {stop_ns}n",
@@ -93,8 +103,8 @@ def deck(title, header, netlists, vvp, command, stop_ns, table, code=DEFAULT_COD
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        f"wrdata {table} " + " ".join(SAVED),
-        *kit.array_delvto_lines("xmacro.xarray"),
+        f"wrdata {table} " + " ".join(saved(netlist_text)),
+        *kit.array_delvto_lines(ARRAY, netlist_text),
         ".endc",
         ".end",
         "",
@@ -137,12 +147,12 @@ def reset_starts(table, vdd):
     return starts
 
 
-def close_common_mode(table, vdd):
+def close_common_mode(table, vdd, probes):
     """Common mode of the probed cell nodes at the end of Close, in V, one value a power-up."""
     levels = []
     for start in reset_starts(table, vdd):
         at = sequence.phase_starts(start * 1e9)["FLOAT"] * 1e-9
-        nodes = [measure.value_at(table["time"], table[probe], at) for probe in NODE_PROBES]
+        nodes = [measure.value_at(table["time"], table[probe], at) for probe in probes]
         levels.append(float(np.mean(nodes)))
     return levels
 
@@ -206,16 +216,18 @@ def enroll(netlists, vvp, seed, folder, code=DEFAULT_CODE, progress=None):
     """
     stop = START_NS + PERIOD_NS * (2 * POWER_UP_CLOCKS + MARGIN_CLOCKS)
     header = [f".lib {spice.MODELS} tt_mm", f".option seed={seed}", ".temp 27", ".param vdd=1.8"]
+    netlist_text = "\n".join(pathlib.Path(netlist).read_text() for netlist in netlists)
     log = spice.run(deck("puf enrollment, tt 1.8 V 27 C", header, netlists, vvp, ENROLL, stop, "enroll.txt",
-                         code), folder, "enroll", progress=progress)
-    die = kit.read_array_delvto(log, "xmacro.xarray")
-    table = measure.read_table(pathlib.Path(folder) / "enroll.txt", SAVED)
+                         code, netlist_text), folder, "enroll", progress=progress)
+    die = kit.read_array_delvto(log, ARRAY, netlist_text)
+    table = measure.read_table(pathlib.Path(folder) / "enroll.txt", saved(netlist_text))
     check_done(table, 1.8)
     reads = measure.sample_reads(table, 1.8)
     if len(reads) != 2 * measure.ROWS:
         raise measure.MeasurementError(f"enrollment gave {len(reads)} row reads, not 32")
     mask, enrolled = measure.select(reads[:16], reads[16:])
-    return mask, enrolled, die, rail_at_first_read_pct(table, 1.8), close_common_mode(table, 1.8), counts(log)
+    return (mask, enrolled, die, rail_at_first_read_pct(table, 1.8),
+            close_common_mode(table, 1.8, node_probes(netlist_text)), counts(log))
 
 
 def main():
@@ -238,10 +250,11 @@ def main():
 
     # UNBIASED POWER-UP AND PATTERN AT THE CORNER
     corner_stop = START_NS + PERIOD_NS * (POWER_UP_CLOCKS + PATTERN_EXTRA_CLOCKS + MARGIN_CLOCKS)
+    netlist_text = netlist.read_text()
     log = spice.run(deck(f"puf unbiased power-up and pattern, {corner}", [f".include {header}"], [netlist], vvp,
-                         PATTERN, corner_stop, "corner.txt"), folder, "corner")
-    same_die(enroll_die, kit.read_array_delvto(log, "xmacro.xarray"))
-    table = measure.read_table(folder / "corner.txt", SAVED)
+                         PATTERN, corner_stop, "corner.txt", netlist_text=netlist_text), folder, "corner")
+    same_die(enroll_die, kit.read_array_delvto(log, ARRAY, netlist_text))
+    table = measure.read_table(folder / "corner.txt", saved(netlist_text))
     check_done(table, vdd)
     reads = measure.sample_reads(table, vdd)
     if len(reads) != 3 * measure.ROWS:
@@ -252,7 +265,7 @@ def main():
     read_end = measure.crossings(table["time"], table["v(sae)"], vdd / 2, -1)[measure.ROWS - 1]
     phases = phase_energy(table, vdd, read_end)
     joules = sum(phases.values())
-    key_common = close_common_mode(table, vdd)[0]
+    key_common = close_common_mode(table, vdd, node_probes(netlist_text))[0]
     corner_counts = counts(log)
 
     # FIGURES

@@ -162,23 +162,23 @@ def power_up_table(starts_ns, common_levels, current_ma=1.0):
         wl_all[(time > start * 1e-9) & (time < (start + 100) * 1e-9)] = 1.8
         nodes[time > start * 1e-9] = level
     table = {"time": time, "v(wl_all)": wl_all, "i(vmacro)": np.full_like(time, -current_ma * 1e-3)}
-    for probe in puf.NODE_PROBES:
+    for probe in puf.node_probes():
         table[probe] = nodes.copy()
     return table
 
 
 def test_close_common_mode_of_each_power_up():
     table = power_up_table([100, 1200], [0.12, 0.09])
-    assert puf.close_common_mode(table, 1.8) == pytest.approx([0.12, 0.09])
+    assert puf.close_common_mode(table, 1.8, puf.node_probes()) == pytest.approx([0.12, 0.09])
     table = power_up_table([100, 1200], [0.09, 0.12])
-    assert puf.close_common_mode(table, 1.8) == pytest.approx([0.09, 0.12])
+    assert puf.close_common_mode(table, 1.8, puf.node_probes()) == pytest.approx([0.09, 0.12])
 
 
 def test_close_common_mode_without_wl_all_fails():
     table = power_up_table([100], [0.12])
     table["v(wl_all)"][:] = 0
     with pytest.raises(measure.MeasurementError):
-        puf.close_common_mode(table, 1.8)
+        puf.close_common_mode(table, 1.8, puf.node_probes())
 
 
 def test_phase_energy_splits_a_constant_current_by_phase_length():

@@ -114,3 +114,65 @@ def test_bitcell_spread_over_the_array(tmp_path):
         sigma = np.std(pulldown + weight * pullup, ddof=1)
         print(f"cell offset sigma with pull-up weight {weight}: {sigma:.1f} mV")
         assert 30 <= sigma <= 52
+
+
+def flat_array(drop=None, twice=None):
+    """A flat, extracted-style morkey_array with devices in shuffled order and source and drain
+    swapped on every other device."""
+    devices = []
+    for row in range(16):
+        for column in range(16):
+            cell = f"xcell_{row}_{column}"
+            devices += [
+                (("pd_q", row, column), "nfet", f"{cell}_q", f"{cell}_qb", "VSS"),
+                (("pd_qb", row, column), "nfet", f"{cell}_qb", f"{cell}_q", "VSS"),
+                (("pu_q", row, column), "pfet", f"{cell}_q", f"{cell}_qb", "VDDA"),
+                (("pu_qb", row, column), "pfet", f"{cell}_qb", f"{cell}_q", "VDDA"),
+                (("ax_q", row, column), "nfet", f"BL{column}", f"WL{row}", f"{cell}_q"),
+                (("ax_qb", row, column), "nfet", f"BLB{column}", f"WL{row}", f"{cell}_qb"),
+            ]
+    devices += [(None, "nfet", f"BL{column}", "PASS", "BIAS_BL") for column in range(16)]
+    order = np.random.default_rng(3).permutation(len(devices))
+    lines, expected = [".subckt morkey_array BL0 VSS"], {}
+    for index, position in enumerate(order):
+        key, kind, drain, gate, source = devices[position]
+        if key == drop:
+            continue
+        if index % 2:
+            drain, source = source, drain
+        bulk = "VDDA" if kind == "pfet" else "VSS"
+        lines.append(f"X{index} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind}_01v8 w=0.42 l=0.5")
+        if key == twice:
+            lines.append(f"X{index}b {drain} {gate} {source} {bulk} sky130_fd_pr__{kind}_01v8 w=0.42 l=0.5")
+        if key:
+            expected[key] = f"x{index}"
+    lines += [f"Cw0 BL0 VSS 1e-15", ".ends"]
+    return "\n".join(lines), expected
+
+
+def test_extracted_devices_map_back_to_their_cells():
+    text, expected = flat_array()
+    vectors = kit.device_vectors("xmacro.xarray", text)
+    assert len(vectors) == 16 * 16 * 6
+    for key, name in expected.items():
+        kind = "pfet" if key[0].startswith("pu") else "nfet"
+        assert vectors[key] == f"@m.xmacro.xarray.{name}.msky130_fd_pr__{kind}_01v8[delvto]"
+    assert kit.cell_node("xmacro.xarray", 3, 5, "qb", text) == "v(xmacro.xarray.xcell_3_5_qb)"
+
+
+def test_schematic_array_keeps_hierarchical_names():
+    text = (spice.ROOT / "spice/morkey_array.spice").read_text()
+    vectors = kit.device_vectors("xarray", text)
+    assert vectors[("ax_qb", 2, 9)] == "@m.xarray.xcell_2_9.xax_qb.msky130_fd_pr__nfet_01v8[delvto]"
+    assert kit.cell_node("xarray", 2, 9, "q", text) == "v(xarray.xcell_2_9.q)"
+
+
+def test_extracted_array_with_a_missing_or_doubled_device_fails():
+    text, _ = flat_array(drop=("ax_qb", 4, 4))
+    with pytest.raises(spice.SimulationError):
+        kit.device_vectors("xarray", text)
+    text, _ = flat_array(twice=("pd_q", 0, 7))
+    with pytest.raises(spice.SimulationError):
+        kit.device_vectors("xarray", text)
+    with pytest.raises(spice.SimulationError):
+        kit.device_vectors("xarray", "* no array here\n")
