@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was read by reviewers with no part in it, who worked concrete cases through it by hand.
-A second reading of the plan added R11 and R12. Each case below is kept with the fix that the
-design carries and the test or run that covers it. Where the part that covers a case is not built
-yet, the case stands in ``signoff/pending``.
+A second reading of the plan added R11 and R12, and a reading of the reordered release sequence
+added R13 to R17. Each case below is kept with the fix that the design carries and the test or run
+that covers it. Where the part that covers a case is not built yet, the case stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +96,43 @@ yet, the case stands in ``signoff/pending``.
        idle and reset.
      - ``leakage`` holds the switch, the array and the 16 columns in the idle state, and counts the
        current through the header and the precharge devices.
+   * - R13
+     - A slow word-line edge in Close puts about 0.5 pC a side of access channel charge on the
+       buses, twice that on buffer B in the key read, so the nodes' common mode at the end of Close
+       differs between enrollment and the key read.
+     - high
+     - The word lines close while PASS and the buffers still hold the bitlines, with a slow edge
+       made in the decoder, and the buffers source the charge. PASS falls one clock later (Float),
+       and precharge waits for the end of the ramp.
+     - ``close_edge`` prints the lowest node and the common-mode difference between the passes on
+       the whole array (project rows ``close_node_min_v`` and ``common_mode_difference``).
+       ``bias_equivalent`` loads each bus and word line as the whole array does and prints
+       ``close_node_min_v`` (project row ``close_node_min``). ``puf`` prints the common mode at the
+       end of Close in both enrollment passes and the key read.
+   * - R14
+     - The CPU budget cannot hold the whole-macro cost of about 26 CPU-min a puf run.
+     - high
+     - KLU, a clock without corners, a 30-clock Ramp and a 3-clock margin after DONE bring a puf
+       run to about 12 CPU-min (counts in ``doc/cpu_budget.md``).
+     - ``.ci/run`` prints the CPU minutes of each configuration and their sum. ``puf`` prints
+       ngspice's timepoints, iterations and CPU seconds of both decks.
+   * - R15
+     - The bias equivalent at sf_hot sat less than one bisection step above its 10 mV floor.
+     - medium
+     - The reordered sequence keeps the stored bias at the hot corners. The default code stays 8.
+     - ``bias_equivalent`` at every corner, and at the crossings of ``make crossings``.
+   * - R16
+     - The window, the corner shift, the noise and e do not close together at a cell offset sigma
+       of 35 mV.
+     - medium
+     - Pull-downs of 0.5/0.2 um give a cell offset sigma of 44 to 46 mV on the two dies, and the
+       pull-up and access weights are printed at every corner.
+     - ``cell_offset_sigma`` on both dies. ``bias_equivalent`` prints ``pullup_weight`` and
+       ``access_weight``. The model's smallest margin and spread of x(c) - x(tt) are pending with
+       the model.
+   * - R17
+     - Buffer B drives both buses in the key read, and a phase margin taken with one bus misses it.
+     - medium
+     - B's output stage is sized for both buses.
+     - ``buffer_loop`` takes B's loop with both buses and all word lines open, which is kept after
+       every resize.
