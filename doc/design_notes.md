@@ -101,30 +101,46 @@ now carries. All figures are from schematic simulations at the corner named.
   60.4 deg at fs_cold, so six were kept, and Cc of 0.97 pF trades the fs_cold margin against ss_cold
   settling (0.81 pF gave 59.5 deg, 1.38 pF gave 4.9 mV).
 - **Cell nodes and rail driven to -0.4 V at Release.** When the 16 word lines, PASS, BIAS_EN and
-  RAIL_DIS all fall on one clock edge, the charge of 256 access channels and the pass devices lands on
-  the cell nodes and bitlines, and the rail, now floating, follows through the n-well. At tt the nodes
-  went from 0.12 V to -0.39 V and recovered to -0.27 V before the ramp. The decisions still follow the
-  cells' mismatch (98.9 % of the selected cells enrolled the sign of their pull-down and pull-up
-  offset), but the swing is close to forward bias of the node junctions. This is open: closing the
-  word lines while PASS and the buffers still hold the bitlines, and keeping RAIL_DIS on until the
-  Ramp phase, are the next changes to try.
-- **Bias equivalent of the column bench above the limit.** The column bench finds 28.1 to 35.4 mV at
-  tt for dV = 14.3 mV, a bias gain near 2.2, where a single cell with ideal sources gave 1.17 and the
-  whole-macro enrollment at seed 1 fits about 10 mV for an effective dV of 11.5 mV. The benches differ
-  in the Release edges and loads, which the swing above makes important. The cause is open, and the
-  row stands in `signoff/pending`.
+  RAIL_DIS all fell on one clock edge, the charge of 256 access channels and the pass devices landed
+  on the cell nodes and bitlines, and the rail, then floating, followed through the n-well. At tt the
+  nodes went from 0.12 V to -0.39 V. PRE_N then fell at the start of the ramp, so VDD reached the
+  bitlines while the closed access devices still conducted into the unresolved nodes. The sequencer
+  now has a Close phase (3 clocks) in which only the word lines fall while PASS, the buffers and
+  RAIL_DIS hold, a Float phase (1 clock) in which PASS falls, and RAIL_DIS falls on the edge where
+  PWR_EN rises. PRE_N stays high through the 30-clock Ramp and falls only in each read's PRE clock.
+  With only this reorder (decoder edge still fast) the column bench gave 17.4 to 18.1 mV of bias
+  equivalent at tt, but the nodes still stepped to -0.21 V on the word-line edge itself.
+- **Bias equivalent of the column bench above the limit.** The column bench found 28.1 to 35.4 mV at
+  tt for dV = 14.3 mV, where a single cell with ideal sources gave a bias gain of 1.17. The cause was
+  the release edge above, and the reorder brought the figure to 17.4 to 18.1 mV. The column bench now
+  takes its control edges from the sequencer's phase lengths (`morkey/sequence.py` reads them from
+  the RTL, and `tests/test_sequence.py` checks them against the RTL's own edges in Icarus), and it
+  loads each bus and word line as the whole array does, with one lumped column of scaled pass and
+  access devices for the columns that it does not hold and one decoder for each bias generator.
+- **Flips in row 0 at fs_cold.** After the reorder, with the decoder's fast word-line edge, the two
+  dies flipped 3 and 1 cells at fs_cold (puf bench, schematic array), all four in row 0. A rerun of
+  that deck with the word lines saved showed row 0's nodes stepping to -0.35 V at the close edge,
+  against -0.26 V in row 1, and the fast edge left a stored difference of 4.6 to 5.5 mV that followed
+  the access devices' mismatch (the flipped cells had access pair differences of up to 55 mV). The
+  decoder's slow, current-limited close edge removed them: 0 flips on both dies at fs_cold, with the
+  nodes at +0.09 V at the end of Close in the column bench.
 - **Energy 2 % over the limit.** One unbiased power-up and 16 reads took 130.5 pJ at tt (0.51 pJ/bit):
   3.4 pJ in Reset, 27.7 pJ in Bias (the two buffers draw about 280 uA), 1.5 pJ in Release, 19.3 pJ in
   the Ramp and 78.7 pJ in the 16 reads. A read discharges one bitline of each pair nearly to 0 V in the
   10 ns ACCESS clock, and the switch's ramp reference keeps drawing about 12 uA while PWR_EN is high.
   The row stands in `signoff/pending` until one of these is cut.
-- **Flips at fs_cold and at the hot corners.** In the clean-clone CI run the two dies flipped 26 and
-  21 selected cells at fs_cold, 0 and 4 at ff_hot, 1 and 6 at sf_hot and 0 and 1 at ss_cold, with none
-  at tt. The column bench gives a bias equivalent of only 0.4 to 3.6 mV at ff_hot and sf_hot, so at
-  hot the stored bias hardly moves the decision, which is then made by pull-down subthreshold current
-  in the dead time between Release and the ramp (a risk that the plan names). The fs section makes the pull-ups fast and the pull-downs
-  slow, so the pull-up pair, which counts at 0.2 of the pull-down pair at tt, weighs more there. The
-  row stands in `signoff/pending` until the shift x(c) - x(tt) is measured cell by cell.
+- **Flips at fs_cold and at the hot corners.** In the first clean-clone CI run the two dies flipped
+  26 and 21 selected cells at fs_cold, 0 and 4 at ff_hot, 1 and 6 at sf_hot and 0 and 1 at ss_cold.
+  The column bench gave a bias equivalent of only 0.4 to 3.6 mV at ff_hot and sf_hot, because VDD on
+  the precharged bitlines leaked through the closed access devices into the nodes during the ramp,
+  and the access devices' mismatch entered the decision with a weight that changed sign with
+  temperature. The reordered sequence and the slow close edge are the fix. The puf bench prints each
+  flipped cell with its three pair differences, and the column bench prints the pull-up and access
+  weights at each corner.
+- **Half of the timepoints came from the clock.** The pulse source of the bench clock sets a
+  breakpoint at each of its four corners a period, and each breakpoint cuts the step. A clock of
+  `vdd/2 (1 + tanh(10 sin(wt)))` crosses mid-rail at the same times with 0.35 ns edges and has no
+  corners, and it gave the same 256 reads with 2337 timepoints instead of 4269 (`doc/cpu_budget.md`).
 
 ## Array layout
 
