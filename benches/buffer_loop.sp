@@ -63,6 +63,12 @@ iprobe_b_out xbias.out_b 0 dc 0 ac 1u
 .control
 set num_threads=1
 
+* SUPPLY LEVEL
+* alter takes no deck parameters, so the select and code levels come from the supply.
+op
+let supply = v(vdd)
+set supply_v = "$&supply"
+
 * SEL_BL, CODE 8: A on BIAS_BL, B on BIAS_BLB
 ac dec 40 10k 2g
 let t_a = -v(xbias.out_a)/v(xbias.fb_a)
@@ -91,10 +97,10 @@ meas ac margin_b_both_deg find phase_b when mag_b=0
 set keep_b_both = "$&margin_b_both_deg"
 
 * SEL_BLB, CODE 15: A on BIAS_BLB at the top of its input range
-alter vsel_blb dc={vdd}
-alter vcode0 dc={vdd}
-alter vcode1 dc={vdd}
-alter vcode2 dc={vdd}
+alter vsel_blb dc=$supply_v
+alter vcode0 dc=$supply_v
+alter vcode1 dc=$supply_v
+alter vcode2 dc=$supply_v
 ac dec 40 10k 2g
 let t_a = -v(xbias.out_a)/v(xbias.fb_a)
 let mag_a = db(t_a)

@@ -31,6 +31,19 @@ xinv_wb_n   wr_bl_n WR_BL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122
 xinv_wbb_p  wr_blb_n WR_BLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xinv_wbb_n  wr_blb_n WR_BLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* BUFFER A ENABLE
+* Buffer A runs only in the enrollment passes, so the key read draws B's current alone.
+xany_p1     any_u SEL_BL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xany_p2     sel_any_n SEL_BLB any_u VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xany_n1     sel_any_n SEL_BL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xany_n2     sel_any_n SEL_BLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xena_p1     ena_u bias_en_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xena_p2     en_a sel_any_n ena_u VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xena_n1     en_a bias_en_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xena_n2     en_a sel_any_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv_ena_p  en_a_n en_a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinv_ena_n  en_a_n en_a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * BUFFER ROUTING LOGIC
 * Buses go to the buffers only when no discharge or write is asserted.
 xidle_p1    idle_p1 BUS_DIS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -242,7 +255,11 @@ xvcm_4p vcm_3 VSS in_b VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.
 * a pair of opposed currents at its ends.
 
 * BUFFER A, Vcm + dV
-xa_tail a_tail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.25 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* bias gates switched from pbias, so A draws nothing outside the enrollment passes
+xpa_n   pbias en_a pbias_a VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa_p   pbias en_a_n pbias_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa_off pbias_a en_a VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa_tail a_tail pbias_a VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.25 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xa_in1 a_x in_a a_tail a_tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xa_in2 a_x in_a a_tail a_tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xa_in3 a_x in_a a_tail a_tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -258,12 +275,12 @@ xa_fb6 a_d fb_a a_tail a_tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 p
 xa_load_d1 a_d a_d VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xa_load_x1 a_x a_d VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xa_sink out_a a_x VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xa_source out_a pbias VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xa_source out_a pbias_a VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xa_cc out_a a_z sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xa_rz a_z a_x VSS sky130_fd_pr__res_high_po w=0.35 l=4.0
 xa_rfb out_a fb_a VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xa_off a_x bias_en_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xa_outoff out_a bias_en_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa_off a_x en_a_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa_outoff out_a en_a_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BUFFER B, Vcm
 xb_tail b_tail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.25 ad=5.22 as=5.22 pd=36.58 ps=36.58

@@ -34,6 +34,45 @@ now carries. All figures are from schematic simulations at the corner named.
   caps the step near 2 mV. The bias gain of the cell is about 1.17 (a 16 mV level difference moved
   the flip point by 18.7 mV, single cell, tt), so 14.3 mV still gives a bias equivalent near 16 mV.
 
+- **Bus droop in Close with buffer B on both buses.** With all 16 word lines falling in about
+  12 ns, the channel charge of the access devices (roughly 0.5 pC a side) pulled the buses from
+  134 mV to 14 mV in the key read, because the class-A output of buffer B sources at most its
+  90 uA bias. The cell nodes' common mode shifted by -177 mV over Close against -56 mV in the
+  enrollment passes (close_edge bench, tt, schematic). A word-line edge of about 24 ns in the
+  decoder brought the key read to -50 mV and the enrollment passes to -56 mV.
+- **Class-AB output by a coupled source gate.** We tried a MIM capacitor from x to the source gate,
+  with a 100 kohm resistor to pbias, and half the quiescent source current. The gate sat at VDD
+  while the buffer was off and took several RC times to come down, so the bus from power-down
+  reached only 50 mV after 40 ns of the Bias phase. A switch holding the gate at pbias for the
+  first 40 ns fixed the start, but the loop then rang by 100 mV on the bus and had not settled at
+  the close edge (close_edge bench, tt). The output stage was returned to class A.
+- **Longer output source device for loop gain.** A 48/0.5 source instead of 24/0.25 raised the DC
+  loop gain of B from 37 to 49 dB at sf_hot, but the phase margin with both buses fell to 46 deg
+  (buffer_loop bench, sf_hot). It was not kept.
+- **Buffer A running in the key read.** A was enabled by BIAS_EN alone, so the key read drew about
+  160 uA for a buffer that drives nothing. A is now enabled only when SEL_BL or SEL_BLB is set, and
+  its tail and source gates are switched from pbias with a transmission gate and pulled to VDD when
+  off. The bias generator draws 229 uA in the key read against 391 uA in enrollment (bias_startup
+  bench, tt).
+- **Code-15 step of the loop bench not measuring buffer A.** The step set SEL_BLB and the code bits
+  with `alter ... dc={vdd}` inside the control block, where the deck parameter is not evaluated.
+  With A gated by the selects it read 231 deg at 1.5 GHz, which is a loop with A off. The step now
+  takes the supply level from an operating point and gives 70.1 to 77.1 deg over the five corners.
+- **Stored difference larger than the bus difference.** At the end of Close the cell difference
+  exceeds the settled bus difference by 1.3 % of dV at tt and by 3.8 % at ss_cold (0.50 mV at code 8,
+  1.00 mV at code 15, bias_startup bench, schematic). The error scales with dV and is the same in
+  both enrollment passes, so it scales the bias rather than shifting the window. It is open against
+  the 0.5 mV bias error budget at ss_cold, ff_hot and fs_cold.
+- **Common mode of the key read at the 1.62 V corners.** The load current steps up when the word
+  lines start to fall, and buffer B, carrying both buses, recovers from that droop with an overshoot
+  that is still present when the access devices turn off. The key-read nodes end 6.0 mV (sf_hot)
+  and 7.2 mV (ss_cold) less negative than in enrollment, against a target of 5 mV. A gate RC on the
+  slow current source to soften the step delayed the edge by 18 ns, because the 7 uA reference must
+  charge the 150 fF gate, and was dropped. This is open. The figure is the shift of the nodes'
+  common mode from the bus common mode at the close edge, because the enrollment passes sit dV/2
+  (7 mV at code 8) above the key read by design. In absolute terms the common modes differ by 0.2
+  to 6.4 mV over the five corners.
+
 ## Switch
 
 - **Rail step on preset overshoot.** The gate first went down to 0.35 V and the rail jumped by
@@ -67,6 +106,22 @@ now carries. All figures are from schematic simulations at the corner named.
 - **Time reversal in the Icarus bridge at ss_cold.** A d_cosim delay of 10 ps let Icarus run ahead of
   SPICE time (159 errors in 4.9 us). A 300 ps delay, which stands for the flip-flops' clock-to-output
   time, gives none.
+- **Channel charge of the close edge on the cell nodes.** With every word line falling in 0.25 ns,
+  the access channel charge drove the cell nodes from 0.13 V to -0.34 V (close_edge bench, tt). The
+  driver pull-downs now share a foot, which a mirrored current source discharges when WL_ALL falls,
+  so the 16 word lines fall together and near linearly.
+- **Timer-switched foot too slow at ss_cold.** A first version closed the fast foot switch after a
+  timer of about 60 ns. With a 30 ns edge at tt the 90 to 10 % time was 31.6 ns at ss_cold, longer
+  than Close. The fast switch is now closed by a detector when the foot falls below about one nfet
+  threshold, where the access devices are off, so only the part of the edge that matters is slow.
+  The edge takes 19.7 to 26.2 ns over the five corners.
+- **Word-line step at the start of the close edge.** With the foot at 0 V while WL_ALL was high, the
+  first drivers to turn on dumped their word-line charge onto it, and WL15 fell by 0.25 V in 2 ns.
+  A follower now holds the foot one threshold below VDD while WL_ALL is high.
+- **Unselected word lines in reads.** The shared foot rises by 30 to 40 mV while a selected row
+  falls through the fast switch, and the unselected word lines follow it (decoder with 70 fF
+  loads, tt, ss_cold and ff_hot). This is far below the access threshold. The read edges fall in
+  0.15 to 0.19 ns against 0.25 to 0.33 ns before, and rise in 0.36 to 0.64 ns as before.
 
 ## Whole-macro runs
 
