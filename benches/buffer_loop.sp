@@ -115,6 +115,10 @@ let margins_a[1] = margin_a_code15_deg
 let margins_b = vector(2)
 let margins_b[0] = $keep_b
 let margins_b[1] = $keep_b_both
+* The unwrapped phase can pass -180 deg and read as a margin near 360, so every margin is
+* folded into -180 to 180 deg before the worst is taken.
+let margins_a = margins_a - 360*floor((margins_a + 180)/360)
+let margins_b = margins_b - 360*floor((margins_b + 180)/360)
 let phase_margin_a = vecmin(margins_a)
 let phase_margin_b = vecmin(margins_b)
 let margins = vector(2)

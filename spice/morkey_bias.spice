@@ -249,6 +249,9 @@ xvcm_4p vcm_3 VSS in_b VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.
 * hold the unity-gain frequency, and Rz is set for the phase margin at fs_cold.
 * The 60 uA tail (tt) slews the 0.97 pF Cc at about 60 mV/ns and brings the tail up
 * quickly at ss_cold, so the start from the discharged bus settles within the Bias phase.
+* The output stage runs at about 112 uA (tt), so that B can source the close-edge channel
+* charge of both buses in the key read and still recover before the access devices turn off.
+* A is sized as B so that the two enrollment sides droop alike.
 * Out is held at VSS while off, which matches the discharged bus and avoids a kick
 * through Cc when the select gates open.
 * The feedback runs through a short resistor, so a testbench can break the loop with
@@ -274,8 +277,8 @@ xa_fb5 a_d fb_a a_tail a_tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 p
 xa_fb6 a_d fb_a a_tail a_tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xa_load_d1 a_d a_d VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xa_load_x1 a_x a_d VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xa_sink out_a a_x VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xa_source out_a pbias_a VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xa_sink out_a a_x VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 ad=5.4375 as=5.4375 pd=38.08 ps=38.08
+xa_source out_a pbias_a VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xa_cc out_a a_z sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xa_rz a_z a_x VSS sky130_fd_pr__res_high_po w=0.35 l=4.0
 xa_rfb out_a fb_a VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
@@ -298,8 +301,8 @@ xb_fb5 b_d fb_b b_tail b_tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 p
 xb_fb6 b_d fb_b b_tail b_tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xb_load_d1 b_d b_d VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xb_load_x1 b_x b_d VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xb_sink out_b b_x VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xb_source out_b pbias VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xb_sink out_b b_x VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 ad=5.4375 as=5.4375 pd=38.08 ps=38.08
+xb_source out_b pbias VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xb_cc out_b b_z sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xb_rz b_z b_x VSS sky130_fd_pr__res_high_po w=0.35 l=4.0
 xb_rfb out_b fb_b VSS sky130_fd_pr__res_high_po w=0.35 l=0.5

@@ -227,7 +227,7 @@ xref_d   nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 xref_off nref fast VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * FOOT
-* The slow source sinks about 120 uA at tt, which sets a 20 to 26 ns edge over the corners.
+* The slow source sets an edge of 20 to 26 ns (90 to 10 %) over the corners.
 * The fast switch keeps the foot within 40 mV of VSS while one row falls in a read.
 * While WL_ALL is high a follower holds the foot one body-affected threshold below VDD,
 * where the drivers begin to conduct, so they dump no word-line charge onto it when they

@@ -33,7 +33,6 @@ now carries. All figures are from schematic simulations at the corner named.
   must stay at or above 0.12 V at 1.62 V while Vcm + dV(15) stays at or below 0.18 V at 1.98 V, which
   caps the step near 2 mV. The bias gain of the cell is about 1.17 (a 16 mV level difference moved
   the flip point by 18.7 mV, single cell, tt), so 14.3 mV still gives a bias equivalent near 16 mV.
-
 - **Bus droop in Close with buffer B on both buses.** With all 16 word lines falling in about
   12 ns, the channel charge of the access devices (roughly 0.5 pC a side) pulled the buses from
   134 mV to 14 mV in the key read, because the class-A output of buffer B sources at most its
@@ -52,26 +51,45 @@ now carries. All figures are from schematic simulations at the corner named.
 - **Buffer A running in the key read.** A was enabled by BIAS_EN alone, so the key read drew about
   160 uA for a buffer that drives nothing. A is now enabled only when SEL_BL or SEL_BLB is set, and
   its tail and source gates are switched from pbias with a transmission gate and pulled to VDD when
-  off. The bias generator draws 229 uA in the key read against 391 uA in enrollment (bias_startup
-  bench, tt).
+  off. With the final output stage the bias generator draws 254 uA in the key read against 441 uA
+  in enrollment (bias_startup bench, tt).
 - **Code-15 step of the loop bench not measuring buffer A.** The step set SEL_BLB and the code bits
   with `alter ... dc={vdd}` inside the control block, where the deck parameter is not evaluated.
   With A gated by the selects it read 231 deg at 1.5 GHz, which is a loop with A off. The step now
-  takes the supply level from an operating point and gives 70.1 to 77.1 deg over the five corners.
+  takes the supply level from an operating point.
+- **Phase margin read near 360 deg.** With buffer A's Miller network on the wrong node, the
+  unwrapped phase passed -180 deg and the bench printed 352 to 370 deg, a pass. Every margin is now
+  folded into -180 to 180 deg before the worst is taken, and that case reads -8.5 to 9.6 deg. The
+  design reads 72.1 to 81.7 deg for A and 70.2 to 78.4 deg for B on both buses (buffer_loop bench,
+  five corners, schematic).
 - **Stored difference larger than the bus difference.** At the end of Close the cell difference
-  exceeds the settled bus difference by 1.3 % of dV at tt and by 3.8 % at ss_cold (0.50 mV at code 8,
-  1.00 mV at code 15, bias_startup bench, schematic). The error scales with dV and is the same in
-  both enrollment passes, so it scales the bias rather than shifting the window. It is open against
-  the 0.5 mV bias error budget at ss_cold, ff_hot and fs_cold.
+  exceeds the settled bus difference by 1.3 % of dV at tt and by 3.8 % at ss_cold (0.46 mV at code 8
+  and 0.92 mV at code 15 at ss_cold, bias_startup bench, schematic). The error scales with dV and is
+  the same in both enrollment passes, so it scales the bias rather than shifting the window. It is
+  open against the 0.5 mV bias error budget at code 15 at ss_cold, ff_hot and fs_cold, and at code 8
+  the close_edge bench gives 0.50 mV at ff_hot.
 - **Common mode of the key read at the 1.62 V corners.** The load current steps up when the word
-  lines start to fall, and buffer B, carrying both buses, recovers from that droop with an overshoot
-  that is still present when the access devices turn off. The key-read nodes end 6.0 mV (sf_hot)
-  and 7.2 mV (ss_cold) less negative than in enrollment, against a target of 5 mV. A gate RC on the
-  slow current source to soften the step delayed the edge by 18 ns, because the 7 uA reference must
-  charge the 150 fF gate, and was dropped. This is open. The figure is the shift of the nodes'
-  common mode from the bus common mode at the close edge, because the enrollment passes sit dV/2
-  (7 mV at code 8) above the key read by design. In absolute terms the common modes differ by 0.2
-  to 6.4 mV over the five corners.
+  lines start to fall, and buffer B, carrying both buses, recovered from that droop with an
+  overshoot that was still present when the access devices turned off. With the 24/0.25 source and
+  15/0.5 sink (90 uA) the key-read nodes ended 6.0 mV (sf_hot) and 7.2 mV (ss_cold) less negative
+  than in enrollment, against a target of 5 mV. A gate RC on the decoder's slow current source to
+  soften the step delayed the edge by 18 ns, because the 7 uA reference must charge the 150 fF
+  gate, and was dropped. Output stages 1.5 times wider (36/0.25 source, 22.5/0.5 sink) gave 1.3 to
+  2.7 mV over the five corners, but the bus at the close edge then missed its settled level by
+  1.13 mV at ss_cold (bias_startup bench), over the 1 mV limit. Widening B alone gave 1.5 mV at
+  sf_hot but a stored-difference error of 1.2 mV, because A and B then droop differently in
+  enrollment. Both output stages are now 1.25 times wider (30/0.25 source, 18.75/0.5 sink, about
+  112 uA at tt), which gives 3.6 mV at ss_cold and 3.1 mV at sf_hot with a start-up error of
+  0.92 mV at ss_cold (close_edge and bias_startup benches, schematic).
+- **Common-mode figure of the close bench.** The enrollment passes sit dV/2 (7 mV at code 8) above
+  the key read by design, so the bench compares the shift of the nodes' common mode from the bus
+  common mode at the close edge. It also prints the absolute common modes, which differ by 3.3 to
+  6.5 mV over the five corners.
+- **Energy of the key read above the 35 pJ aimed at.** From the start of Reset to the end of Float
+  the bias generator and the decoder take 48.7 pJ at tt (42.8 and 5.9 pJ, close_edge bench,
+  schematic). Buffer B draws about 180 uA (67 uA tail, 112 uA output stage) and the string and
+  reference about 60 uA for the 10 clocks of Bias, Close and Float. A class-AB output would cut the
+  quiescent part, but the attempt above failed, and this is open.
 
 ## Switch
 
