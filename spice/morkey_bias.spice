@@ -249,7 +249,7 @@ xvcm_4p vcm_3 VSS in_b VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.
 * hold the unity-gain frequency, and Rz is set for the phase margin at fs_cold.
 * The 60 uA tail (tt) slews the 0.97 pF Cc at about 60 mV/ns and brings the tail up
 * quickly at ss_cold, so the start from the discharged bus settles within the Bias phase.
-* The output stage runs at about 112 uA (tt), so that B can source the close-edge channel
+* The output stage runs at about 126 uA (tt), so that B can source the close-edge channel
 * charge of both buses in the key read and still recover before the access devices turn off.
 * A is sized as B so that the two enrollment sides droop alike.
 * Out is held at VSS while off, which matches the discharged bus and avoids a kick

@@ -79,7 +79,7 @@ now carries. All figures are from schematic simulations at the corner named.
   1.13 mV at ss_cold (bias_startup bench), over the 1 mV limit. Widening B alone gave 1.5 mV at
   sf_hot but a stored-difference error of 1.2 mV, because A and B then droop differently in
   enrollment. Both output stages are now 1.25 times wider (30/0.25 source, 18.75/0.5 sink, about
-  112 uA at tt), which gives 3.6 mV at ss_cold and 3.1 mV at sf_hot with a start-up error of
+  126 uA at tt), which gives 3.6 mV at ss_cold and 3.1 mV at sf_hot with a start-up error of
   0.92 mV at ss_cold (close_edge and bias_startup benches, schematic).
 - **Common-mode figure of the close bench.** The enrollment passes sit dV/2 (7 mV at code 8) above
   the key read by design, so the bench compares the shift of the nodes' common mode from the bus
@@ -87,7 +87,7 @@ now carries. All figures are from schematic simulations at the corner named.
   6.5 mV over the five corners.
 - **Energy of the key read above the 35 pJ aimed at.** From the start of Reset to the end of Float
   the bias generator and the decoder take 48.7 pJ at tt (42.8 and 5.9 pJ, close_edge bench,
-  schematic). Buffer B draws about 180 uA (67 uA tail, 112 uA output stage) and the string and
+  schematic). Buffer B draws about 187 uA (61 uA tail, 126 uA output stage) and the string and
   reference about 60 uA for the 10 clocks of Bias, Close and Float. A class-AB output would cut the
   quiescent part, but the attempt above failed, and this is open.
 
