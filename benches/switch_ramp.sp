@@ -3,11 +3,11 @@ Morkey header switch ramp, whole array and one column's share
 * Every control is a source with 200 ps edges behind a poly resistor of about 2 kohm.
 vsupply vdd_bench 0 {vdd}
 vpwr_en pwr_en_src 0 pwl(0 0 30n 0 30.2n {vdd})
-vrail_dis rail_dis_src 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
+vrail_dis rail_dis_src 0 pwl(0 {vdd} 30n {vdd} 30.2n 0)
 vpass pass_src 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
-vpre_n pre_n_src 0 pwl(0 {vdd} 30n {vdd} 30.2n 0 440n 0 440.2n {vdd} 460n {vdd} 460.2n 0)
-vsae sae_src 0 pwl(0 0 450n 0 450.2n {vdd} 460n {vdd} 460.2n 0)
-vwl wl_src 0 pwl(0 0 440n 0 440.2n {vdd} 460n {vdd} 460.2n 0)
+vpre_n pre_n_src 0 pwl(0 {vdd} 330n {vdd} 330.2n 0 340n 0 340.2n {vdd} 360n {vdd} 360.2n 0)
+vsae sae_src 0 pwl(0 0 350n 0 350.2n {vdd} 360n {vdd} 360.2n 0)
+vwl wl_src 0 pwl(0 0 340n 0 340.2n {vdd} 360n {vdd} 360.2n 0)
 vbus_dis bus_dis_src 0 {vdd}
 xr_pwr_en_a pwr_en_src pwr_en_a 0 sky130_fd_pr__res_high_po w=0.35 l=1
 xr_pwr_en_c pwr_en_src pwr_en_c 0 sky130_fd_pr__res_high_po w=0.35 l=1
@@ -164,8 +164,8 @@ xbus_blb_c bias_blb_c bus_dis 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 
 .control
 set num_threads=1
-save v(vdd_bench) v(rail_a) v(rail_c) v(pwr_en_a) v(pwr_en_c) v(bl0) v(blb0) v(bl1) v(blb1) v(dout0) v(dout1) v(sae) v(pre_n) v(wl0) v(xswitch_a.gate) v(xswitch_c.gate) v(bl_c) v(blb_c) v(dout_c)
-tran 0.5n 470n
+save v(vdd_bench) v(rail_a) v(rail_c) v(pwr_en_a) v(pwr_en_c) v(bl0) v(blb0) v(bl1) v(blb1) v(dout0) v(dout1) v(sae) v(pre_n) v(wl0) v(xswitch_a.gate) v(xswitch_c.gate) v(xswitch_a.off) v(bl_c) v(blb_c) v(dout_c)
+tran 0.5n 370n
 let supply = v(vdd_bench)[0]
 let level10 = 0.1*supply
 let level50 = 0.5*supply
@@ -175,7 +175,7 @@ meas tran ramp_array trig v(rail_a) val=$&level10 rise=1 targ v(rail_a) val=$&le
 meas tran ramp_column trig v(rail_c) val=$&level10 rise=1 targ v(rail_c) val=$&level90 rise=1
 meas tran rise95_array trig v(pwr_en_a) val=$&level50 rise=1 targ v(rail_a) val=$&level95 rise=1
 meas tran rise95_column trig v(pwr_en_c) val=$&level50 rise=1 targ v(rail_c) val=$&level95 rise=1
-meas tran rail_read_min min v(rail_a) from=430n to=460n
+meas tran rail_read_min min v(rail_a) from=330n to=360n
 let ramp_array_ns = ramp_array*1e9
 let ramp_column_ns = ramp_column*1e9
 let rise95_ns = rise95_array*1e9

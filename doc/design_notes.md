@@ -44,6 +44,18 @@ now carries. All figures are from schematic simulations at the corner named.
 - **Negative leakage figure at ff_hot.** The idle controls started at 0 V and stepped at 1 ns, so
   the sense amplifier tail floated and coupled into the bitlines. The bench holds the idle levels
   from time zero.
+- **Ramp reference on through the whole readout.** The reference and the starved gate drive
+  ran for as long as PWR_EN was high, and the switch drew 10.2 uA from 220 to 330 ns, after the
+  ramp (switch_ramp deck with the switch on its own supply, tt). A second, weak copy of the header
+  (0.42/1 against a 0.42/1 sink of the reference) now fires once the gate is about 0.4 V past the
+  header's turn-on level, which happens only after the rail has settled. A latch then opens the
+  reference and a 0.42/1 nfet holds the gate at VSS. The latch fires at 164 ns at tt, 218 ns at
+  ss_cold and 130 ns at ff_hot, each after the rail has reached 95 %, and the switch then draws
+  only leakage. Over the 16 reads of `benches/read_energy.sp` its mean supply current is -4 nA at
+  tt and ss_cold, which is zero within what that deck resolves.
+- **Ramp 8 % slower with the reference switch in series.** The second pfet that opens the
+  reference cut its current, and the rail 10 to 90 % time went from 75.4 to 81.4 ns at tt. Both
+  series pfets are now 2/0.5, which gives 75.5 ns.
 
 ## Column
 
@@ -54,6 +66,28 @@ now carries. All figures are from schematic simulations at the corner named.
   are 4/0.5 um, giving 6.4 mV (30 samples at tt).
 - **Bitlines coupled above VDD** by 0.12 V at tt when PRE_N rises. Smaller precharge devices reduced
   it. What remains is harmless.
+- **Read energy of 0.27 pJ a column a read.** A single-column deck at tt (16 cells, data that
+  toggles every read) gave 0.20 pJ a read in the sense amplifier, 0.066 pJ in the precharge and
+  0.037 pJ in the output latch, so the 4/0.5 latch nodes took three quarters of it. The amplifier
+  is now 2/0.5 throughout with a starved tail, and the output latch and driver are minimum size.
+  The same deck gives 0.094, 0.059 and 0.013 pJ, and the whole-array deck
+  `benches/read_energy.sp` gives 46.6 pJ in the 16 columns for 16 reads at tt (one die, seed 1),
+  and 36.9, 59.9, 36.7 and 58.7 pJ at ss_cold, ff_hot, sf_hot and fs_cold.
+- **Smaller latch devices raised the offset.** With the 4/0.15 tail, a 2/0.5 nfet and 1/0.5 pfet
+  latch gave 11.8 mV sigma, and the 1/0.5 pfet alone 8.3 mV. With the bitlines at VDD the input
+  pair runs at a large overdrive and low gm/Id, so the latch mismatch reaches the input with
+  gain. A 0.42/2 tail starves the pair to near threshold, which took the 4/0.5 sizes from 6.8 to
+  5.3 mV and lets 2/0.5 devices reach 7.6 mV. Each figure is from 30 columns in one deck on the
+  kit's mismatch section at tt (seed 1), read with a staircase of +/-30 mV in 2 mV steps up and
+  down (1 mV for the 6.8 and 7.6 mV figures). The flip points up and down agree within one step,
+  and a column without mismatch reads +/-1 mV correctly from both initial states.
+- **Slower decision with the starved tail.** SAE to DOUT takes 1.9 ns at tt and 2.6 ns at ss_cold
+  (single-column deck, full bitline split), against 0.6 and 0.9 ns before. DOUT is taken at the
+  end of the 10 ns SENSE clock, so this is kept.
+- **Bitlines kicked above VDD at SAE.** The bitline that stays precharged peaks 0.16 V above VDD
+  at tt and 0.20 V at ff_hot on the SAE edge (0.13 V at tt with the first sizes, single-column
+  deck). This stays well short of forward bias of the precharge devices' drains and is left as it
+  is.
 
 ## Sequencer and decoder
 
