@@ -49,10 +49,11 @@ now carries. All figures are from schematic simulations at the corner named.
   ramp (switch_ramp deck with the switch on its own supply, tt). A second, weak copy of the header
   (0.42/1 against a 0.42/1 sink of the reference) now fires once the gate is about 0.4 V past the
   header's turn-on level, which happens only after the rail has settled. A latch then opens the
-  reference and a 0.42/1 nfet holds the gate at VSS. The latch fires at 164 ns at tt, 218 ns at
-  ss_cold and 130 ns at ff_hot, each after the rail has reached 95 %, and the switch then draws
-  only leakage. Over the 16 reads of `benches/read_energy.sp` its mean supply current is -4 nA at
-  tt and ss_cold, which is zero within what that deck resolves.
+  reference and a 0.42/1 nfet holds the gate at VSS. With PWR_EN rising at 30 ns, the latch fires
+  at 164 ns at tt, 218 ns at ss_cold and 130 ns at ff_hot, each after the rail has reached 95 %,
+  and the switch then draws only leakage. Over the 16 reads of `benches/read_energy.sp` its mean
+  supply current is -4 nA at tt and ss_cold, 26 nA at ff_hot, 15 nA at sf_hot and -28 nA at
+  fs_cold, where a negative mean is current into the switch supply.
 - **Ramp 8 % slower with the reference switch in series.** The second pfet that opens the
   reference cut its current, and the rail 10 to 90 % time went from 75.4 to 81.4 ns at tt. Both
   series pfets are now 2/0.5, which gives 75.5 ns.
@@ -72,7 +73,9 @@ now carries. All figures are from schematic simulations at the corner named.
   is now 2/0.5 throughout with a starved tail, and the output latch and driver are minimum size.
   The same deck gives 0.094, 0.059 and 0.013 pJ, and the whole-array deck
   `benches/read_energy.sp` gives 46.6 pJ in the 16 columns for 16 reads at tt (one die, seed 1),
-  and 36.9, 59.9, 36.7 and 58.7 pJ at ss_cold, ff_hot, sf_hot and fs_cold.
+  and 36.9, 59.9, 36.7 and 58.7 pJ at ss_cold, ff_hot, sf_hot and fs_cold. The puf bench at tt
+  on one die (seed 1, run outside signoff, with the sequencer that still precharges during a
+  40-clock ramp) gives 0.412 pJ/bit against 0.533 before, with no pattern errors and no flips.
 - **Smaller latch devices raised the offset.** With the 4/0.15 tail, a 2/0.5 nfet and 1/0.5 pfet
   latch gave 11.8 mV sigma, and the 1/0.5 pfet alone 8.3 mV. With the bitlines at VDD the input
   pair runs at a large overdrive and low gm/Id, so the latch mismatch reaches the input with
