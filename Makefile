@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS := ngspice iverilog vvp signoff
 
-.PHONY: all setup tools rtl netlists layout test enroll signoff clean
+.PHONY: all setup tools rtl netlists layout test enroll signoff crossings clean
 
 all: rtl netlists layout
 
@@ -45,6 +45,18 @@ enroll: setup all
 
 test: setup all
 	$(PYTHON) -m pytest -q tests
+
+# Each block's shortest bench at the crossings of the ranges that CI's corners leave out. Runs
+# outside CI, one bench and one corner at a time; the logs go to build/crossings/.
+CROSSING_BENCHES := switch_ramp leakage buffer_loop bias_startup close_edge bias_equivalent
+CROSSING_CORNERS := ss_cold_low_rc ff_hot_low_vdd_high_rc sf_cold_high_vdd fs_hot_low_vdd
+
+crossings: all
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  signoff sim crossings/morkey_crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 \
+	    || { echo "$$bench at $$corner failed"; exit 1; }; \
+	  head -n 1 build/crossings/$$bench.$$corner.log; done; done
 
 signoff: all
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done

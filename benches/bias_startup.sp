@@ -53,7 +53,7 @@ xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 .save v(xarray.xcell_0_0.q) v(xarray.xcell_0_0.qb) v(xarray.xcell_0_15.q) v(xarray.xcell_0_15.qb) v(xarray.xcell_15_0.q) v(xarray.xcell_15_0.qb) v(xarray.xcell_15_15.q) v(xarray.xcell_15_15.qb) v(bias_bl) v(bias_blb) i(vdd)
 
 * SEL BL
-* bus levels at the close edge and settled, cell levels at the end of Close
+* bus levels at the close edge and settled, and the cells' stored difference at the end of Close
 .meas tran bias_bl_sel_bl find v(bias_bl) at=120n
 .meas tran bias_bl_sel_bl_settled find v(bias_bl) at=255n
 .meas tran bias_blb_sel_bl find v(bias_blb) at=120n
@@ -66,10 +66,11 @@ xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 .meas tran qb_15_0_sel_bl find v(xarray.xcell_15_0.qb) at=150n
 .meas tran q_15_15_sel_bl find v(xarray.xcell_15_15.q) at=150n
 .meas tran qb_15_15_sel_bl find v(xarray.xcell_15_15.qb) at=150n
-.meas tran err_sel_bl_mv param='1000*max(abs(bias_bl_sel_bl-bias_bl_sel_bl_settled), max(abs(bias_blb_sel_bl-bias_blb_sel_bl_settled), max(abs(q_0_0_sel_bl-qb_0_0_sel_bl-bias_bl_sel_bl_settled+bias_blb_sel_bl_settled), max(abs(q_0_15_sel_bl-qb_0_15_sel_bl-bias_bl_sel_bl_settled+bias_blb_sel_bl_settled), max(abs(q_15_0_sel_bl-qb_15_0_sel_bl-bias_bl_sel_bl_settled+bias_blb_sel_bl_settled), abs(q_15_15_sel_bl-qb_15_15_sel_bl-bias_bl_sel_bl_settled+bias_blb_sel_bl_settled))))))'
+.meas tran err_sel_bl_mv param='1000*max(abs(bias_bl_sel_bl-bias_bl_sel_bl_settled), abs(bias_blb_sel_bl-bias_blb_sel_bl_settled))'
+.meas tran stored_sel_bl_mv param='1000*max(max(abs(q_0_0_sel_bl-qb_0_0_sel_bl-bias_bl_sel_bl_settled+bias_blb_sel_bl_settled), abs(q_0_15_sel_bl-qb_0_15_sel_bl-bias_bl_sel_bl_settled+bias_blb_sel_bl_settled)), max(abs(q_15_0_sel_bl-qb_15_0_sel_bl-bias_bl_sel_bl_settled+bias_blb_sel_bl_settled), abs(q_15_15_sel_bl-qb_15_15_sel_bl-bias_bl_sel_bl_settled+bias_blb_sel_bl_settled)))'
 
 * SEL BLB
-* bus levels at the close edge and settled, cell levels at the end of Close
+* bus levels at the close edge and settled, and the cells' stored difference at the end of Close
 .meas tran bias_bl_sel_blb find v(bias_bl) at=380n
 .meas tran bias_bl_sel_blb_settled find v(bias_bl) at=515n
 .meas tran bias_blb_sel_blb find v(bias_blb) at=380n
@@ -82,10 +83,11 @@ xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 .meas tran qb_15_0_sel_blb find v(xarray.xcell_15_0.qb) at=410n
 .meas tran q_15_15_sel_blb find v(xarray.xcell_15_15.q) at=410n
 .meas tran qb_15_15_sel_blb find v(xarray.xcell_15_15.qb) at=410n
-.meas tran err_sel_blb_mv param='1000*max(abs(bias_bl_sel_blb-bias_bl_sel_blb_settled), max(abs(bias_blb_sel_blb-bias_blb_sel_blb_settled), max(abs(q_0_0_sel_blb-qb_0_0_sel_blb-bias_bl_sel_blb_settled+bias_blb_sel_blb_settled), max(abs(q_0_15_sel_blb-qb_0_15_sel_blb-bias_bl_sel_blb_settled+bias_blb_sel_blb_settled), max(abs(q_15_0_sel_blb-qb_15_0_sel_blb-bias_bl_sel_blb_settled+bias_blb_sel_blb_settled), abs(q_15_15_sel_blb-qb_15_15_sel_blb-bias_bl_sel_blb_settled+bias_blb_sel_blb_settled))))))'
+.meas tran err_sel_blb_mv param='1000*max(abs(bias_bl_sel_blb-bias_bl_sel_blb_settled), abs(bias_blb_sel_blb-bias_blb_sel_blb_settled))'
+.meas tran stored_sel_blb_mv param='1000*max(max(abs(q_0_0_sel_blb-qb_0_0_sel_blb-bias_bl_sel_blb_settled+bias_blb_sel_blb_settled), abs(q_0_15_sel_blb-qb_0_15_sel_blb-bias_bl_sel_blb_settled+bias_blb_sel_blb_settled)), max(abs(q_15_0_sel_blb-qb_15_0_sel_blb-bias_bl_sel_blb_settled+bias_blb_sel_blb_settled), abs(q_15_15_sel_blb-qb_15_15_sel_blb-bias_bl_sel_blb_settled+bias_blb_sel_blb_settled)))'
 
 * UNBIASED
-* bus levels at the close edge and settled, cell levels at the end of Close
+* bus levels at the close edge and settled, and the cells' stored difference at the end of Close
 .meas tran bias_bl_unbiased find v(bias_bl) at=640n
 .meas tran bias_bl_unbiased_settled find v(bias_bl) at=775n
 .meas tran bias_blb_unbiased find v(bias_blb) at=640n
@@ -98,10 +100,11 @@ xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 .meas tran qb_15_0_unbiased find v(xarray.xcell_15_0.qb) at=670n
 .meas tran q_15_15_unbiased find v(xarray.xcell_15_15.q) at=670n
 .meas tran qb_15_15_unbiased find v(xarray.xcell_15_15.qb) at=670n
-.meas tran err_unbiased_mv param='1000*max(abs(bias_bl_unbiased-bias_bl_unbiased_settled), max(abs(bias_blb_unbiased-bias_blb_unbiased_settled), max(abs(q_0_0_unbiased-qb_0_0_unbiased-bias_bl_unbiased_settled+bias_blb_unbiased_settled), max(abs(q_0_15_unbiased-qb_0_15_unbiased-bias_bl_unbiased_settled+bias_blb_unbiased_settled), max(abs(q_15_0_unbiased-qb_15_0_unbiased-bias_bl_unbiased_settled+bias_blb_unbiased_settled), abs(q_15_15_unbiased-qb_15_15_unbiased-bias_bl_unbiased_settled+bias_blb_unbiased_settled))))))'
+.meas tran err_unbiased_mv param='1000*max(abs(bias_bl_unbiased-bias_bl_unbiased_settled), abs(bias_blb_unbiased-bias_blb_unbiased_settled))'
+.meas tran stored_unbiased_mv param='1000*max(max(abs(q_0_0_unbiased-qb_0_0_unbiased-bias_bl_unbiased_settled+bias_blb_unbiased_settled), abs(q_0_15_unbiased-qb_0_15_unbiased-bias_bl_unbiased_settled+bias_blb_unbiased_settled)), max(abs(q_15_0_unbiased-qb_15_0_unbiased-bias_bl_unbiased_settled+bias_blb_unbiased_settled), abs(q_15_15_unbiased-qb_15_15_unbiased-bias_bl_unbiased_settled+bias_blb_unbiased_settled)))'
 
 * CODE15
-* bus levels at the close edge and settled, cell levels at the end of Close
+* bus levels at the close edge and settled, and the cells' stored difference at the end of Close
 .meas tran bias_bl_code15 find v(bias_bl) at=900n
 .meas tran bias_bl_code15_settled find v(bias_bl) at=1035n
 .meas tran bias_blb_code15 find v(bias_blb) at=900n
@@ -114,10 +117,15 @@ xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 .meas tran qb_15_0_code15 find v(xarray.xcell_15_0.qb) at=930n
 .meas tran q_15_15_code15 find v(xarray.xcell_15_15.q) at=930n
 .meas tran qb_15_15_code15 find v(xarray.xcell_15_15.qb) at=930n
-.meas tran err_code15_mv param='1000*max(abs(bias_bl_code15-bias_bl_code15_settled), max(abs(bias_blb_code15-bias_blb_code15_settled), max(abs(q_0_0_code15-qb_0_0_code15-bias_bl_code15_settled+bias_blb_code15_settled), max(abs(q_0_15_code15-qb_0_15_code15-bias_bl_code15_settled+bias_blb_code15_settled), max(abs(q_15_0_code15-qb_15_0_code15-bias_bl_code15_settled+bias_blb_code15_settled), abs(q_15_15_code15-qb_15_15_code15-bias_bl_code15_settled+bias_blb_code15_settled))))))'
+.meas tran err_code15_mv param='1000*max(abs(bias_bl_code15-bias_bl_code15_settled), abs(bias_blb_code15-bias_blb_code15_settled))'
+.meas tran stored_code15_mv param='1000*max(max(abs(q_0_0_code15-qb_0_0_code15-bias_bl_code15_settled+bias_blb_code15_settled), abs(q_0_15_code15-qb_0_15_code15-bias_bl_code15_settled+bias_blb_code15_settled)), max(abs(q_15_0_code15-qb_15_0_code15-bias_bl_code15_settled+bias_blb_code15_settled), abs(q_15_15_code15-qb_15_15_code15-bias_bl_code15_settled+bias_blb_code15_settled)))'
 
-* ERROR
+* ERRORS
+* error_mv is the bitline bias error at word-line close. stored_error_mv is how far the cells'
+* stored difference stands from the settled bus difference, which the layout of the drawn
+* array adds to.
 .meas tran error_mv param='max(err_sel_bl_mv, max(err_sel_blb_mv, max(err_unbiased_mv, err_code15_mv)))'
+.meas tran stored_error_mv param='max(stored_sel_bl_mv, max(stored_sel_blb_mv, max(stored_unbiased_mv, stored_code15_mv)))'
 
 * SUPPLY CURRENT
 .meas tran bias_supply avg i(vdd) from=100n to=115n
