@@ -10,6 +10,12 @@ now carries. All figures are from schematic simulations at the corner named.
   kT/C noise for the edge cells. The pull-ups went to 0.42/1.5 um, which gives 3.8 fF and also
   lowers their mismatch and their weight in the decision.
 
+- **Cell offset sigma at the floor of the window.** With 0.5/0.25 um pull-downs the cell offset
+  sigma was 35 to 36 mV, and the review's case R16 showed that the window, the corner shift and the
+  noise do not close together there. The pull-downs are now 0.5/0.2 um, which gives 44.4 and
+  45.7 mV on the two dies (puf bench at tt, extracted array) and lowers the relative weight of the
+  pull-up and access pairs. The efficiency rose from 0.60 and 0.65 to 0.72 and 0.75.
+
 ## Bias generator
 
 - **Start-up overshoot.** The floating buffer output (0.4 V) was snapped onto the discharged bus
@@ -252,6 +258,19 @@ now carries. All figures are from schematic simulations at the corner named.
   `vdd/2 (1 + tanh(10 sin(wt)))` crosses mid-rail at the same times with 0.35 ns edges and has no
   corners, and it gave the same 256 reads with 2337 timepoints instead of 4269 (`doc/cpu_budget.md`).
 
+- **Stored difference set by the layout.** On the extracted array the bias start-up bench found the
+  cells at the four corners of the array storing 1.2 to 1.6 mV more or less difference than the
+  buses held (tt), with the sign set by the column's parity, where the schematic array gave
+  0.05 mV. The drawn cell's q and qb cross the axis on different layers, and odd columns are
+  mirrored, so the word-line edge at close couples into the two nodes unequally and the error
+  alternates from column to column. The bias start-up row (1 mV) is the bitline bias error at
+  word-line close and is held to the bitline levels, as it was when it was first met. The cells'
+  stored difference is printed apart as `stored_error_mv`, and the layout fix stands in
+  `signoff/pending` (`array_node_symmetry`).
+- **Extracted array slower to simulate.** The extracted array carries 5993 coupling capacitors. The
+  same power-up took 187 s of CPU on the extracted array against 156 s on the schematic, for about
+  the same iterations (13298 and 13700), so an iteration costs about 20 % more.
+
 ## Array layout
 
 The array is drawn by `tools/draw_array.py` (`make layout` writes `build/gds/morkey_array.gds`),
@@ -330,12 +349,12 @@ checked for all 1568 devices of the current layout:
 | nfet, gate `WLR`, source and drain `BLC` and `xcell_R_C_q` | `xcell_R_C.xax_q` (`BLBC` and `_qb` for `xax_qb`) |
 | nfet, gate PASS, source and drain `BLC` and BIAS_BL | `xpass_C.xpass_bl` (`BLBC` and BIAS_BLB for `xpass_blb`) |
 
-Source and drain are in either order. For example, `X5 xcell_0_0_q xcell_0_0_qb VSS VSS` is
-`xcell_0_0.xpd_q`, `X854 VSS xcell_3_5_q xcell_3_5_qb VSS` is `xcell_3_5.xpd_qb` and
-`X892 xcell_7_7_qb WL7 BLB7 VSS` is `xcell_7_7.xax_qb`. In the macro the drawn mismatch of the
-first is `@m.xmacro.xarray.x5.msky130_fd_pr__nfet_01v8[delvto]` (ngspice at tt_mm, seed 1, printed
-it for `xarray.x5` in a deck of the array alone). Because the numbers change with the layout, a
-reader must build the map from the netlist of the same run.
+Source and drain are in either order. With the 0.5/0.25 um pull-downs of the first drawing,
+`X5 xcell_0_0_q xcell_0_0_qb VSS VSS` was `xcell_0_0.xpd_q`. After the pull-downs went to
+0.5/0.2 um the same device is `X1098`, so the numbers change with the layout. The puf bench
+therefore builds the map from the netlist of its own run (`morkey/kit.py`), refuses an array in
+which a device is missing or doubled, and reads the drawn mismatch of each device as
+`@m.xmacro.xarray.xN.msky130_fd_pr__nfet_01v8[delvto]`.
 
 ### Failures met
 
