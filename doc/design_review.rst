@@ -27,9 +27,11 @@ that covers it. Where the part that covers a case is not built yet, the case sta
    * - R2
      - kT/C sampled on each cell node when the word lines close dominates the decision noise.
      - high
-     - Cell node capacitance of 3.5 fF or more. The drawn cell has 3.8 fF (single-cell .ac at tt).
-     - The model, which prints both noise parts and the smallest margin in noise sigmas, is not built
-       yet (pending).
+     - Cell node capacitance of 3.5 fF or more. The schematic cell has 3.8 fF (single-cell .ac at tt),
+       the extracted array 4.73 fF.
+     - The extracted array's node capacitance is a project row of ``morkey_array.toml`` (at least
+       3.5 fF, 4.73 fF at tt). The model, which prints both noise parts and the smallest margin in
+       noise sigmas, is not built yet (pending).
    * - R3
      - With each side driven by its own buffer, the window is centred on the buffers' offset
        difference, which skews the ones and costs margin.
@@ -44,14 +46,15 @@ that covers it. Where the part that covers a case is not built yet, the case sta
    * - R4
      - A pull-up weight that moves between the skewed corners spreads x(c) - x(tt) and flips cells.
      - high
-     - Long, weak pull-ups (0.42/1.5 um). A forced offset on a pull-up gate counts at 0.2 of the
-       same offset on a pull-down gate at tt.
-     - The flips row at sf_hot and fs_cold. The model's spread of x(c) - x(tt) is pending with the model.
+     - Long, weak pull-ups (0.42/1.5 um). The column bench puts the pull-up weight at 0.09 to 0.34
+       and the access weight at -0.075 to -0.1 over the five corners.
+     - The flips row at every corner. ``bias_equivalent`` prints ``pullup_weight`` and
+       ``access_weight``. The model's spread of x(c) - x(tt) is pending with the model.
    * - R5
      - The kit scales nfet mismatch with geometry, so a small pull-down pair alone overshoots the
        efficiency limit.
      - medium-high
-     - Pull-downs of 0.5/0.25 um, sized from the kit's expressions for 25 mV a device.
+     - Pull-downs sized from the kit's expressions, now 0.5/0.2 um for 31.6 mV a device (R16).
      - ``tests/test_kit.py`` prints the delvto spread of each device type over the array and the cell
        offset sigma. ``puf`` prints ``cell_offset_sigma_mv``.
    * - R6
@@ -80,7 +83,11 @@ that covers it. Where the part that covers a case is not built yet, the case sta
      - Writing and reading the pattern row by row cannot catch a stuck address bit.
      - low
      - All 16 rows are written, then all 16 read.
-     - The pattern rows. A planted decoder fault, tried once outside CI, is not run yet.
+     - The pattern rows. The decoder fault ``tests/faults/decoder_a1_inverter.patch`` (the A1
+       inverter on A0) was tried once outside CI with ``signoff sim signoff/morkey.toml puf --corner
+       tt`` in a patched copy. The first die gave 119 pattern errors and 8 flips, so the pattern
+       rows catch it. The second die's run was stopped when the machine ran out of memory and gave
+       no figures.
    * - R11
      - A cell offset sigma at the 27 mV floor leaves about 4 % of dies with fewer than 128
        selected cells at a 16 mV window.
@@ -105,21 +112,24 @@ that covers it. Where the part that covers a case is not built yet, the case sta
        made in the decoder, and the buffers source the charge. PASS falls one clock later (Float),
        and precharge waits for the end of the ramp.
      - ``close_edge`` prints the lowest node and the common-mode difference between the passes on
-       the whole array (project rows ``close_node_min_v`` and ``common_mode_difference``).
-       ``bias_equivalent`` loads each bus and word line as the whole array does and prints
-       ``close_node_min_v`` (project row ``close_node_min``). ``puf`` prints the common mode at the
-       end of Close in both enrollment passes and the key read.
+       the whole array (project rows ``close_node_min`` and ``close_common_mode``; the second is
+       5.33 mV at sf_hot against 5 mV and stands in ``signoff/pending``). ``bias_equivalent`` loads
+       each bus and word line as the whole array does and prints ``close_node_min_v`` (project row
+       ``column_close_node_min``). ``puf`` prints the common mode at the end of Close in both
+       enrollment passes and the key read.
    * - R14
      - The CPU budget cannot hold the whole-macro cost of about 26 CPU-min a puf run.
      - high
      - KLU, a clock without corners, a 30-clock Ramp and a 3-clock margin after DONE bring a puf
-       run to about 12 CPU-min (counts in ``doc/cpu_budget.md``).
+       run to 13.4 to 15.1 CPU-min on the extracted array, and the whole sign-off to 192 CPU-min
+       (counts in ``doc/cpu_budget.md``).
      - ``.ci/run`` prints the CPU minutes of each configuration and their sum. ``puf`` prints
        ngspice's timepoints, iterations and CPU seconds of both decks.
    * - R15
      - The bias equivalent at sf_hot sat less than one bisection step above its 10 mV floor.
      - medium
-     - The reordered sequence keeps the stored bias at the hot corners. The default code stays 8.
+     - The reordered sequence keeps the stored bias at the hot corners. The default code stays 8,
+       which gives 13.1 to 20.9 mV at the five corners and 12.9 to 21.9 mV at the crossings.
      - ``bias_equivalent`` at every corner, and at the crossings of ``make crossings``.
    * - R16
      - The window, the corner shift, the noise and e do not close together at a cell offset sigma

@@ -38,16 +38,26 @@ One puf run is an enrollment deck at tt (two power-ups, 32 reads) and a corner d
 | enrollment | 4909 to 4947 | 28814 to 28985 | 316 to 325 |
 | corner, tt | 8188 to 8268 | 45729 to 45869 | 437 |
 
-That is 12.7 CPU-min a puf run before the margin cut.
+That is 12.7 CPU-min a puf run before the margin cut. The clean-clone `.ci/run` of 20b2a05, with
+the extracted array and eight decks at a time on 8 cores, gave 324 to 381 CPU s for the enrollment
+deck and 456 to 556 CPU s for the corner deck, 13.4 to 15.1 CPU-min a puf run. The extracted array
+costs about 20 % more an iteration than the schematic one (`doc/design_notes.md`).
+
+## Whole CI run
+
+The clean-clone `.ci/run` of 20b2a05 took 192.4 CPU-min of sign-off in 31.9 minutes on 8 cores:
+191.9 CPU-min for `signoff/morkey.toml` and 0.5 CPU-min for `signoff/morkey_array.toml`, after 1.3
+minutes of tests. Each whole-macro ngspice process holds 2.2 GB and the block benches 1.5 to
+2.3 GB, so eight at once take about 18 GB of the machine's 23.
 
 ## Budget by bench
 
 | Bench | Runs in CI | Budget a run | Total |
 |---|---|---|---|
-| puf | 5 corners x 2 dies | 12 CPU-min | 120 CPU-min |
-| bias_equivalent | 5 corners | 6 CPU-min | 30 CPU-min |
+| puf | 5 corners x 2 dies | 15 CPU-min | 150 CPU-min |
+| bias_equivalent | 5 corners | 7 CPU-min | 35 CPU-min |
 | close_edge | 5 corners | 2 CPU-min | 10 CPU-min |
 | leakage, buffer_loop, bias_startup, switch_ramp | 16 | under 1 CPU-min | 11 CPU-min |
 | buffer_loop under the Miller fault | 5 corners | under 1 CPU-min | 3 CPU-min |
-| drawn array (DRC, LVS, extraction, node capacitance, pass-width fault) | 1 | | 15 CPU-min |
+| drawn array (DRC, LVS, extraction, node capacitance, pass-width fault) | 1 | | 1 CPU-min |
 | tests | 1 | | 2 CPU-min |

@@ -271,6 +271,37 @@ now carries. All figures are from schematic simulations at the corner named.
   same power-up took 187 s of CPU on the extracted array against 156 s on the schematic, for about
   the same iterations (13298 and 13700), so an iteration costs about 20 % more.
 
+## Crossings
+
+Each block's shortest bench ran once at the four crossings of the specification's ranges that the
+CI corners leave out (`make crossings`, `crossings/morkey_crossings.toml`, one `signoff sim` a bench
+and corner, extracted array with the other blocks as schematics). The crossings are ss at -40 C and
+1.62 V with low resistors and capacitors (ss_cold_low_rc), ff at 105 C and 1.62 V with high ones
+(ff_hot_low_vdd_high_rc), sf at -40 C and 1.98 V (sf_cold_high_vdd) and fs at 105 C and 1.62 V
+(fs_hot_low_vdd).
+
+| Figure | ss_cold_low_rc | ff_hot_low_vdd_high_rc | sf_cold_high_vdd | fs_hot_low_vdd |
+|---|---|---|---|---|
+| Bias equivalent (mV) | 17.88 | 14.62 to 15.12 | 21.62 to 21.88 | 12.88 |
+| Pull-up, access weight | 0.35, -0.075 | 0.075, 0.075 | 0.40, -0.075 | 0.025, -0.087 |
+| Lowest node through Close, column bench (V) | 0.066 | 0.052 | 0.104 | 0.056 |
+| Lowest node through Close, whole array (V) | 0.046 | 0.034 | 0.083 | 0.036 |
+| Common-mode difference at the end of Close (mV) | 3.36 | 3.35 | 1.14 | 2.66 |
+| Bitline bias error at word-line close (mV) | 0.072 | 1.046 (not met) | 0.154 | 0.135 |
+| Buffer phase margin (deg) | 66.0 | 85.9 | 71.0 | 83.6 |
+| Header-off current (nA) | 0.154 | 0.628 | 0.283 | 0.370 |
+| Rail 10 to 90 %, PWR_EN to 95 % (ns) | 67.3, 106.4 | 104.2, 155.0 | 67.6, 103.0 | 86.5, 129.1 |
+| One column against the whole array (%) | 5.0 | 4.3 | 3.4 | 4.8 |
+
+- **Bias start-up error at the ff_hot_low_vdd_high_rc crossing.** Both buses stood 1.0 mV above
+  their settled levels at word-line close, so the stored difference is right (within 0.02 mV) but
+  the common level has not settled within the 6 Bias clocks at 1.62 V with high resistors. The case
+  is listed in `signoff/pending` (`crossing_bias_startup`). A longer Bias phase or a faster string
+  settling are the candidates, and both cost energy in the key read.
+- The first bias_equivalent run at sf_cold_high_vdd gave no figure, because its ngspice was stopped
+  by the machine running out of memory while a CI run held eight whole-macro decks of 2.2 GB each.
+  The rerun alone gave the figure in the table.
+
 ## Array layout
 
 The array is drawn by `tools/draw_array.py` (`make layout` writes `build/gds/morkey_array.gds`),
