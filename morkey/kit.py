@@ -30,9 +30,7 @@ def array_body(netlist_text):
             inside = True
         elif inside and words[0].lower() == ".ends":
             return lines
-        elif inside and words[0] == "+" and lines:
-            lines[-1] += " " + " ".join(words[1:])
-        elif inside and line[0] == "+" and lines:
+        elif inside and line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif inside and not words[0].startswith("*"):
             lines.append(line)
@@ -45,6 +43,7 @@ def extracted_devices(body):
     other node on its gate and VSS on one side, a pull-up the same pfet with VDDA, and an
     access device the nfet from the column's bitline to the node, gated by the row's word line."""
     cell = re.compile(r"^xcell_(\d+)_(\d+)_(q|qb)$", re.I)
+    wordline = re.compile(r"^wl(\d+)$", re.I)
     found = {}
     for line in body:
         words = line.split()
@@ -63,10 +62,10 @@ def extracted_devices(body):
             rail = "vdda" if kind == "pfet" else "vss"
             if sides == {own, rail}:
                 key = ("pu" if kind == "pfet" else "pd") + ("_q" if node == "qb" else "_qb"), row, column
-        elif gate.startswith("wl") and kind == "nfet":
+        elif wordline.match(gate) and kind == "nfet":
             nodes = [cell.match(side) for side in sides]
             for side, match in zip(sides, nodes):
-                if match and int(match[1]) == int(gate[2:]):
+                if match and int(match[1]) == int(wordline.match(gate)[1]):
                     other = (sides - {side}).pop()
                     node = match[3].lower()
                     bitline = f"{'bl' if node == 'q' else 'blb'}{int(match[2])}"
@@ -84,12 +83,18 @@ def extracted_devices(body):
     return found
 
 
+def is_extracted(netlist_text):
+    """True when the array in netlist_text is flat, with no bitcell instances."""
+    if netlist_text is None:
+        return False
+    return not any(line.split()[0].lower().startswith("xcell_") for line in array_body(netlist_text))
+
+
 def device_vectors(array_path, netlist_text=None):
     """delvto vector of every bitcell device, by (device, row, column), for a schematic array
     or for the flat extracted one in netlist_text."""
-    body = array_body(netlist_text) if netlist_text is not None else None
-    if body is not None and not any(line.split()[0].lower().startswith("xcell_") for line in body):
-        names = extracted_devices(body)
+    if is_extracted(netlist_text):
+        names = extracted_devices(array_body(netlist_text))
         return {key: f"@m.{array_path}.{name}.msky130_fd_pr__{BITCELL_DEVICES[key[0]]}_01v8[delvto]"
                 for key, name in names.items()}
     return {(device, row, column): device_vector(f"{array_path}.xcell_{row}_{column}", device)
@@ -98,8 +103,7 @@ def device_vectors(array_path, netlist_text=None):
 
 def cell_node(array_path, row, column, node, netlist_text=None):
     """The voltage vector of a cell node, in the schematic or the flat extracted array."""
-    body = array_body(netlist_text) if netlist_text is not None else None
-    if body is not None and not any(line.split()[0].lower().startswith("xcell_") for line in body):
+    if is_extracted(netlist_text):
         return f"v({array_path}.xcell_{row}_{column}_{node})"
     return f"v({array_path}.xcell_{row}_{column}.{node})"
 
