@@ -271,6 +271,20 @@ now carries. All figures are from schematic simulations at the corner named.
   same power-up took 187 s of CPU on the extracted array against 156 s on the schematic, for about
   the same iterations (13298 and 13700), so an iteration costs about 20 % more.
 
+## Two further dies
+
+`signoff sim signoff/morkey.toml puf --corner tt --samples 2 --seed 7` and the same at fs_cold
+(extracted array, outside CI, information only) drew the dies of samples 70001 and 70002.
+
+| Figure | tt | fs_cold |
+|---|---|---|
+| Efficiency e (enrollment at tt) | 0.7031, 0.6914 | the same |
+| Ones among selected | 46.11, 42.37 % | the same |
+| Flips | 0, 0 | 0, 0 |
+| Pattern errors | 0, 0 | 0, 0 |
+| Energy, power-up and 16 reads | 0.4449, 0.4402 pJ/bit | 0.563, 0.5585 pJ/bit |
+| Cell offset sigma | 43.66, 43.37 mV | the same |
+
 ## Crossings
 
 Each block's shortest bench ran once at the four crossings of the specification's ranges that the
