@@ -8,15 +8,15 @@ enrolled value on every later unbiased power-up, at every corner, without error 
 
 The circuits are hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and
 cap_mim_m3_1. The array and its bitline pass devices are drawn (`tools/draw_array.py`, 75.8 x
-53.6 um, 4062 um2), and every whole-macro run simulates the array as extracted from that layout,
-with the decoder, switch, bias generator and columns as schematics. The sequencer is SystemVerilog,
+53.6 um, 4062 um2), and every sign-off run simulates the array as extracted from that layout, with
+the decoder, switch, bias generator and columns as schematics. The sequencer is SystemVerilog,
 and it acts in every whole-macro simulation as its RTL in ngspice's d_cosim, with its outputs driven
 onto the macro by kit buffer cells at transistor level.
 
 Each power-up runs Reset (4 clocks of 10 ns), Bias (6), Close (3), Float (1) and Ramp (30), then
 reads the 16 rows in 3 clocks each. The word lines close in Close with a slow, current-limited edge
-made in the decoder while PASS and the bias buffers still hold the bitlines, PASS opens one clock
-later, and precharge waits until the ramp is over. The default bias code is 8.
+made in the decoder while PASS and the bias buffers still hold the bitlines, PASS turns off one
+clock later, and precharge waits until the ramp is over. The default bias code is 8.
 
 ## Block diagram
 
