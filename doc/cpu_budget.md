@@ -48,7 +48,8 @@ costs about 20 % more an iteration than the schematic one (`doc/design_notes.md`
 The clean-clone `.ci/run` of 20b2a05 took 192.4 CPU-min of sign-off in 31.9 minutes on 8 cores:
 191.9 CPU-min for `signoff/morkey.toml` and 0.5 CPU-min for `signoff/morkey_array.toml`, after 1.3
 minutes of tests. Each whole-macro ngspice process holds 2.2 GB and the block benches 1.5 to
-2.3 GB, so eight at once take about 18 GB of the machine's 23.
+2.3 GB, so eight at once take about 18 GB of the machine's 23. A second clean-clone `.ci/run`, of
+8923b46 and alone on the machine, took 202.2 CPU-min in 30.3 minutes and gave the same figures.
 
 ## Budget by bench
 
