@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from morkey import measure, sequence, spice
+from morkey.puf import DEFAULT_CODE
 
 ROWS = 16
 COLUMNS = 16
@@ -157,6 +158,12 @@ def lanes_of(generator):
     return [lane for lane in LANES if lane[1] == generator]
 
 
+def nfet(name, drain, gate, source, width, length):
+    """A kit nfet on VSS with the junction areas of a 0.29 um diffusion end."""
+    junction = f"ad={0.29 * width:g} as={0.29 * width:g} pd={2 * width + 0.58:g} ps={2 * width + 0.58:g}"
+    return f"{name} {drain} {gate} {source} 0 sky130_fd_pr__nfet_01v8 w={width:g} l={length} {junction}"
+
+
 def generator(name, sel_bl, sel_blb, cell):
     """One bias generator with its own decoder, loaded on both buses and on every word line
     as the whole array loads them. The columns that the bench does not hold are one lumped
@@ -171,22 +178,16 @@ def generator(name, sel_bl, sel_blb, cell):
         f"cwire_bus_bl_{name} bus_bl_{name} 0 {BUS_FF}f",
         f"cwire_bus_blb_{name} bus_blb_{name} 0 {BUS_FF}f",
     ]
-    pass_width = 0.84 * others
-    access_width = 0.42 * others
     for side in ("bl", "blb"):
         bitline = f"{side}_others_{name}"
         lines += [
-            f"xpass_{side}_others_{name} {bitline} pass bus_{side}_{name} 0 sky130_fd_pr__nfet_01v8"
-            f" w={pass_width:g} l=0.15 ad={0.29 * pass_width:g} as={0.29 * pass_width:g}"
-            f" pd={2 * pass_width + 0.58:g} ps={2 * pass_width + 0.58:g}",
+            nfet(f"xpass_{side}_others_{name}", bitline, "pass", f"bus_{side}_{name}", 0.84 * others, 0.15),
             f"cwire_{side}_others_{name} {bitline} 0 {BITLINE_FF * others:g}f",
         ]
         for row in range(ROWS):
             node = f"node_{side}_others_{name}_{row}"
             lines += [
-                f"xaccess_{side}_others_{name}_{row} {bitline} wl{row}_{name} {node} 0 sky130_fd_pr__nfet_01v8"
-                f" w={access_width:g} l=0.5 ad={0.29 * access_width:g} as={0.29 * access_width:g}"
-                f" pd={2 * access_width + 0.58:g} ps={2 * access_width + 0.58:g}",
+                nfet(f"xaccess_{side}_others_{name}_{row}", bitline, f"wl{row}_{name}", node, 0.42 * others, 0.5),
                 f"cnode_{side}_others_{name}_{row} {node} 0 {NODE_FF * others:g}f",
             ]
     lines += [f"cwire_wl{row}_{name} wl{row}_{name} 0 {WORDLINE_FF}f" for row in range(ROWS)]

@@ -1,16 +1,15 @@
 """The puf bench: enrollment at typical, then the unbiased power-up and pattern test at a corner."""
 import os
 import pathlib
-import sys
-
 import re
+import sys
 
 import numpy as np
 
 from morkey import kit, measure, sequence, spice
 from morkey.cosim import sequencer_netlist
 
-PERIOD_NS = 10.0
+PERIOD_NS = sequence.PERIOD_NS
 ENROLL, READ_KEY, PATTERN = 0b00, 0b01, 0b10
 START_NS = 60.0
 CLOCK_SHARPNESS = 10   # tanh(10 sin(wt)) rises from 10 to 90 % in 2.2 / (10 w), 0.35 ns at 100 MHz
