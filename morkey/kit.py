@@ -131,3 +131,39 @@ def pelgrom_sigma_mv(kind, width, length):
         return 5.856 / np.sqrt(area)
     geometry = (0.064 / length + 0.992) * (0.245 / width + 0.965) * (0.056 / area + 0.999)
     return 3.356 / np.sqrt(area) * geometry
+
+
+def section(name, seed=None):
+    """Lines of one section of the kit's combined model library, its includes made absolute.
+
+    Includes the same files as ngspice's .lib call, without the seconds that the call takes
+    to scan the whole library file.
+    """
+    text = spice.MODELS.read_text()
+    match = re.search(rf"^\.lib\s+{name}\s*$(.*?)^\.endl\s+{name}\s*$", text, re.M | re.S)
+    if not match:
+        raise spice.SimulationError(f"the kit's library has no section {name}")
+    lines = []
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".include":
+            lines.append(f".include {spice.MODELS.parent / words[1]}")
+        else:
+            lines.append(line.strip())
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return lines
+
+
+def matched(header_text):
+    """A corner's header with the kit's mismatch switched off, for block parameters of a
+    perfectly matched cell at the same corner."""
+    lines = header_text.splitlines()
+    switches = [index for index, line in enumerate(lines)
+                if re.match(r"^\.param\s+MC_MM_SWITCH\s*=\s*[01]\s*$", line, re.I)]
+    if len(switches) != 1:
+        raise spice.SimulationError("the header does not set MC_MM_SWITCH exactly once")
+    lines[switches[0]] = ".param MC_MM_SWITCH=0"
+    return [line for line in lines if not re.match(r"^\.option\s+seed", line, re.I)]

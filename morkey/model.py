@@ -1,0 +1,565 @@
+"""The model bench: block simulations at typical and at the corner, then the real-number model."""
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+from morkey import bias_equivalent, kit, measure, puf, sequence, spice
+
+PROBE_MV = 1.0           # forced pull-down offset of the two probe lanes
+PAIR_FORCE_MV = 5.0      # on one pull-up or access gate
+GAIN_GUESS = 1.35        # nfet mV per mV of bus difference, where the bias lanes start
+DECISION_V = 0.1         # every lane is read when a probe lane's split first reaches this
+POWER_UPS = 1_000_000
+NOISE_SEED = 20261222    # the model's own draws, offset by the die's seed
+LOW_FREQUENCY = 1.0      # Hz, lower end of the decision noise
+TYPICAL = {"temp": 27, "vdd": 1.8}
+
+ARRAY = puf.ARRAY
+MODEL_SOURCES = ["model/morkey_cell_pkg.sv", "model/morkey_model.sv"]
+
+# LANES: name, generator, forced pair, forced pull-down offset in units of (probe, bias guess)
+CORNER_LANES = [
+    ("plus", "none", None, (1, 0)),
+    ("minus", "none", None, (-1, 0)),
+    ("pullup", "none", "pullup", (0, 0)),
+    ("access", "none", "access", (0, 0)),
+    ("bl", "bl", None, (0, -1)),
+]
+TYPICAL_LANES = CORNER_LANES + [("blb", "blb", None, (0, 1))]
+
+GENERATORS = {
+    "bl": ("high", "low"),
+    "blb": ("low", "high"),
+    "none": ("low", "low"),
+}
+
+
+class ModelError(ValueError):
+    """Block results that the model cannot be built from."""
+
+
+# HEADERS
+
+def typical_header(seed=None):
+    """tt at 1.8 V and 27 C; with a seed, the kit's mismatch section draws that die."""
+    return [*kit.section("tt_mm" if seed is not None else "tt", seed),
+            f".temp {TYPICAL['temp']}", f".param vdd={TYPICAL['vdd']}"]
+
+
+# DIE
+
+def macro_controls(levels):
+    """Every macro control through 1 kOhm from a DC source of the given level, 0 or 1."""
+    lines = []
+    for node, level in levels.items():
+        lines += [f"v{node} {node}_source 0 dc {{{level}*vdd}}", f"r{node} {node}_source {node} 1k"]
+    return lines
+
+
+BIAS_LEVELS = {
+    "a0": 0, "a1": 0, "a2": 0, "a3": 0, "wl_en": 0, "wl_all": 1, "pwr_en": 0, "rail_dis": 1,
+    "bias_en": 1, "sel_bl": 1, "sel_blb": 0, "bus_dis": 0, "wr_bl": 0, "wr_blb": 0, "pass": 1,
+    "pre_n": 1, "sae": 0,
+}
+
+
+def die_deck(header, netlist, netlist_text, codes):
+    """Operating points of the whole macro in the Bias phase, pass BL then pass BLB, at each
+    code. The macro comes first, as in the puf decks, so the seed draws the same die."""
+    lines = [
+        "* model die: bias levels and drawn mismatch",
+        *header,
+        f".include {netlist}",
+        f".include {spice.ROOT / 'spice/morkey_macro.spice'}",
+        *puf.macro_instance(),
+        "vmacro vdd_macro 0 {vdd}",
+        *macro_controls(BIAS_LEVELS),
+        *[f"vcode{bit} code{bit} 0 dc 0" for bit in range(4)],
+        ".control",
+        "set num_threads=1",
+    ]
+    for code in codes:
+        for bit in range(4):
+            lines.append(f"alter vcode{bit} dc = {TYPICAL['vdd'] * ((code >> bit) & 1):g}")
+        for side, (bl, blb) in (("bl", (1, 0)), ("blb", (0, 1))):
+            lines += [f"alter vsel_bl dc = {TYPICAL['vdd'] * bl:g}", f"alter vsel_blb dc = {TYPICAL['vdd'] * blb:g}",
+                      "op",
+                      f"let level_{side}_{code}_bl = v(xmacro.bias_bl)",
+                      f"let level_{side}_{code}_blb = v(xmacro.bias_blb)",
+                      f"print level_{side}_{code}_bl level_{side}_{code}_blb"]
+    lines += [*kit.array_delvto_lines(ARRAY, netlist_text), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def die_levels(log, codes):
+    """Bias difference of each pass at each code, in mV, as the cells see it: BL less BLB in
+    pass BL, BLB less BL in pass BLB."""
+    found = spice.values(log)
+    levels = {}
+    for code in codes:
+        bl = spice.require(found, f"level_bl_{code}_bl", f"level_bl_{code}_blb")
+        blb = spice.require(found, f"level_blb_{code}_bl", f"level_blb_{code}_blb")
+        levels[code] = {"bl": 1000 * (bl[0] - bl[1]), "blb": 1000 * (blb[1] - blb[0])}
+    return levels
+
+
+def pair_differences(die):
+    """q-side less qb-side delvto of each pair, mV, as 256-long vectors in row order."""
+    return {pair: (die[f"{pair}_q"] - die[f"{pair}_qb"]).reshape(-1) for pair in ("pd", "pu", "ax")}
+
+
+# COLUMN
+
+def lane_vx(offsets, probe_mv, guess_mv):
+    probe, bias = offsets
+    return probe * probe_mv + bias * guess_mv
+
+
+def column_deck(header, netlist, netlist_text, lanes, guess_mv):
+    """One column bench of matched cells, each lane's forced cell in a column of its own."""
+    forced = bias_equivalent.forced_bitcell(netlist_text)
+    pairs = sorted({pair for _, _, pair, _ in lanes if pair})
+    generators = sorted({generator for _, generator, _, _ in lanes})
+    lines = [
+        "* model column: sensitivities of one matched cell",
+        *header,
+        f".include {netlist}",
+        forced,
+        *[bias_equivalent.gate_source(forced, f"morkey_bitcell_{pair}", [bias_equivalent.FORCED_DEVICES[pair]],
+                                      PAIR_FORCE_MV / 1000, suffix=pair) for pair in pairs],
+        "vsupply vdd 0 {vdd}",
+        *[f".param vx_{name}={lane_vx(offsets, PROBE_MV, guess_mv) / 1000:g}" for name, _, _, offsets in lanes],
+        "xswitch pwr_en rail_dis vdda vdd 0 morkey_switch",
+        f"cwire_rail vdda 0 {bias_equivalent.RAIL_FF}f",
+        *bias_equivalent.controls(),
+    ]
+    saved_lanes = bias_equivalent.LANES
+    try:
+        bias_equivalent.LANES = [(name, generator, 0, pair) for name, generator, pair, _ in lanes]
+        for generator in generators:
+            lines += bias_equivalent.generator(generator, *GENERATORS[generator], "morkey_bias")
+        for name, generator, pair, _ in lanes:
+            lines += bias_equivalent.lane(name, generator, 0, pair)
+    finally:
+        bias_equivalent.LANES = saved_lanes
+    saved = column_vectors(lanes)
+    stop = bias_equivalent.times()["PRE"]
+    lines += [
+        ".save " + " ".join(saved),
+        ".option klu",
+        f".tran 0.5n {stop}n",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "wrdata column.txt " + " ".join(saved),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def column_vectors(lanes):
+    generators = sorted({generator for _, generator, _, _ in lanes})
+    row = bias_equivalent.FORCED_ROW
+    return (["v(vdda)"] + [f"v(x{name}_r{row}.{node})" for name, *_ in lanes for node in ("q", "qb")]
+            + [f"v(bus_{side}_{generator})" for generator in generators for side in ("bl", "blb")])
+
+
+def sensitivities(table, lanes, guess_mv, probe_mv=PROBE_MV, pair_mv=PAIR_FORCE_MV, level=DECISION_V):
+    """Flip point, pair weights and bias of one matched cell, in nfet mV, from the splits of
+    its lanes at the moment a probe lane's split first reaches level in the ramp.
+
+    Every lane sits within a few mV of its flip point, so its split there is linear in its
+    offsets: split = h (vx + x), with x the lane's own preference for a one.
+    """
+    time = table["time"]
+    start = bias_equivalent.times()
+    row = bias_equivalent.FORCED_ROW
+    names = {name for name, *_ in lanes}
+    for needed in ("plus", "minus", "pullup", "access", "bl"):
+        if needed not in names:
+            raise ModelError(f"no lane {needed}")
+    split = {}
+    for name, *_ in lanes:
+        q, qb = f"v(x{name}_r{row}.q)", f"v(x{name}_r{row}.qb)"
+        if q not in table or qb not in table:
+            raise ModelError(f"the column table has no nodes of lane {name}")
+        split[name] = table[q] - table[qb]
+    ramp = time >= start["RAMP"] * 1e-9
+    probe = np.maximum(np.abs(split["plus"]), np.abs(split["minus"]))
+    reached = np.nonzero(ramp & (probe >= level))[0]
+    if len(reached) == 0:
+        raise ModelError("the probe lanes never reach the decision level in the ramp")
+    at = reached[0]
+    value = {name: float(lane_split[at]) for name, lane_split in split.items()}
+    gain = (value["plus"] - value["minus"]) / (2 * probe_mv)
+    if gain <= 0:
+        raise ModelError("a positive forced offset did not move the cell towards a one")
+    centre = (value["plus"] + value["minus"]) / 2
+    offsets = {name: lane_vx(offsets, probe_mv, guess_mv) for name, _, _, offsets in lanes}
+    result = {
+        "flip": centre / gain,
+        "pull_up_weight": (value["pullup"] - centre) / gain / pair_mv,
+        "access_weight": (value["access"] - centre) / gain / pair_mv,
+        "bias_bl": value["bl"] / gain - offsets["bl"] - centre / gain,
+        "decision_ns": float(time[at]) * 1e9,
+        "rail_v": float(table["v(vdda)"][at]),
+    }
+    if "blb" in value:
+        result["bias_blb"] = -(value["blb"] / gain - offsets["blb"] - centre / gain)
+    return result
+
+
+def bus_difference(table, generator, at_ns):
+    """BL less BLB bus, mV."""
+    return 1000 * (measure.value_at(table["time"], table[f"v(bus_bl_{generator})"], at_ns * 1e-9)
+                   - measure.value_at(table["time"], table[f"v(bus_blb_{generator})"], at_ns * 1e-9))
+
+
+def stored_difference(table, lane, at_ns):
+    """q less qb of a lane's forced cell, mV."""
+    row = bias_equivalent.FORCED_ROW
+    return 1000 * (measure.value_at(table["time"], table[f"v(x{lane}_r{row}.q)"], at_ns * 1e-9)
+                   - measure.value_at(table["time"], table[f"v(x{lane}_r{row}.qb)"], at_ns * 1e-9))
+
+
+def column(header, netlist, netlist_text, lanes, guess_mv, folder, name):
+    log = spice.run(column_deck(header, netlist, netlist_text, lanes, guess_mv), folder, name)
+    table = measure.read_table(pathlib.Path(folder) / "column.txt", column_vectors(lanes))
+    found = sensitivities(table, lanes, guess_mv)
+    start = bias_equivalent.times()
+    # The bias gain is taken against the settled bus at the end of Bias, where the die's
+    # operating point gives its own levels, and against the stored node difference at the
+    # start of the ramp, through which the sampled noise enters.
+    bus = bus_difference(table, "bl", start["CLOSE"] - 1)
+    stored = stored_difference(table, "bl", start["RAMP"])
+    if bus <= 0 or stored <= 0:
+        raise ModelError("pass BL did not put BL above BLB")
+    found["bus_gain"] = found["bias_bl"] / bus
+    found["node_gain"] = found["bias_bl"] / stored
+    found["vcm_v"] = measure.value_at(table["time"], table["v(bus_blb_bl)"], (start["CLOSE"] - 1) * 1e-9)
+    if "bias_blb" in found:
+        bus_blb = -bus_difference(table, "blb", start["CLOSE"] - 1)
+        if bus_blb <= 0:
+            raise ModelError("pass BLB did not put BLB above BL")
+        found["bus_gain_blb"] = found["bias_blb"] / bus_blb
+    found["ramp_ns"] = found["decision_ns"] - start["RAMP"]
+    found["log"] = log
+    return found
+
+
+# NOISE
+
+def sampled_noise_deck(header, netlist, vcm_v):
+    """The cell with its word line open and the rail at 0 V, as in Bias: the differential node
+    noise, integrated over every frequency, is what the word lines sample when they close."""
+    return "\n".join([
+        "* model noise: node noise sampled at word-line close",
+        *header,
+        f".include {netlist}",
+        "xcell bl blb wl vdda 0 morkey_bitcell",
+        "xpass bl blb bus bus pass 0 morkey_bitline_pass",
+        f"cbl bl 0 {bias_equivalent.BITLINE_FF}f",
+        f"cblb blb 0 {bias_equivalent.BITLINE_FF}f",
+        f"vbus bus 0 dc {vcm_v:g} ac 1",
+        "vword wl 0 dc {vdd}",
+        "vpass pass 0 dc {vdd}",
+        "vrail vdda 0 dc 0",
+        ".control",
+        "set num_threads=1",
+        "noise v(xcell.q, xcell.qb) vbus dec 20 1 1e12",
+        "setplot noise2",
+        "let sampled_noise_v = onoise_total",
+        "print sampled_noise_v",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def decision_noise_deck(header, netlist, netlist_text, rail_v, high_frequency):
+    """The balanced cell at the rail of the decision, with its word line closed: the noise
+    referred to the forced pull-down gate, in the band of one decision."""
+    forced = "\n".join(line + " ac 1" if line.lower().startswith("vforce_") else line
+                       for line in bias_equivalent.forced_bitcell(netlist_text).splitlines())
+    return "\n".join([
+        "* model noise: noise at the decision point",
+        *header,
+        f".include {netlist}",
+        forced,
+        "xcell bl blb 0 vdda 0 morkey_bitcell_forced vx=0",
+        f"cbl bl 0 {bias_equivalent.BITLINE_FF}f",
+        f"cblb blb 0 {bias_equivalent.BITLINE_FF}f",
+        "rbl bl 0 1g",
+        "rblb blb 0 1g",
+        f"vrail vdda 0 dc {rail_v:g}",
+        f".nodeset v(xcell.q)={rail_v / 2:g} v(xcell.qb)={rail_v / 2:g}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let balance_v = v(xcell.q) - v(xcell.qb)",
+        "print balance_v",
+        f"noise v(xcell.q, xcell.qb) v.xcell.vforce_qb dec 20 {LOW_FREQUENCY:g} {high_frequency:g}",
+        "setplot noise2",
+        "let decision_noise_v = inoise_total",
+        "print decision_noise_v",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def noise(header, netlist, netlist_text, found, folder, name):
+    """Noise sigma of one power-up in nfet mV: the sampled node noise through the node gain,
+    and the decision noise over a band of half the inverse of the time from ramp start to
+    decision."""
+    sampled_log = spice.run(sampled_noise_deck(header, netlist, found["vcm_v"]), folder, f"{name}_sampled")
+    sampled, = spice.require(spice.values(sampled_log), "sampled_noise_v")
+    high = 1 / (2 * found["ramp_ns"] * 1e-9)
+    decision_log = spice.run(decision_noise_deck(header, netlist, netlist_text, found["rail_v"], high),
+                             folder, f"{name}_decision")
+    balance, decision = spice.require(spice.values(decision_log), "balance_v", "decision_noise_v")
+    if abs(balance) > 1e-3:
+        raise ModelError(f"the noise deck's cell is not balanced ({1000 * balance:.1f} mV)")
+    if not (sampled > 0 and decision > 0):
+        raise ModelError("a noise run gave no noise")
+    parts = {"sampled_mv": 1000 * sampled * found["node_gain"], "decision_mv": 1000 * decision,
+             "band_hz": high}
+    parts["sigma_mv"] = math.hypot(parts["sampled_mv"], parts["decision_mv"])
+    return parts
+
+
+# TRANSISTOR ENROLLMENT
+
+def enrollment_deck(header, netlist, netlist_text):
+    """Both biased power-ups of the whole macro, controls at the sequencer's phase lengths,
+    each read from the cell nodes at the end of its ramp."""
+    start = bias_equivalent.START_NS
+    stop = sequence.phase_starts(start)["PRE"]
+    edges = sequence.power_up_edges(start)
+    levels = {1: "vdd", 0: "0"}
+    lines = [
+        "* model enrollment: both biased power-ups at typical",
+        *header,
+        f".include {netlist}",
+        f".include {spice.ROOT / 'spice/morkey_macro.spice'}",
+        *puf.macro_instance(),
+        "vmacro vdd_macro 0 {vdd}",
+    ]
+    for node, changes in edges.items():
+        if node == "pre_n":
+            changes = [change for change in changes if change[0] < stop]
+        lines += bias_equivalent.pwl(node, node, [(at, levels[level]) for at, level in changes],
+                                     levels[sequence.IDLE_LEVELS[node]])
+    lines += macro_controls({"a0": 0, "a1": 0, "a2": 0, "a3": 0, "wl_en": 0, "sel_bl": 1, "sel_blb": 0,
+                             "wr_bl": 0, "wr_blb": 0, "sae": 0})
+    code = puf.DEFAULT_CODE
+    lines += [f"rcode{bit} code{bit} {'vdd' if (code >> bit) & 1 else '0'} 1k" for bit in range(4)]
+    nodes = [kit.cell_node(ARRAY, row, column, node, netlist_text)
+             for row in range(measure.ROWS) for column in range(measure.COLUMNS) for node in ("q", "qb")]
+    lines += [
+        ".save " + " ".join(nodes),
+        ".option klu",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        f"tran 0.5n {stop}n {stop - 1}n 1n",
+        "rusage all",
+        "wrdata pass_bl.txt " + " ".join(nodes),
+        "alter vsel_bl dc = 0",
+        "alter vsel_blb dc = {vdd}".replace("{vdd}", f"{TYPICAL['vdd']:g}"),
+        f"tran 0.5n {stop}n {stop - 1}n 1n",
+        "rusage all",
+        "wrdata pass_blb.txt " + " ".join(nodes),
+        *kit.array_delvto_lines(ARRAY, netlist_text),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), nodes
+
+
+def resolved_bits(table, nodes, vdd):
+    """1 where q ends above qb, 0 where below, -1 where the split is under a tenth of VDD."""
+    bits = np.empty(len(nodes) // 2, dtype=int)
+    for index in range(len(bits)):
+        q, qb = nodes[2 * index].lower(), nodes[2 * index + 1].lower()
+        if q not in table or qb not in table:
+            raise ModelError(f"the enrollment table has no {q} or {qb}")
+        split = table[q][-1] - table[qb][-1]
+        bits[index] = 1 if split > 0.1 * vdd else 0 if split < -0.1 * vdd else -1
+    return bits
+
+
+def transistor_enrollment(header, netlist, netlist_text, folder):
+    deck, nodes = enrollment_deck(header, netlist, netlist_text)
+    log = spice.run(deck, folder, "enrollment")
+    passes = [resolved_bits(measure.read_table(pathlib.Path(folder) / f"pass_{side}.txt"), nodes, TYPICAL["vdd"])
+              for side in ("bl", "blb")]
+    mask, enrolled = measure.select(passes[0], passes[1])
+    return mask, enrolled, kit.read_array_delvto(log, ARRAY, netlist_text), int(np.count_nonzero(passes[0] < 0)
+                                                                           + np.count_nonzero(passes[1] < 0))
+
+
+# REAL-NUMBER MODEL
+
+def model_input(parameters, pairs):
+    names = ["power_ups", "seed", "bias_bl", "bias_blb", "noise_typical", "noise_corner",
+             "pull_up_weight_typical", "access_weight_typical", "flip_typical",
+             "pull_up_weight_corner", "access_weight_corner", "flip_corner"]
+    lines = [f"{name} {parameters[name]:.6g}" if name not in ("power_ups", "seed") else f"{name} {parameters[name]:d}"
+             for name in names]
+    lines += [f"{down:.4f} {up:.4f} {access:.4f}" for down, up, access in zip(pairs["pd"], pairs["pu"], pairs["ax"])]
+    return "\n".join(lines) + "\n"
+
+
+def build_model(folder):
+    """Verilates the model into folder/obj_dir and returns the executable."""
+    sources = [str(spice.ROOT / source) for source in MODEL_SOURCES]
+    for source in sources:
+        if not pathlib.Path(source).is_file():
+            raise ModelError(f"no model source {source}")
+    if shutil.which("verilator") is None:
+        raise ModelError("verilator is not installed")
+    result = subprocess.run(["verilator", "--binary", "-j", "1", "-O3", "--top-module", "morkey_model",
+                             "--Mdir", "obj_dir", *sources], cwd=folder, capture_output=True, text=True)
+    executable = pathlib.Path(folder) / "obj_dir/Vmorkey_model"
+    if result.returncode != 0 or not executable.is_file():
+        raise ModelError(f"verilator failed:\n{spice.tail(result.stdout + result.stderr)}")
+    return executable
+
+
+MODEL_FIGURES = ["model_selected", "model_efficiency", "model_ones_pct", "model_errors", "model_expected_errors",
+                 "model_margin_sigma", "model_shift_sigma_mv"]
+_CELL_LINE = re.compile(r"^cell (\d+) selected ([01]) enrolled ([01]) x_typical (\S+) x_corner (\S+)$")
+
+
+def read_model_output(text):
+    """The model's figures and its per-cell selection, enrolled value and preferences."""
+    found = spice.values(text)
+    figures = dict(zip(MODEL_FIGURES, spice.require(found, *MODEL_FIGURES)))
+    cells = {}
+    for line in text.splitlines():
+        match = _CELL_LINE.match(line.strip())
+        if match:
+            cells[int(match[1])] = (int(match[2]), int(match[3]), float(match[4]), float(match[5]))
+    if sorted(cells) != list(range(measure.ROWS * measure.COLUMNS)):
+        raise ModelError(f"the model printed {len(cells)} cells, not {measure.ROWS * measure.COLUMNS}")
+    selected = np.array([cells[index][0] for index in sorted(cells)], dtype=bool)
+    enrolled = np.array([cells[index][1] for index in sorted(cells)], dtype=int)
+    return figures, selected, enrolled
+
+
+def run_model(executable, folder, parameters, pairs):
+    folder = pathlib.Path(folder)
+    (folder / "model.in").write_text(model_input(parameters, pairs))
+    result = subprocess.run([str(executable)], cwd=folder, capture_output=True, text=True)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"the model stopped:\n{spice.tail(result.stdout + result.stderr)}")
+    return read_model_output(result.stdout)
+
+
+# BENCH
+
+def block_parameters(typical, corner, typical_noise, corner_noise, levels, code, seed, power_ups=POWER_UPS):
+    """The model's parameters. The die's own bias levels set its window through the bias gain."""
+    return {
+        "power_ups": power_ups,
+        "seed": NOISE_SEED + seed,
+        "bias_bl": typical["bus_gain"] * levels[code]["bl"],
+        "bias_blb": typical["bus_gain_blb"] * levels[code]["blb"],
+        "noise_typical": typical_noise["sigma_mv"],
+        "noise_corner": corner_noise["sigma_mv"],
+        "pull_up_weight_typical": typical["pull_up_weight"],
+        "access_weight_typical": typical["access_weight"],
+        "flip_typical": typical["flip"],
+        "pull_up_weight_corner": corner["pull_up_weight"],
+        "access_weight_corner": corner["access_weight"],
+        "flip_corner": corner["flip"],
+    }
+
+
+def main():
+    try:
+        corner_name = os.environ["SIGNOFF_CORNER"]
+        seed = int(os.environ["SIGNOFF_SEED"])
+        header_text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "model"
+    except (KeyError, ValueError, OSError) as error:
+        sys.exit(f"model: the bench environment is incomplete ({error})")
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_text = netlist.read_text()
+    code = puf.DEFAULT_CODE
+
+    # DIE AT TYPICAL
+    die_log = spice.run(die_deck(typical_header(seed), netlist, netlist_text, [code]), folder, "die")
+    levels = die_levels(die_log, [code])
+    die = kit.read_array_delvto(die_log, ARRAY, netlist_text)
+    guess = GAIN_GUESS * levels[code]["bl"]
+
+    # BLOCKS AT TYPICAL AND AT THE CORNER
+    typical = column(typical_header(), netlist, netlist_text, TYPICAL_LANES, guess, folder / "typical", "column")
+    typical_noise = noise(typical_header(), netlist, netlist_text, typical, folder / "typical", "noise")
+    if corner_name == "tt":
+        corner, corner_noise = typical, typical_noise
+    else:
+        header = kit.matched(header_text)
+        corner = column(header, netlist, netlist_text, CORNER_LANES, guess, folder / "corner", "column")
+        corner_noise = noise(header, netlist, netlist_text, corner, folder / "corner", "noise")
+
+    # MODEL
+    parameters = block_parameters(typical, corner, typical_noise, corner_noise, levels, code, seed)
+    figures, selected, enrolled = run_model(build_model(folder), folder, parameters, pair_differences(die))
+
+    print("Figures of the model, with block parameters from schematic block runs and the noise an estimate "
+          "from .noise (no periodic noise analysis in ngspice)")
+    for name in ("bias_bl", "bias_blb", "noise_typical", "noise_corner", "pull_up_weight_corner",
+                 "access_weight_corner", "flip_corner", "pull_up_weight_typical", "access_weight_typical",
+                 "flip_typical"):
+        print(f"{name}_param = {parameters[name]:.4f}")
+    print(f"bias_level_bl_mv = {levels[code]['bl']:.3f}")
+    print(f"bias_gain = {typical['bus_gain']:.4f}")
+    print(f"node_gain_corner = {corner['node_gain']:.4f}")
+    print(f"noise_sampled_corner_mv = {corner_noise['sampled_mv']:.3f}")
+    print(f"noise_decision_corner_mv = {corner_noise['decision_mv']:.3f}")
+    print(f"noise_band_corner_mhz = {corner_noise['band_hz'] / 1e6:.2f}")
+    print(f"decision_rail_corner_v = {corner['rail_v']:.3f}")
+    print(f"errors = {int(figures['model_errors'])}")
+    print(f"expected_errors = {figures['model_expected_errors']:.3e}")
+    print(f"margin_sigma = {figures['model_margin_sigma']:.3f}")
+    print(f"shift_sigma_mv = {figures['model_shift_sigma_mv']:.3f}")
+    print(f"model_efficiency = {figures['model_efficiency']:.4f}")
+    print(f"model_ones_pct = {figures['model_ones_pct']:.2f}")
+
+    # TRANSISTOR ENROLLMENT AT TYPICAL
+    if corner_name == "tt":
+        mask, transistor_enrolled, enrolled_die, unresolved = transistor_enrollment(
+            typical_header(seed), netlist, netlist_text, folder / "enrollment")
+        puf.same_die(die, enrolled_die)
+        transistor_e = measure.efficiency(mask)
+        disagree = int(np.count_nonzero(mask.reshape(-1) != selected))
+        print(f"transistor_efficiency = {transistor_e:.4f}")
+        print(f"transistor_unresolved = {unresolved}")
+        print(f"selection_disagreements = {disagree}")
+        print(f"e_error = {abs(figures['model_efficiency'] - transistor_e):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, measure.MeasurementError, spice.SimulationError) as error:
+        sys.exit(f"model: {error}")
