@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS := ngspice iverilog vvp signoff
 
-.PHONY: all setup tools rtl netlists layout test enroll signoff crossings clean
+.PHONY: all setup tools rtl netlists layout extracted plots areas test enroll signoff crossings clean
 
 all: rtl netlists layout
 
@@ -38,6 +38,22 @@ build/gds/morkey_array.gds: tools/draw_array.py spice/morkey_bitcell.spice spice
 
 doc/layout.png: tools/plot_layout.py build/gds/morkey_array.gds
 	$(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/morkey_array.gds $@
+
+extracted: build/extracted/morkey_array.spice
+
+build/extracted/morkey_array.spice: build/gds/morkey_array.gds
+	signoff extract signoff/morkey_array.toml morkey_array
+
+# DATASHEET PLOTS AND AREAS
+# The rail ramp runs three ngspice decks one after the other, about a CPU-minute each.
+plots: setup doc/rail_ramp.png
+
+doc/rail_ramp.png: tools/plot_rail_ramp.py benches/switch_ramp.sp signoff/morkey.limits.toml \
+		build/extracted/morkey_array.spice $(wildcard spice/morkey_*.spice)
+	$(PYTHON) tools/plot_rail_ramp.py $@
+
+areas: layout
+	$(KLAYOUT_PYTHON) tools/block_area.py --array
 
 # MAIN JOB AND TESTS
 enroll: setup all

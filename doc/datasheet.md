@@ -1,0 +1,262 @@
+# Morkey datasheet
+
+Morkey is a 256-bit SRAM power-up PUF macro on SKY130 that gives each die its own 128-bit key. It
+holds a 16 x 16 array of 6T cells whose supply rail is switched by a header pfet. At enrollment
+the array powers up twice from 0 V, first with BL a few tens of millivolts above BLB and then the
+other way round, and a cell is selected when both reads agree. A selected cell's mismatch beats
+the bias in both directions, so it reads its enrolled value on every later unbiased power-up, at
+every corner, without error correction. The host keeps the resulting 256-bit mask as helper data.
+The macro runs from one 1.8 V supply and a 100 MHz clock, and its sequencer drives every
+power-up, read and write.
+
+## Block diagram
+
+```
+ CODE[3:0]              CLK RST_N CMD[1:0] START ADDR[3:0] MASK_IN[15:0] MASK_WE
+     |                                      |
+ +---v--------------+ BIAS_EN, SEL_BL,  +---v-----------------------------------+
+ | morkey_bias      | SEL_BLB, BUS_DIS, | morkey_seq                            |--> BUSY DONE FAIL
+ | res_high_po taps,| WR_BL, WR_BLB     | phases, row counter, first-pass       |--> MASK[15:0] RESP[15:0]
+ | buffers A and B, |<------------------| data, mask, pattern check             |--> KEY[127:0] KEY_VALID
+ | bus select,      |                   +--+--------+------------+--------+---^-+
+ | bus drivers      |                      | PASS   |A, WL_EN,   |PWR_EN, |   |
+ +--+-----------+---+                      |        |WL_ALL      |RAIL_DIS|   |
+    | BIAS_BL   | BIAS_BLB                 |   +----v----+  +----v------+ |   | DOUT[15:0]
+ +--v-----------v---+                      |   | decoder |  | switch    | |   |
+ | morkey_array     |<---------------------+   | NAND2,  |  | header,   | |   |
+ | 256 bitcells,    |       WL[15:0]           | drivers |  | ramp,     | |   |
+ | 16 pass pairs    |<-------------------------+---------+  | discharge | |   |
+ +--+---------------+                                       +--+--------+ |   |
+    |        ^                VDDA                             |          |   |
+    |        +-------------------------------------------------+   PRE_N, |   |
+    | BL, BLB x 16                                                   SAE  |   |
+ +--v---------------------------------------------------------------------v-+ |
+ | morkey_column x 16: precharge, equalise, latch-type sense amplifier      |-+
+ +--------------------------------------------------------------------------+
+```
+
+VDDA is the switched array rail and is not a pin. Every control from the sequencer reaches the
+analog blocks through a sky130_fd_sc_hd cell (buf_2, or buf_4, inv_2 and inv_4 on the controls of
+wide fan-out), which every whole-macro simulation holds at transistor level.
+
+| Block | Contents |
+|---|---|
+| morkey_array | 256 bitcells (pull-down 0.5/0.2, pull-up 0.42/1.5, access 0.42/0.5 um) and 16 bitline pass pairs, drawn |
+| morkey_decoder | 2-to-4 predecoders, NAND2 and inverter word-line driver per row, and a slow, current-limited edge when WL_ALL closes every row |
+| morkey_switch | 60/0.5 um header pfet, gate preset to a replica of VDD - abs(Vtp), current-starved ramp against a 20 x 20 um MIM capacitor, rail discharge nfet |
+| morkey_bias | res_high_po string with transmission-gate tap select, two unity-gain two-stage Miller buffers (A at Vcm + dV, B at Vcm), bus select, bus discharge and write drivers |
+| morkey_column | precharge and equalise to VDD, latch-type sense amplifier isolated from the bitlines, DOUT latch |
+| morkey_seq | SystemVerilog on sky130_fd_sc_hd, registered control outputs |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V supply and ground of every block |
+| CLK | input | 100 MHz clock. Controls change on rising edges, the row address on falling edges |
+| RST_N | input | Asynchronous reset, active low. Header off, rail discharged, word lines closed, buffers and drivers off |
+| CMD[1:0] | input | Command, taken with START: 00 enroll, 01 read key, 10 pattern test, 11 answered with DONE and FAIL |
+| START | input | A rising edge sampled by CLK while idle starts the command |
+| CODE[3:0] | input | Bias code, straight to the bias generator. Default 8. dV is linear in the code |
+| BUSY | output | High from the clock that takes START until the command ends |
+| DONE | output | Set when a command ends, cleared by the next START |
+| FAIL | output | Pattern test with read-back errors, or CMD = 11 |
+| ADDR[3:0] | input | Row shown on MASK and RESP |
+| MASK[15:0] | output | Enrolled mask of row ADDR, one clock after ADDR. A 1 marks a selected cell |
+| RESP[15:0] | output | Read data of row ADDR, one clock after ADDR. The pass-BL read after enrollment, the unbiased read after a key read, the first read after a pattern test |
+| MASK_IN[15:0], MASK_WE | input | Mask load from the host. Not built yet (see below) |
+| KEY[127:0], KEY_VALID | output | First 128 selected bits in row order. Not built yet, held at 0 |
+
+The mask port and key compaction stand in `signoff/pending` (`sequencer_mask_port`). Until they are
+built, MASK_IN and MASK_WE are ignored, KEY and KEY_VALID are held at 0, and a key read without a
+mask does not raise FAIL. The host reads the mask and the key-read data row by row through ADDR.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 105 | C |
+| Clock frequency (only 100 MHz is simulated) | | 100 | | MHz |
+| Bias code CODE | 0 | 8 | 15 | |
+| Enrollment | | tt, 1.8 V, 27 C | | |
+
+Enrollment is done once, at test, at typical conditions. Key reads and pattern tests may run
+anywhere in the range above. Every figure below is at the default code 8 and before trim.
+
+The figures are taken at the five corners of the specification. The kit's sf section is fast nfet
+and slow pfet in content, and fs the reverse.
+
+| Corner | Process section | VDD (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | typical |
+| ss_cold | ss | 1.62 | -40 | high |
+| ff_hot | ff | 1.98 | 105 | low |
+| sf_hot | sf | 1.62 | 105 | typical |
+| fs_cold | fs | 1.98 | -40 | typical |
+
+## Command sequence
+
+Each command runs one or more power-ups of the array. A power-up has the phases below, counted in
+clocks of 10 ns (`rtl/morkey_seq.sv`, whose phase lengths `morkey/sequence.py` reads for the
+benches). SEL_BL is high from Bias to the end of Float in the first enrollment pass and SEL_BLB in
+the second. Neither is set in a key read or a pattern test.
+
+| Phase | Clocks | Start (ns) | WL_ALL | PASS | BIAS_EN | BUS_DIS | RAIL_DIS | PWR_EN | PRE_N | WL_EN | SAE |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Idle | | | 0 | 1 | 0 | 1 | 1 | 0 | 1 | 0 | 0 |
+| Reset | 4 | 0 | 1 | 1 | 0 | 1 | 1 | 0 | 1 | 0 | 0 |
+| Bias | 6 | 40 | 1 | 1 | 1 | 0 | 1 | 0 | 1 | 0 | 0 |
+| Close | 3 | 100 | 0 | 1 | 1 | 0 | 1 | 0 | 1 | 0 | 0 |
+| Float | 1 | 130 | 0 | 0 | 1 | 0 | 1 | 0 | 1 | 0 | 0 |
+| Ramp | 30 | 140 | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 0 |
+| Read PRE, row r | 1 | 440 + 30 r | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 |
+| Read ACCESS | 1 | 450 + 30 r | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 0 |
+| Read SENSE | 1 | 460 + 30 r | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 1 |
+| Write open, row r (pattern test) | 1 | | 0 | 1 | 0 | 0 | 0 | 1 | 1 | 1 | 0 |
+| Write close | 1 | | 0 | 1 | 0 | 0 | 0 | 1 | 1 | 0 | 0 |
+| Power down | 2 | after the last read | 0 | 1 | 0 | 1 | 1 | 0 | 1 | 0 | 0 |
+
+- In Reset the rail, the buses and the bitlines go to 0 V with every word line open.
+- In Bias the buffers drive the bitlines and, through the open access devices, the cell nodes to
+  their levels near 0.13 V while the rail stays at 0 V.
+- In Close the word lines fall with a slow edge made in the decoder while PASS and the buffers still
+  hold the bitlines, so the access devices' channel charge leaves through the buses.
+- In Float PASS turns off and the bitlines float at their bias levels.
+- RAIL_DIS falls on the edge where PWR_EN rises. There is no precharge during the Ramp, so the cells
+  resolve from their stored difference with the bitlines near 0.13 V. The rail must reach 95 % of
+  VDD before the first PRE clock (figure below).
+- Each read precharges in PRE, opens row r in ACCESS (A and WL_EN) and fires the sense amplifiers
+  in SENSE. The sequencer takes DOUT on the edge that ends SENSE. A changes on the falling edge,
+  half a clock away from WL_EN.
+
+The pattern test writes through the bias buses. After an unbiased power-up and one read of all
+rows, every row is written (WRITE_OPEN and WRITE_CLOSE, one clock each, from row 15 down, with
+WR_BL or WR_BLB set and PASS on) and then read back. Rows of odd address parity get all ones and the
+others all zeros, and the complement is written and read the same way.
+
+| CMD | Command | Power-ups | Clocks from START to DONE | Time at 100 MHz |
+|---|---|---|---|---|
+| 00 | enroll | pass BL, then pass BLB | 188 | 1.88 us |
+| 01 | read key | one unbiased | 94 | 0.94 us |
+| 10 | pattern test | one unbiased, 3 reads and 2 writes of every row | 254 | 2.54 us |
+| 11 | none, answered with DONE and FAIL | none | 0 | on the edge that takes START |
+
+## Electrical characteristics
+
+Min and max are over the five corners and both dies of signoff's fixed seeds, and typ is the tt
+figure (the mean of the two dies where a row has mismatch). A row with one condition gives its
+figures there. In the Netlist column, extracted means that the array and its pass devices were
+simulated as extracted from the drawn layout with every other block as schematic, schematic means
+that no block was extracted, and model means the behavioural model. The Run column names the
+clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/morkey.toml` and
+`signoff/morkey_array.toml`) by its commit.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Netlist | Run |
+|---|---|---|---|---|---|---|---|---|
+| Efficiency e, selected cells over 256 | enrollment at tt | 0.7188 | 0.7344 | 0.7500 | | 0.50 to 0.85 | extracted | 20b2a05 |
+| Ones among selected bits | enrollment at tt | 51.56 | 53.50 | 55.43 | % | 40 to 60 | extracted | 20b2a05 |
+| Cell offset sigma, nfet-equivalent | drawn mismatch of each die | 44.39 | 45.04 | 45.68 | mV | 30 to 52 | extracted | 20b2a05 |
+| Flips among selected cells, unbiased power-up | five corners | 0 | 0 | 0 | | 0 | extracted | 20b2a05 |
+| Errors in 10^6 unbiased power-ups of the selected bits | five corners | | | | | 0 | model | model not built |
+| Model e against the transistor array | tt | | | | | 0.06 | model | model not built |
+| Pattern read-back errors | five corners | 0 | 0 | 0 | | 0 | extracted | 20b2a05 |
+| Energy, one unbiased power-up and 16 reads | tt | 0.4175 | 0.4360 | 0.4544 | pJ/bit | 0.5 | extracted | 20b2a05 |
+| Energy, one unbiased power-up and 16 reads | five corners | 0.3033 | 0.4360 | 0.6741 | pJ/bit | none | extracted | 60be1bd |
+| Array rail at the first word-line opening | five corners | 100.05 | 100.07 | 100.07 | % of VDD | 95 or more | extracted | 20b2a05, typ 60be1bd |
+| Array rail 10 to 90 % | five corners | 56.0 | 75.4 | 106.0 | ns | 40 to 120 | extracted | 20b2a05, typ 60be1bd |
+| PWR_EN to 95 % of VDD on the rail | five corners | 82.8 | 114.3 | 165.7 | ns | 300 | extracted | 20b2a05, typ 60be1bd |
+| One column's ramp against the whole array | tt | | 4.10 | | % | 10 | extracted | 20b2a05 |
+| Header-off array supply current | tt | | 0.198 | | nA | 1 | extracted | 20b2a05 |
+| Header-off array supply current | ff_hot | | | 0.833 | nA | 40 (stretch) | extracted | 20b2a05 |
+| Bias equivalent, default code | five corners, both passes and neighbour states | 13.12 | 16.88 | 20.88 | mV | 10 to 30 | schematic | 20b2a05 |
+| Shift of the unbiased flip point, 5 mV forced on buffer A | five corners | 0 | 0 | 0.25 | mV | 0.5 | schematic | 20b2a05, typ 60be1bd |
+| Buffer phase margin, array as load | five corners | 70.6 | 75.5 | 78.1 | deg | 60 or more | extracted | 20b2a05, typ 60be1bd |
+| Bitline bias error at word-line close | five corners | 0.071 | 0.203 | 0.765 | mV | 1 | extracted | 20b2a05, typ 60be1bd |
+| Lowest cell node through Close, whole array | five corners | 0.036 | 0.057 | 0.069 | V | -0.1 or more | extracted | 20b2a05, typ 60be1bd |
+| Lowest cell node through Close, column bench | five corners | 0.059 | 0.077 | 0.093 | V | -0.1 or more | schematic | 20b2a05, typ 60be1bd |
+| Common-mode difference at the end of Close | five corners | 1.78 | 2.52 | 5.33 | mV | 5 | extracted | 20b2a05 |
+| Cell node capacitance, smaller node | tt, ss_cold, ff_hot | 4.40 | 4.68 | 5.31 | fF | 3.5 or more | extracted | 60be1bd |
+
+The runs:
+
+- 20b2a05, recorded in `README.md` and `doc/cpu_budget.md`. The clean-clone run of 8923b46 gave the
+  same figures. Where this run's record gives only a range over the corners, typ comes from the run
+  of 60be1bd.
+- 60be1bd, 219.1 CPU-min of sign-off in 32 minutes on 8 cores. Its figures are read from
+  `build/signoff/morkey/spec/values.csv` and `build/signoff/morkey_array/spec/values.csv` and, for
+  the energy at each corner, from the figures that the puf bench prints for each corner and die. It
+  gave the same min and max as 20b2a05 on every row above that 20b2a05 recorded, except the cell
+  node capacitance. For that row `README.md` gives 4.73, 5.36 and 4.46 fF, the figures of the
+  extracted-figures table in `doc/design_notes.md`, which was written with the first drawing of the
+  array (66ce4ee), before the odd columns were mirrored and the pull-downs shortened.
+
+Notes on the figures:
+
+- The common-mode difference at the end of Close is not met at sf_hot (5.33 mV against 5 mV). It
+  stands in `signoff/pending` (`close_common_mode`) with its cause.
+- The energy limit is set at tt. At ff_hot one power-up and 16 reads take 0.63 to 0.67 pJ/bit and at
+  fs_cold 0.52 to 0.58 pJ/bit (60be1bd). Of the 116.3 pJ at tt on die 1, the 16 reads take 48.5 pJ,
+  Bias 28.9 pJ, Close 15.9 pJ, the Ramp 13.5 pJ, Float 5.0 pJ and Reset 4.6 pJ.
+- Two further dies, of samples 70001 and 70002 (`signoff sim signoff/morkey.toml puf --samples 2
+  --seed 7`, extracted, recorded in `doc/design_notes.md`), gave e of 0.7031 and 0.6914, 46.11 and
+  42.37 % ones, and no flips or pattern errors at tt and fs_cold.
+- Each block's shortest bench also ran at the four crossings of the specification's ranges that the
+  corners leave out (`make crossings`, recorded in `doc/design_notes.md`). The bitline bias error at
+  word-line close missed its 1 mV limit there once, at 1.046 mV (ff section, 105 C, 1.62 V, high
+  resistors), and stands in `signoff/pending` (`crossing_bias_startup`).
+- Transient runs in ngspice are noiseless, so the noise of the decision is an estimate from .noise
+  and enters only the model's error row.
+
+## Array rail ramp
+
+![Array rail against time from PWR_EN at tt, ss_cold and ff_hot](rail_ramp.png)
+
+`tools/plot_rail_ramp.py` (`make plots`) writes this plot. It runs the circuit of
+`benches/switch_ramp.sp` (the header switch with the extracted array and 16 columns as its load) as
+a plain ngspice deck at tt, ss_cold and ff_hot, and plots VDDA against the time from the 50 %
+point of PWR_EN. The dots mark 95 % of VDD. The same decks gave 10 to 90 % times of 75.4, 106.0
+and 56.0 ns and PWR_EN to 95 % in 114.3, 165.7 and 82.8 ns, the same as the switch_ramp rows of the
+CI run of 60be1bd at those corners. The ramp is set by the switch's Miller capacitor, so the rail
+rises at nearly the same rate whatever the array load. The Ramp phase of 300 ns leaves 134 ns of margin at ss_cold.
+
+## Efficiency against bias code (model)
+
+This section holds the model's efficiency e against the bias code CODE from 0 to 15, as a table and
+a plot, at tt with the two dies of signoff's fixed seeds. The model and its sweep are not built yet
+(`signoff/pending`, `model`), so the section has no figures. The transistor enrollment gives only
+the default code (e of 0.7188 and 0.7500 at code 8, CI run of 20b2a05).
+
+| CODE | dV (mV) | e, die 1 | e, die 2 | Netlist | Run |
+|---|---|---|---|---|---|
+| 0 to 15 | to come from the model bench | | | model | |
+
+Plot: to come from the model bench.
+
+## Area
+
+The array and its pass row are drawn (`tools/draw_array.py`, `doc/layout.png`). The other blocks are
+schematic, and their areas are estimates from their devices. `tools/block_area.py` (`make areas`)
+reads each block's SPICE file and sums one footprint per device:
+
+- nfet_01v8 and pfet_01v8: (W + 2 x 0.29 um) x (L + 2 x 0.25 um)
+- res_high_po: (w + 2 x 0.4 um) x (l + 2 x 2.2 um), for the two contact heads
+- cap_mim_m3_1: (w + 2 x 0.5 um) x (l + 2 x 0.5 um)
+
+The sum is multiplied by a routing factor of 2.5 for wiring, wells and taps. The same rule on the
+array's own devices gives 1953 um2 against the 4062 um2 that are drawn, a factor of 2.08 for a dense,
+regular layout. The MIM capacitors are counted in full although they could sit over other devices.
+
+| Block | Instances | Area each (um2) | Area in the macro (um2) | Source |
+|---|---|---|---|---|
+| morkey_array with 16 pass pairs | 1 | 4062 | 4062 | drawn, 75.8 x 53.6 um (`morkey_array.area_um2`, CI run of 20b2a05) |
+| morkey_decoder | 1 | 1093 | 1093 | estimate from 202 devices |
+| morkey_switch | 1 | 1884 | 1884 | estimate from 61 devices |
+| morkey_bias | 1 | 9040 | 9040 | estimate from 247 devices |
+| morkey_column | 16 | 86 | 1382 | estimate from 28 devices |
+| morkey_seq | 1 | | | from the OpenROAD flow, not run yet |
+| Macro | | | 17462 without the sequencer | sum of the rows above |
+
+The macro figure leaves out the sequencer and the wiring between the blocks. The bias generator
+holds two 22 x 22 um Miller capacitors and the switch one of 20 x 20 um, which take 1058 of the
+3616 um2 of its device sum and 441 of the 754 um2 of the switch's.
