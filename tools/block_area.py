@@ -14,7 +14,7 @@ MOS_LENGTH_MARGIN = 0.25
 RESISTOR_SIDE_MARGIN = 0.4
 RESISTOR_HEAD = 2.2
 MIM_MARGIN = 0.5
-ROUTING_FACTOR = 2.5
+ROUTING_FACTOR = 2.5  # wiring, wells and taps, a little above the drawn array's own ratio
 
 BLOCKS = (  # name, instances in the macro
     ("morkey_decoder", 1),
@@ -82,7 +82,10 @@ def devices(path):
             raise AreaError(f"{path.name}: {fields[0]} has a multiplier, which the estimate does not read")
         if "w" not in sizes or "l" not in sizes:
             raise AreaError(f"{path.name}: {fields[0]} has no w or l")
-        found.append((model, number(sizes["w"], known), number(sizes["l"], known)))
+        try:
+            found.append((model, number(sizes["w"], known), number(sizes["l"], known)))
+        except (AreaError, ValueError) as error:
+            raise AreaError(f"{path.name}: {fields[0]}: {error}") from None
     if not found:
         raise AreaError(f"{path.name}: no devices")
     return found
@@ -117,12 +120,7 @@ def drawn_array_area():
     return box.width(), box.height()
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--array", action="store_true",
-                        help="also read the drawn array (needs the klayout module)")
-    arguments = parser.parse_args()
-
+def report(with_array):
     print("| Block | Instances | Devices each | Device sum each (um2) | Estimate each (um2) | In the macro (um2) |")
     print("|---|---|---|---|---|---|")
     total = 0.0
@@ -137,11 +135,22 @@ def main():
     array_sum = sum(block_sum(name)[1] * instances for name, instances in ARRAY)
     print()
     print(f"rule on the array's own devices: {array_sum:.0f} um2 without the routing factor")
-    if arguments.array:
+    if with_array:
         width, height = drawn_array_area()
         drawn = width * height
         print(f"drawn array: {width:.2f} x {height:.2f} um = {drawn:.0f} um2, "
               f"{drawn / array_sum:.2f} times the device sum")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--array", action="store_true",
+                        help="also read the drawn array (needs the klayout module)")
+    arguments = parser.parse_args()
+    try:
+        report(arguments.array)
+    except AreaError as error:
+        raise SystemExit(f"block_area: {error}") from None
 
 
 if __name__ == "__main__":

@@ -142,7 +142,8 @@ def plot(ramps, output):
     axes.set_title("Array rail ramp, dots at 95 % of VDD", fontsize=10)
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output, dpi=100, metadata={"Software": None})
+    stamp = {"Software": None, "Description": "written by tools/plot_rail_ramp.py"}
+    figure.savefig(output, dpi=100, metadata=stamp)
     plt.close(figure)
 
 

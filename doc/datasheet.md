@@ -148,7 +148,8 @@ Min and max are over the five corners and both dies of signoff's fixed seeds, an
 figure (the mean of the two dies where a row has mismatch). A row with one condition gives its
 figures there. In the Netlist column, extracted means that the array and its pass devices were
 simulated as extracted from the drawn layout with every other block as schematic, schematic means
-that no block was extracted, and model means the behavioural model. The Run column names the
+that no block was extracted, and model means the behavioural model. The Limit column holds the
+specification's rows and the project's own rows of `signoff/morkey.toml`. The Run column names the
 clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/morkey.toml` and
 `signoff/morkey_array.toml`) by its commit.
 
@@ -213,25 +214,26 @@ Notes on the figures:
 ![Array rail against time from PWR_EN at tt, ss_cold and ff_hot](rail_ramp.png)
 
 `tools/plot_rail_ramp.py` (`make plots`) writes this plot. It runs the circuit of
-`benches/switch_ramp.sp` (the header switch with the extracted array and 16 columns as its load) as
-a plain ngspice deck at tt, ss_cold and ff_hot, and plots VDDA against the time from the 50 %
-point of PWR_EN. The dots mark 95 % of VDD. The same decks gave 10 to 90 % times of 75.4, 106.0
-and 56.0 ns and PWR_EN to 95 % in 114.3, 165.7 and 82.8 ns, the same as the switch_ramp rows of the
-CI run of 60be1bd at those corners. The ramp is set by the switch's Miller capacitor, so the rail
-rises at nearly the same rate whatever the array load. The Ramp phase of 300 ns leaves 134 ns of margin at ss_cold.
+`benches/switch_ramp.sp` as a plain ngspice deck at tt, ss_cold and ff_hot, with the array as
+extracted from its layout and the switch and the 16 columns as schematics, and plots the rail of
+the whole array against the time from the 50 % point of PWR_EN. The dots mark 95 % of VDD. These
+decks gave 10 to 90 % times of 75.4, 106.0 and 56.0 ns and PWR_EN to 95 % in 114.3, 165.7 and
+82.8 ns, the same as the switch_ramp rows of the CI run of 60be1bd at those corners. The ramp is
+set by the switch's Miller capacitor, so the rail rises at nearly the same rate whatever the
+array load. The Ramp phase of 300 ns leaves 134 ns of margin at ss_cold.
 
 ## Efficiency against bias code (model)
 
-This section holds the model's efficiency e against the bias code CODE from 0 to 15, as a table and
-a plot, at tt with the two dies of signoff's fixed seeds. The model and its sweep are not built yet
-(`signoff/pending`, `model`), so the section has no figures. The transistor enrollment gives only
-the default code (e of 0.7188 and 0.7500 at code 8, CI run of 20b2a05).
+This section will hold the model's efficiency e against the bias code CODE, from 0 to 15, as a
+table and a plot. The model and its sweep are not built yet (`signoff/pending`, `model`), so it has
+no figures. The transistor enrollment gives e only at the default code (0.7188 and 0.7500 on the
+two dies at code 8, CI run of 20b2a05).
 
-| CODE | dV (mV) | e, die 1 | e, die 2 | Netlist | Run |
-|---|---|---|---|---|---|
-| 0 to 15 | to come from the model bench | | | model | |
+| CODE | e | Netlist | Run |
+|---|---|---|---|
+| 0 to 15 | not built yet | model | |
 
-Plot: to come from the model bench.
+The plot of e against CODE goes here once the model's sweep is built.
 
 ## Area
 
