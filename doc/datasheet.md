@@ -2,12 +2,12 @@
 
 Morkey is a 256-bit SRAM power-up PUF macro on SKY130 that gives each die its own 128-bit key. It
 holds a 16 x 16 array of 6T cells whose supply rail is switched by a header pfet. At enrollment
-the array powers up twice from 0 V, first with BL a few tens of millivolts above BLB and then the
-other way round, and a cell is selected when both reads agree. A selected cell's mismatch beats
+the array powers up twice from 0 V, first with BL a few millivolts above BLB and then the other
+way round, and a cell is selected when both reads agree. A selected cell's mismatch beats
 the bias in both directions, so it reads its enrolled value on every later unbiased power-up, at
 every corner, without error correction. The host keeps the resulting 256-bit mask as helper data.
-The macro runs from one 1.8 V supply and a 100 MHz clock, and its sequencer drives every
-power-up, read and write.
+The macro runs from one supply of 1.62 to 1.98 V and a 100 MHz clock, and its sequencer drives
+every power-up, read and write.
 
 ## Block diagram
 
@@ -125,7 +125,7 @@ the second. Neither is set in a key read or a pattern test.
 - In Float PASS turns off and the bitlines float at their bias levels.
 - RAIL_DIS falls on the edge where PWR_EN rises. There is no precharge during the Ramp, so the cells
   resolve from their stored difference with the bitlines near 0.13 V. The rail must reach 95 % of
-  VDD before the first PRE clock (figure below).
+  VDD before the first read (figures below).
 - Each read precharges in PRE, opens row r in ACCESS (A and WL_EN) and fires the sense amplifiers
   in SENSE. The sequencer takes DOUT on the edge that ends SENSE. A changes on the falling edge,
   half a clock away from WL_EN.
@@ -237,17 +237,20 @@ The plot of e against CODE goes here once the model's sweep is built.
 
 ## Area
 
-The array and its pass row are drawn (`tools/draw_array.py`, `doc/layout.png`). The other blocks are
-schematic, and their areas are estimates from their devices. `tools/block_area.py` (`make areas`)
-reads each block's SPICE file and sums one footprint per device:
+![Lower left corner of the drawn array with its pass row and pins](layout.png)
+
+The array and its pass row are drawn (`tools/draw_array.py`, plot by `tools/plot_layout.py`). The
+other blocks are schematic, and their areas are estimates from their devices. `tools/block_area.py`
+(`make areas`) reads each block's SPICE file and sums one footprint per device:
 
 - nfet_01v8 and pfet_01v8: (W + 2 x 0.29 um) x (L + 2 x 0.25 um)
 - res_high_po: (w + 2 x 0.4 um) x (l + 2 x 2.2 um), for the two contact heads
 - cap_mim_m3_1: (w + 2 x 0.5 um) x (l + 2 x 0.5 um)
 
 The sum is multiplied by a routing factor of 2.5 for wiring, wells and taps. The same rule on the
-array's own devices gives 1953 um2 against the 4062 um2 that are drawn, a factor of 2.08 for a dense,
-regular layout. The MIM capacitors are counted in full although they could sit over other devices.
+array's own devices gives 1953 um2 against the 4062 um2 that are drawn, a factor of 2.08 for a
+dense, regular layout. The MIM capacitors are counted in full although they could sit over other
+devices.
 
 | Block | Instances | Area each (um2) | Area in the macro (um2) | Source |
 |---|---|---|---|---|
@@ -259,6 +262,6 @@ regular layout. The MIM capacitors are counted in full although they could sit o
 | morkey_seq | 1 | | | from the OpenROAD flow, not run yet |
 | Macro | | | 17462 without the sequencer | sum of the rows above |
 
-The macro figure leaves out the sequencer and the wiring between the blocks. The bias generator
-holds two 22 x 22 um Miller capacitors and the switch one of 20 x 20 um, which take 1058 of the
-3616 um2 of its device sum and 441 of the 754 um2 of the switch's.
+The macro figure leaves out the sequencer and the wiring between the blocks. The Miller capacitors
+take 1058 of the 3616 um2 device sum of the bias generator (two of 22 x 22 um) and 441 of the
+754 um2 of the switch (one of 20 x 20 um).
