@@ -184,7 +184,7 @@ The runs:
 - 20b2a05, recorded in `README.md` and `doc/cpu_budget.md`. The clean-clone run of 8923b46 gave the
   same figures. Where this run's record gives only a range over the corners, typ comes from the run
   of 60be1bd.
-- 60be1bd, 219.1 CPU-min of sign-off in 32 minutes on 8 cores. Its figures are read from
+- 60be1bd, 219.1 CPU-min of sign-off in 32 minutes. Its figures are read from that run's
   `build/signoff/morkey/spec/values.csv` and `build/signoff/morkey_array/spec/values.csv` and, for
   the energy at each corner, from the figures that the puf bench prints for each corner and die. It
   gave the same min and max as 20b2a05 on every row above that 20b2a05 recorded, except the cell
@@ -197,8 +197,9 @@ Notes on the figures:
 - The common-mode difference at the end of Close is not met at sf_hot (5.33 mV against 5 mV). It
   stands in `signoff/pending` (`close_common_mode`) with its cause.
 - The energy limit is set at tt. At ff_hot one power-up and 16 reads take 0.63 to 0.67 pJ/bit and at
-  fs_cold 0.52 to 0.58 pJ/bit (60be1bd). Of the 116.3 pJ at tt on die 1, the 16 reads take 48.5 pJ,
-  Bias 28.9 pJ, Close 15.9 pJ, the Ramp 13.5 pJ, Float 5.0 pJ and Reset 4.6 pJ.
+  fs_cold 0.52 to 0.58 pJ/bit. Of the 116.3 pJ at tt on die 1, the 16 reads take 48.5 pJ, Bias
+  28.9 pJ, Close 15.9 pJ, the Ramp 13.5 pJ, Float 5.0 pJ and Reset 4.6 pJ. These figures are from the
+  puf bench of 60be1bd, extracted.
 - Two further dies, of samples 70001 and 70002 (`signoff sim signoff/morkey.toml puf --samples 2
   --seed 7`, extracted, recorded in `doc/design_notes.md`), gave e of 0.7031 and 0.6914, 46.11 and
   42.37 % ones, and no flips or pattern errors at tt and fs_cold.
