@@ -9,7 +9,7 @@ module morkey_model;
   // Read from model.in in the run folder, one "name value" line each, in this order
   real    power_ups, seed;
   real    bias_bl, bias_blb;                       // nfet mV at typical, default code
-  real    noise_typical, noise_corner;             // nfet mV sigma of one power-up
+  real    noise_corner;                            // nfet mV sigma of one unbiased power-up
   real    pull_up_typical, access_typical, flip_typical;
   real    pull_up_corner, access_corner, flip_corner;
   real    pull_down_pair [CELLS];                  // q-side delvto less qb-side, mV
@@ -59,7 +59,6 @@ module morkey_model;
     seed            = read_value(file, "seed");
     bias_bl         = read_value(file, "bias_bl");
     bias_blb        = read_value(file, "bias_blb");
-    noise_typical   = read_value(file, "noise_typical");
     noise_corner    = read_value(file, "noise_corner");
     pull_up_typical = read_value(file, "pull_up_weight_typical");
     access_typical  = read_value(file, "access_weight_typical");
@@ -78,6 +77,8 @@ module morkey_model;
     noise = new(longint'(seed));
 
     // ENROLLMENT AT TYPICAL
+    // Selected when the preference lies outside the bias on both sides. Enrollment is taken
+    // noiseless, as the transistor enrollment that the model is compared with.
     select_count = 0;
     ones = 0;
     for (int index = 0; index < CELLS; index++) begin
@@ -85,8 +86,8 @@ module morkey_model;
                                    pull_up_typical, access_typical, flip_typical);
       x_corner[index]  = preference(pull_down_pair[index], pull_up_pair[index], access_pair[index],
                                    pull_up_corner, access_corner, flip_corner);
-      first  = power_up(x_typical[index], bias_bl, noise_typical * noise.draw());
-      second = power_up(x_typical[index], -bias_blb, noise_typical * noise.draw());
+      first  = power_up(x_typical[index], bias_bl, 0.0);
+      second = power_up(x_typical[index], -bias_blb, 0.0);
       selected[index] = first == second;
       enrolled[index] = first;
       if (selected[index]) begin

@@ -355,6 +355,7 @@ def enrollment_deck(header, netlist, netlist_text):
         f".include {spice.ROOT / 'spice/morkey_macro.spice'}",
         *puf.macro_instance(),
         "vmacro vdd_macro 0 {vdd}",
+        "vio vdd 0 {vdd}",
     ]
     for node, changes in edges.items():
         if node == "pre_n":
@@ -416,7 +417,7 @@ def transistor_enrollment(header, netlist, netlist_text, folder):
 # REAL-NUMBER MODEL
 
 def model_input(parameters, pairs):
-    names = ["power_ups", "seed", "bias_bl", "bias_blb", "noise_typical", "noise_corner",
+    names = ["power_ups", "seed", "bias_bl", "bias_blb", "noise_corner",
              "pull_up_weight_typical", "access_weight_typical", "flip_typical",
              "pull_up_weight_corner", "access_weight_corner", "flip_corner"]
     lines = [f"{name} {parameters[name]:.6g}" if name not in ("power_ups", "seed") else f"{name} {parameters[name]:d}"
@@ -474,14 +475,13 @@ def run_model(executable, folder, parameters, pairs):
 
 # BENCH
 
-def block_parameters(typical, corner, typical_noise, corner_noise, levels, code, seed, power_ups=POWER_UPS):
+def block_parameters(typical, corner, corner_noise, levels, code, seed, power_ups=POWER_UPS):
     """The model's parameters. The die's own bias levels set its window through the bias gain."""
     return {
         "power_ups": power_ups,
         "seed": NOISE_SEED + seed,
         "bias_bl": typical["bus_gain"] * levels[code]["bl"],
         "bias_blb": typical["bus_gain_blb"] * levels[code]["blb"],
-        "noise_typical": typical_noise["sigma_mv"],
         "noise_corner": corner_noise["sigma_mv"],
         "pull_up_weight_typical": typical["pull_up_weight"],
         "access_weight_typical": typical["access_weight"],
@@ -492,45 +492,72 @@ def block_parameters(typical, corner, typical_noise, corner_noise, levels, code,
     }
 
 
-def main():
+def environment():
     try:
-        corner_name = os.environ["SIGNOFF_CORNER"]
-        seed = int(os.environ["SIGNOFF_SEED"])
-        header_text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "model"
+        return {
+            "corner": os.environ["SIGNOFF_CORNER"],
+            "seed": int(os.environ["SIGNOFF_SEED"]),
+            "header_text": pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+            "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+            "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]) / "model",
+        }
     except (KeyError, ValueError, OSError) as error:
         sys.exit(f"model: the bench environment is incomplete ({error})")
+
+
+def blocks(bench, codes, corner_codes=None):
+    """Every block run of the model: the die at typical, the column at typical and at the
+    corner, the noise at the corner, and the die's bias levels at the corner where
+    corner_codes asks."""
+    folder, netlist = bench["folder"], bench["netlist"]
     folder.mkdir(parents=True, exist_ok=True)
     netlist_text = netlist.read_text()
-    code = puf.DEFAULT_CODE
+    found = {"netlist_text": netlist_text}
 
     # DIE AT TYPICAL
-    die_log = spice.run(die_deck(typical_header(seed), netlist, netlist_text, [code]), folder, "die")
-    levels = die_levels(die_log, [code])
-    die = kit.read_array_delvto(die_log, ARRAY, netlist_text)
-    guess = GAIN_GUESS * levels[code]["bl"]
+    die_log = spice.run(die_deck(typical_header(bench["seed"]), netlist, netlist_text, codes), folder, "die")
+    found["levels"] = die_levels(die_log, codes)
+    found["die"] = kit.read_array_delvto(die_log, ARRAY, netlist_text)
+    guess = GAIN_GUESS * found["levels"][puf.DEFAULT_CODE if puf.DEFAULT_CODE in codes else codes[0]]["bl"]
 
     # BLOCKS AT TYPICAL AND AT THE CORNER
-    typical = column(typical_header(), netlist, netlist_text, TYPICAL_LANES, guess, folder / "typical", "column")
-    typical_noise = noise(typical_header(), netlist, netlist_text, typical, folder / "typical", "noise")
-    if corner_name == "tt":
-        corner, corner_noise = typical, typical_noise
+    found["typical"] = column(typical_header(), netlist, netlist_text, TYPICAL_LANES, guess, folder / "typical",
+                              "column")
+    if bench["corner"] == "tt":
+        found["corner"] = found["typical"]
+        found["corner_noise"] = noise(typical_header(), netlist, netlist_text, found["typical"], folder / "typical",
+                                      "noise")
     else:
-        header = kit.matched(header_text)
-        corner = column(header, netlist, netlist_text, CORNER_LANES, guess, folder / "corner", "column")
-        corner_noise = noise(header, netlist, netlist_text, corner, folder / "corner", "noise")
+        header = kit.matched(bench["header_text"])
+        found["corner"] = column(header, netlist, netlist_text, CORNER_LANES, guess, folder / "corner", "column")
+        found["corner_noise"] = noise(header, netlist, netlist_text, found["corner"], folder / "corner", "noise")
+    if corner_codes:
+        corner_log = spice.run(die_deck(bench["header_text"].splitlines(), netlist, netlist_text, corner_codes),
+                               folder / "corner", "die")
+        found["corner_levels"] = die_levels(corner_log, corner_codes)
+    return found
+
+
+def main():
+    bench = environment()
+    code = puf.DEFAULT_CODE
+    found = blocks(bench, [code])
+    typical, corner, corner_noise = found["typical"], found["corner"], found["corner_noise"]
+    levels = found["levels"]
 
     # MODEL
-    parameters = block_parameters(typical, corner, typical_noise, corner_noise, levels, code, seed)
-    figures, selected, enrolled = run_model(build_model(folder), folder, parameters, pair_differences(die))
+    parameters = block_parameters(typical, corner, corner_noise, levels, code, bench["seed"])
+    figures, selected, enrolled = run_model(build_model(bench["folder"]), bench["folder"], parameters,
+                                            pair_differences(found["die"]))
 
     print("Figures of the model, with block parameters from schematic block runs and the noise an estimate "
           "from .noise (no periodic noise analysis in ngspice)")
-    for name in ("bias_bl", "bias_blb", "noise_typical", "noise_corner", "pull_up_weight_corner",
+    for name in ("bias_bl", "bias_blb", "noise_corner", "pull_up_weight_corner",
                  "access_weight_corner", "flip_corner", "pull_up_weight_typical", "access_weight_typical",
                  "flip_typical"):
         print(f"{name}_param = {parameters[name]:.4f}")
+    for side in ("bias_bl", "bias_blb"):
+        print(f"bias_window_mv = {parameters[side]:.3f}")
     print(f"bias_level_bl_mv = {levels[code]['bl']:.3f}")
     print(f"bias_gain = {typical['bus_gain']:.4f}")
     print(f"node_gain_corner = {corner['node_gain']:.4f}")
@@ -546,20 +573,43 @@ def main():
     print(f"model_ones_pct = {figures['model_ones_pct']:.2f}")
 
     # TRANSISTOR ENROLLMENT AT TYPICAL
-    if corner_name == "tt":
-        mask, transistor_enrolled, enrolled_die, unresolved = transistor_enrollment(
-            typical_header(seed), netlist, netlist_text, folder / "enrollment")
-        puf.same_die(die, enrolled_die)
+    if bench["corner"] == "tt":
+        mask, _, enrolled_die, unresolved = transistor_enrollment(
+            typical_header(bench["seed"]), bench["netlist"], found["netlist_text"], bench["folder"] / "enrollment")
+        puf.same_die(found["die"], enrolled_die)
         transistor_e = measure.efficiency(mask)
-        disagree = int(np.count_nonzero(mask.reshape(-1) != selected))
         print(f"transistor_efficiency = {transistor_e:.4f}")
         print(f"transistor_unresolved = {unresolved}")
-        print(f"selection_disagreements = {disagree}")
+        print(f"selection_disagreements = {int(np.count_nonzero(mask.reshape(-1) != selected))}")
         print(f"e_error = {abs(figures['model_efficiency'] - transistor_e):.4f}")
+
+
+def sweep():
+    """e at typical and the errors at the corner for every bias code, and the die's bias
+    equivalent at the corner, into sweep.csv in the run folder."""
+    bench = environment()
+    codes = list(range(16))
+    found = blocks(bench, codes, corner_codes=codes)
+    executable = build_model(bench["folder"])
+    rows = ["code,bias_level_typical_mv,bias_bl_mv,bias_blb_mv,efficiency,ones_pct,errors,expected_errors,"
+            "margin_sigma,bias_level_corner_mv,bias_equivalent_corner_mv"]
+    for code in codes:
+        parameters = block_parameters(found["typical"], found["corner"], found["corner_noise"], found["levels"],
+                                      code, bench["seed"])
+        figures, _, _ = run_model(executable, bench["folder"], parameters, pair_differences(found["die"]))
+        corner_level = found["corner_levels"][code]["bl"]
+        rows.append(f"{code},{found['levels'][code]['bl']:.3f},{parameters['bias_bl']:.3f},"
+                    f"{parameters['bias_blb']:.3f},{figures['model_efficiency']:.4f},{figures['model_ones_pct']:.2f},"
+                    f"{int(figures['model_errors'])},{figures['model_expected_errors']:.3e},"
+                    f"{figures['model_margin_sigma']:.3f},{corner_level:.3f},"
+                    f"{found['corner']['bus_gain'] * corner_level:.3f}")
+        print(rows[-1], flush=True)
+    (bench["folder"] / "sweep.csv").write_text("\n".join(rows) + "\n")
+    print(f"codes = {len(codes)}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sweep() if sys.argv[1:] == ["--sweep"] else main()
     except (ModelError, measure.MeasurementError, spice.SimulationError) as error:
         sys.exit(f"model: {error}")

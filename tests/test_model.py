@@ -177,8 +177,7 @@ def test_model_output_with_a_missing_figure_or_cell_fails():
 
 
 def parameters(**changes):
-    values = {"power_ups": 1000, "seed": 5, "bias_bl": 17.0, "bias_blb": 17.0, "noise_typical": 0.01,
-              "noise_corner": 0.01, "pull_up_weight_typical": 0.2, "access_weight_typical": -0.1,
+    values = {"power_ups": 1000, "seed": 5, "bias_bl": 17.0, "bias_blb": 17.0, "noise_corner": 0.01, "pull_up_weight_typical": 0.2, "access_weight_typical": -0.1,
               "flip_typical": 0.0, "pull_up_weight_corner": 0.2, "access_weight_corner": -0.1, "flip_corner": 0.0}
     values.update(changes)
     return values
