@@ -60,7 +60,9 @@ module morkey_seq (
     SENSE,
     WRITE_OPEN,
     WRITE_CLOSE,
-    POWER_DOWN
+    POWER_DOWN,
+    CHECK,
+    PACK
   } phase_t;
 
   // Sweep number within a command. Enrollment: 0 pass BL, 1 pass BLB.
@@ -73,11 +75,23 @@ module morkey_seq (
   logic        start_last;
   logic        start_edge;
   logic [9:0]  errors;            // mismatching bits in the pattern test
+  logic        mask_valid;        // a mask enrolled or written since reset
+  logic        rejected;          // START answered at once with FAIL
+  logic [7:0]  walk;              // mask bit of CHECK and PACK, row in [7:4]
+  logic [6:0]  found;             // selected bits passed in the walk
+  logic        walking;
+  logic        walk_selected;
+  logic        walk_data;
+  logic        walk_last;         // 128th selected bit
+  logic [3:0]  view_row;          // row at MASK and RESP, or the walked row
+  logic [15:0] view_mask;
+  logic [15:0] view_data;
 
   logic [15:0] row_data [16];     // pass-BL data, or the last unbiased read
   logic [15:0] row_mask [16];
 
   assign start_edge = START & ~start_last;
+  assign rejected   = CMD == 2'b11 || (CMD == CMD_READ && !mask_valid);
 
   // PATTERN DATA
   function automatic logic row_parity(input logic [3:0] r);
@@ -105,10 +119,22 @@ module morkey_seq (
 
     case (phase)
       IDLE:
-        if (start_edge && CMD != 2'b11) begin
+        if (start_edge && (CMD == CMD_ENROLL || CMD == CMD_PATTERN)) begin
           phase_next = RESET;
           count_next = 6'(RESET_CLOCKS - 1);
           sweep_next = 3'd0;
+        end else if (start_edge && !rejected) begin
+          phase_next = CHECK;
+          sweep_next = 3'd0;
+        end
+
+      // The key read powers the array up only for a mask of 128 bits or more.
+      CHECK:
+        if (walk_last) begin
+          phase_next = RESET;
+          count_next = 6'(RESET_CLOCKS - 1);
+        end else if (walk == 8'd255) begin
+          phase_next = IDLE;
         end
 
       RESET:
@@ -180,10 +206,17 @@ module morkey_seq (
           if (command == CMD_ENROLL && sweep == 3'd1) begin
             phase_next = RESET;
             count_next = 6'(RESET_CLOCKS - 1);
+          end else if (command == CMD_READ) begin
+            phase_next = PACK;
           end else begin
             phase_next = IDLE;
           end
         end
+
+      // The array is already powered down while the key is packed.
+      PACK:
+        if (walk_last || walk == 8'd255)
+          phase_next = IDLE;
 
       default: phase_next = IDLE;
     endcase
@@ -338,24 +371,41 @@ module morkey_seq (
   logic [15:0] expected;
   assign expected = {16{pattern_bit(row, sweep)}};
 
+  // One write port into the mask: the second enrollment pass, or the host.
+  // Host writes are taken only while idle, so a running command keeps the
+  // mask that it started with.
+  logic        mask_compare;
+  logic        mask_write;
+  logic [3:0]  mask_row;
+  logic [15:0] mask_value;
+  assign mask_compare = phase == SENSE && command == CMD_ENROLL && sweep != 3'd0;
+  assign mask_write   = mask_compare || (phase == IDLE && MASK_WE);
+  assign mask_row     = mask_compare ? row : ADDR;
+  assign mask_value   = mask_compare ? ~(row_data[row] ^ DOUT) : MASK_IN;
+
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       for (int i = 0; i < 16; i++) begin
         row_data[i] <= '0;
         row_mask[i] <= '0;
       end
-      errors <= '0;
+      errors     <= '0;
+      mask_valid <= 1'b0;
     end else begin
       if (phase == IDLE && start_edge)
         errors <= '0;
+
+      if (mask_write)
+        row_mask[mask_row] <= mask_value;
+
+      if ((phase == IDLE && MASK_WE) || (phase == POWER_DOWN && phase_next == IDLE && command == CMD_ENROLL))
+        mask_valid <= 1'b1;
 
       if (phase == SENSE) begin
         case (command)
           CMD_ENROLL:
             if (sweep == 3'd0)
               row_data[row] <= DOUT;
-            else
-              row_mask[row] <= ~(row_data[row] ^ DOUT);
           CMD_READ:
             row_data[row] <= DOUT;
           CMD_PATTERN:
@@ -378,24 +428,61 @@ module morkey_seq (
       MASK <= '0;
       RESP <= '0;
     end else begin
-      MASK <= row_mask[ADDR];
-      RESP <= row_data[ADDR];
+      if (!walking) begin
+        MASK <= view_mask;
+        RESP <= view_data;
+      end
 
       if (phase == IDLE && start_edge) begin
-        BUSY <= CMD != 2'b11;
-        DONE <= CMD == 2'b11;
-        FAIL <= CMD == 2'b11;
-      end else if (phase == POWER_DOWN && phase_next == IDLE) begin
+        BUSY <= !rejected;
+        DONE <= rejected;
+        FAIL <= rejected;
+      end else if (phase != IDLE && phase_next == IDLE) begin
         BUSY <= 1'b0;
         DONE <= 1'b1;
-        FAIL <= command == CMD_PATTERN && errors != '0;
+        FAIL <= (command == CMD_PATTERN && errors != '0) || ((phase == CHECK || phase == PACK) && !walk_last);
       end
     end
   end
 
-  // Mask loading and key compaction are not built yet.
-  assign KEY       = '0;
-  assign KEY_VALID = 1'b0;
+  // MASK WALK AND KEY
+  // One mask bit a clock, row 0 and column 0 first. CHECK counts the
+  // selected bits before the power-up, PACK shifts the read value of each
+  // selected bit into KEY from the top, so the first lands in KEY[0].
+  // The walk borrows the row multiplexers of MASK and RESP, which hold
+  // their last row meanwhile.
+  assign walking       = phase == CHECK || phase == PACK;
+  assign view_row      = walking ? walk[7:4] : ADDR;
+  assign view_mask     = row_mask[view_row];
+  assign view_data     = row_data[view_row];
+  assign walk_selected = view_mask[walk[3:0]];
+  assign walk_data     = view_data[walk[3:0]];
+  assign walk_last     = walk_selected && found == 7'd127;
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      walk      <= '0;
+      found     <= '0;
+      KEY       <= '0;
+      KEY_VALID <= 1'b0;
+    end else begin
+      if (walking) begin
+        walk  <= walk + 8'd1;
+        found <= found + {6'b0, walk_selected};
+      end else begin
+        walk  <= '0;
+        found <= '0;
+      end
+
+      if (phase == IDLE && start_edge) begin
+        KEY       <= '0;
+        KEY_VALID <= 1'b0;
+      end else if (phase == PACK && walk_selected) begin
+        KEY       <= {walk_data, KEY[127:1]};
+        KEY_VALID <= walk_last;
+      end
+    end
+  end
 
 endmodule
 
