@@ -63,8 +63,8 @@ module logic_bench_tb;
                               "POWER_DOWN", "PACK"};
   string pattern_phases [2] = '{"WRITE_OPEN", "WRITE_CLOSE"};
 
-  bit none [256] = '{default: 1'b0};
-  bit all_ones [256] = '{default: 1'b1};
+  bit none [CELLS] = '{default: 1'b0};
+  bit all_ones [CELLS] = '{default: 1'b1};
 
   // CHECKS
   int    failures = 0;
@@ -109,6 +109,102 @@ module logic_bench_tb;
   always @(negedge clk)
     if (idle_monitor && rst_n && key_valid && busy)
       check(1'b0, "KEY_VALID high while busy");
+
+  // POWER-UP TIMING
+  // Every power-up from the rise of WL_ALL to its 16th read, against the phase table. The
+  // controls are sampled 1 ns before each rising edge, after A has moved on the falling edge.
+  localparam int RESET_CLOCKS = 4;
+  localparam int BIAS_CLOCKS  = 6;
+  localparam int CLOSE_CLOCKS = 3;
+  localparam int FLOAT_CLOCKS = 1;
+  localparam int RAMP_CLOCKS  = 30;
+  localparam int BIAS_START   = RESET_CLOCKS;
+  localparam int CLOSE_START  = BIAS_START + BIAS_CLOCKS;
+  localparam int FLOAT_START  = CLOSE_START + CLOSE_CLOCKS;
+  localparam int RAMP_START   = FLOAT_START + FLOAT_CLOCKS;
+  localparam int READ_START   = RAMP_START + RAMP_CLOCKS;
+  localparam int READ_END     = READ_START + 16 * 3;
+
+  typedef struct packed {
+    logic [3:0] a;
+    logic       wl_en, wl_all, pwr_en, rail_dis, bias_en, bus_dis, wr_bl, wr_blb, pass, pre_n, sae;
+  } levels_t;
+
+  function automatic levels_t phase_table(input int clock);
+    levels_t levels = '{a: 4'd0, wl_en: 1'b0, wl_all: 1'b0, pwr_en: 1'b0, rail_dis: 1'b1, bias_en: 1'b0,
+                        bus_dis: 1'b1, wr_bl: 1'b0, wr_blb: 1'b0, pass: 1'b1, pre_n: 1'b1, sae: 1'b0};
+    int step;
+    if (clock < BIAS_START) begin
+      levels.wl_all = 1'b1;
+    end else if (clock < CLOSE_START) begin
+      levels.wl_all  = 1'b1;
+      levels.bias_en = 1'b1;
+      levels.bus_dis = 1'b0;
+    end else if (clock < RAMP_START) begin
+      levels.bias_en = 1'b1;
+      levels.bus_dis = 1'b0;
+      levels.pass    = clock < FLOAT_START;
+    end else begin
+      levels.pwr_en   = 1'b1;
+      levels.rail_dis = 1'b0;
+      levels.bus_dis  = 1'b0;
+      levels.pass     = 1'b0;
+      if (clock >= READ_START) begin
+        step          = (clock - READ_START) % 3;    // PRE, ACCESS, SENSE
+        levels.a      = 4'((clock - READ_START) / 3);
+        levels.pre_n  = step != 0;
+        levels.wl_en  = step != 0;
+        levels.sae    = step == 2;
+      end
+    end
+    return levels;
+  endfunction
+
+  function automatic string describe(input levels_t levels);
+    return $sformatf("A=%0d WL_EN=%b WL_ALL=%b PWR_EN=%b RAIL_DIS=%b BIAS_EN=%b BUS_DIS=%b WR_BL=%b WR_BLB=%b PASS=%b PRE_N=%b SAE=%b",
+                     levels.a, levels.wl_en, levels.wl_all, levels.pwr_en, levels.rail_dis, levels.bias_en,
+                     levels.bus_dis, levels.wr_bl, levels.wr_blb, levels.pass, levels.pre_n, levels.sae);
+  endfunction
+
+  levels_t seen_levels;
+  assign seen_levels = '{a: a, wl_en: wl_en, wl_all: wl_all, pwr_en: pwr_en, rail_dis: rail_dis, bias_en: bias_en,
+                         bus_dis: bus_dis, wr_bl: wr_bl, wr_blb: wr_blb, pass: pass, pre_n: pre_n, sae: sae};
+
+  int    power_up_clock = -1;
+  string power_up_error;
+  logic  held_bl, held_blb;
+
+  always @(negedge clk) begin
+    #4;
+    if (!rst_n) begin
+      power_up_clock = -1;
+    end else begin
+      if (power_up_clock < 0 && wl_all) begin
+        power_up_clock = 0;
+        power_up_error = "";
+      end
+      if (power_up_clock >= 0) begin
+        if (power_up_clock == BIAS_START) begin
+          held_bl  = sel_bl;
+          held_blb = sel_blb;
+        end
+        if (power_up_error == "" && seen_levels != phase_table(power_up_clock))
+          power_up_error = $sformatf("clock %0d gives %s, not %s", power_up_clock, describe(seen_levels),
+                                     describe(phase_table(power_up_clock)));
+        if (power_up_error == "" && power_up_clock >= BIAS_START && power_up_clock < RAMP_START
+            && (sel_bl != held_bl || sel_blb != held_blb || (sel_bl && sel_blb)))
+          power_up_error = $sformatf("bus selects change or are both set in clock %0d", power_up_clock);
+        if (power_up_error == "" && (power_up_clock < BIAS_START || power_up_clock >= RAMP_START)
+            && (sel_bl || sel_blb))
+          power_up_error = $sformatf("bus select set outside Bias to Float in clock %0d", power_up_clock);
+        power_up_clock++;
+        if (power_up_clock == READ_END) begin
+          check(power_up_error == "", {"power-up controls follow the phase table: ", power_up_error});
+          power_up_clock = -1;
+        end
+      end
+    end
+  end
 
   // EXPECTATIONS FROM THE CELLS
   bit expect_bl [CELLS];
