@@ -1,9 +1,9 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS := ngspice iverilog vvp signoff
+TOOLS := ngspice iverilog vvp verilator signoff
 
-.PHONY: all setup tools rtl netlists layout extracted plots areas test enroll signoff crossings clean
+.PHONY: all setup tools rtl netlists layout extracted plots areas sweeps sweep-plots test enroll signoff crossings clean
 
 all: rtl netlists layout
 
@@ -54,6 +54,23 @@ doc/rail_ramp.png: tools/plot_rail_ramp.py benches/switch_ramp.sp signoff/morkey
 
 areas: layout
 	$(KLAYOUT_PYTHON) tools/block_area.py --array
+
+# MODEL SWEEPS
+# The bias code from 0 to 15 through the model, on both dies and at every corner, with the
+# block runs that the model bench makes. Runs outside CI, about 8 CPU-min a corner.
+SWEEP_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
+SWEEP_RUNS := build/signoff/morkey-sweeps.sim.code_sweep/spec/code_sweep
+
+sweeps: all
+	@mkdir -p build/sweeps
+	@for corner in $(SWEEP_CORNERS); do \
+	  signoff sim sweeps/morkey_sweeps.toml code_sweep --corner $$corner --samples 2 > build/sweeps/$$corner.log 2>&1 \
+	    || { echo "code sweep at $$corner failed"; exit 1; }; \
+	  for sample in 1 2; do cp $(SWEEP_RUNS)/$${corner}_sample_$$sample/model/sweep.csv build/sweeps/$$corner.$$sample.csv; done; \
+	  echo "code sweep at $$corner: build/sweeps/$$corner.1.csv and .2.csv"; done
+
+sweep-plots: setup
+	$(PYTHON) tools/plot_sweeps.py build/sweeps doc
 
 # MAIN JOB AND TESTS
 enroll: setup all
