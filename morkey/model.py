@@ -9,7 +9,8 @@ import sys
 
 import numpy as np
 
-from morkey import bias_equivalent, kit, measure, puf, sequence, spice
+from morkey import bias_equivalent, enrollment, kit, measure, puf, spice
+from morkey.enrollment import macro_controls, typical_header
 
 PROBE_MV = 1.0           # forced pull-down offset of the two probe lanes
 PAIR_FORCE_MV = 5.0      # on one pull-up or access gate
@@ -18,7 +19,6 @@ DECISION_V = 0.1         # every lane is read when a probe lane's split first re
 POWER_UPS = 1_000_000
 NOISE_SEED = 20261222    # the model's own draws, offset by the die's seed
 LOW_FREQUENCY = 1.0      # Hz, lower end of the decision noise
-TYPICAL = {"temp": 27, "vdd": 1.8}
 
 ARRAY = puf.ARRAY
 MODEL_SOURCES = ["model/morkey_cell_pkg.sv", "model/morkey_model.sv"]
@@ -44,23 +44,7 @@ class ModelError(ValueError):
     """Block results that the model cannot be built from."""
 
 
-# HEADERS
-
-def typical_header(seed=None):
-    """tt at 1.8 V and 27 C; with a seed, the kit's mismatch section draws that die."""
-    return [*kit.section("tt_mm" if seed is not None else "tt", seed),
-            f".temp {TYPICAL['temp']}", f".param vdd={TYPICAL['vdd']}"]
-
-
 # DIE
-
-def macro_controls(levels):
-    """Every macro control through 1 kOhm from a DC source of the given level, 0 or 1."""
-    lines = []
-    for node, level in levels.items():
-        lines += [f"v{node} {node}_source 0 dc {{{level}*vdd}}", f"r{node} {node}_source {node} 1k"]
-    return lines
-
 
 BIAS_LEVELS = {
     "a0": 0, "a1": 0, "a2": 0, "a3": 0, "wl_en": 0, "wl_all": 1, "pwr_en": 0, "rail_dis": 1,
@@ -86,9 +70,9 @@ def die_deck(header, netlist, netlist_text, codes):
     ]
     for code in codes:
         for bit in range(4):
-            lines.append(f"alter vcode{bit} dc = {TYPICAL['vdd'] * ((code >> bit) & 1):g}")
+            lines.append(f"alter vcode{bit} dc = {enrollment.TYPICAL['vdd'] * ((code >> bit) & 1):g}")
         for side, (bl, blb) in (("bl", (1, 0)), ("blb", (0, 1))):
-            lines += [f"alter vsel_bl dc = {TYPICAL['vdd'] * bl:g}", f"alter vsel_blb dc = {TYPICAL['vdd'] * blb:g}",
+            lines += [f"alter vsel_bl dc = {enrollment.TYPICAL['vdd'] * bl:g}", f"alter vsel_blb dc = {enrollment.TYPICAL['vdd'] * blb:g}",
                       "op",
                       f"let level_{side}_{code}_bl = v(xmacro.bias_bl)",
                       f"let level_{side}_{code}_blb = v(xmacro.bias_blb)",
@@ -339,81 +323,6 @@ def noise(header, netlist, netlist_text, found, folder, name):
     return parts
 
 
-# TRANSISTOR ENROLLMENT
-
-def enrollment_deck(header, netlist, netlist_text):
-    """Both biased power-ups of the whole macro, controls at the sequencer's phase lengths,
-    each read from the cell nodes at the end of its ramp."""
-    start = bias_equivalent.START_NS
-    stop = sequence.phase_starts(start)["PRE"]
-    edges = sequence.power_up_edges(start)
-    levels = {1: "vdd", 0: "0"}
-    lines = [
-        "* model enrollment: both biased power-ups at typical",
-        *header,
-        f".include {netlist}",
-        f".include {spice.ROOT / 'spice/morkey_macro.spice'}",
-        *puf.macro_instance(),
-        "vmacro vdd_macro 0 {vdd}",
-        "vio vdd 0 {vdd}",
-    ]
-    for node, changes in edges.items():
-        if node == "pre_n":
-            changes = [change for change in changes if change[0] < stop]
-        lines += bias_equivalent.pwl(node, node, [(at, levels[level]) for at, level in changes],
-                                     levels[sequence.IDLE_LEVELS[node]])
-    lines += macro_controls({"a0": 0, "a1": 0, "a2": 0, "a3": 0, "wl_en": 0, "sel_bl": 1, "sel_blb": 0,
-                             "wr_bl": 0, "wr_blb": 0, "sae": 0})
-    code = puf.DEFAULT_CODE
-    lines += [f"rcode{bit} code{bit} {'vdd' if (code >> bit) & 1 else '0'} 1k" for bit in range(4)]
-    nodes = [kit.cell_node(ARRAY, row, column, node, netlist_text)
-             for row in range(measure.ROWS) for column in range(measure.COLUMNS) for node in ("q", "qb")]
-    lines += [
-        ".save " + " ".join(nodes),
-        ".option klu",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        f"tran 0.5n {stop}n {stop - 1}n 1n",
-        "rusage all",
-        "wrdata pass_bl.txt " + " ".join(nodes),
-        "alter vsel_bl dc = 0",
-        "alter vsel_blb dc = {vdd}".replace("{vdd}", f"{TYPICAL['vdd']:g}"),
-        f"tran 0.5n {stop}n {stop - 1}n 1n",
-        "rusage all",
-        "wrdata pass_blb.txt " + " ".join(nodes),
-        *kit.array_delvto_lines(ARRAY, netlist_text),
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines), nodes
-
-
-def resolved_bits(table, nodes, vdd):
-    """1 where q ends above qb, 0 where below, -1 where the split is under a tenth of VDD."""
-    bits = np.empty(len(nodes) // 2, dtype=int)
-    for index in range(len(bits)):
-        q, qb = nodes[2 * index].lower(), nodes[2 * index + 1].lower()
-        if q not in table or qb not in table:
-            raise ModelError(f"the enrollment table has no {q} or {qb}")
-        split = table[q][-1] - table[qb][-1]
-        bits[index] = 1 if split > 0.1 * vdd else 0 if split < -0.1 * vdd else -1
-    return bits
-
-
-def transistor_enrollment(header, netlist, netlist_text, folder):
-    deck, nodes = enrollment_deck(header, netlist, netlist_text)
-    log = spice.run(deck, folder, "enrollment")
-    passes = [resolved_bits(measure.read_table(pathlib.Path(folder) / f"pass_{side}.txt"), nodes, TYPICAL["vdd"])
-              for side in ("bl", "blb")]
-    mask, enrolled = measure.select(passes[0], passes[1])
-    return mask, enrolled, kit.read_array_delvto(log, ARRAY, netlist_text), int(np.count_nonzero(passes[0] < 0)
-                                                                           + np.count_nonzero(passes[1] < 0))
-
-
 # REAL-NUMBER MODEL
 
 def model_input(parameters, pairs):
@@ -574,8 +483,8 @@ def main():
 
     # TRANSISTOR ENROLLMENT AT TYPICAL
     if bench["corner"] == "tt":
-        mask, _, enrolled_die, unresolved = transistor_enrollment(
-            typical_header(bench["seed"]), bench["netlist"], found["netlist_text"], bench["folder"] / "enrollment")
+        mask, _, enrolled_die, _, _, unresolved, _ = enrollment.enroll(
+            bench["netlist"], bench["seed"], bench["folder"] / "enrollment")
         puf.same_die(found["die"], enrolled_die)
         transistor_e = measure.efficiency(mask)
         print(f"transistor_efficiency = {transistor_e:.4f}")

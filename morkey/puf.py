@@ -244,8 +244,12 @@ def main():
         sys.exit(f"puf: {vvp} is missing; run make first")
 
     # ENROLLMENT AT TYPICAL
+    # The enrollment module builds its deck from this one's macro, so it is imported here.
+    from morkey import enrollment
+
     folder = folder / "puf"
-    mask, enrolled, enroll_die, rail_enroll, enroll_common, enroll_counts = enroll([netlist], vvp, seed, folder)
+    mask, enrolled, enroll_die, rail_enroll, enroll_common, enroll_unresolved, enroll_counts = enrollment.enroll(
+        netlist, seed, folder / "enrollment")
 
     # UNBIASED POWER-UP AND PATTERN AT THE CORNER
     corner_stop = START_NS + PERIOD_NS * (POWER_UP_CLOCKS + PATTERN_EXTRA_CLOCKS + MARGIN_CLOCKS)
@@ -275,6 +279,7 @@ def main():
     print(f"ones_pct = {measure.ones_percent(mask, enrolled):.2f}")
     print(f"flips = {measure.flips(mask, enrolled, readout)}")
     print(f"unresolved_reads = {int(np.count_nonzero(readout < 0))}")
+    print(f"unresolved_enrollment_cells = {enroll_unresolved}")
     print(f"pattern_errors = {pattern}")
     print(f"energy_pj_per_bit = {joules * 1e12 / (measure.ROWS * measure.COLUMNS):.4f}")
     print(f"rail_first_read_pct = {min(rail_enroll, rail_at_first_read_pct(table, vdd)):.2f}")

@@ -3,7 +3,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from morkey import bias_equivalent, kit, measure, model, spice
+from morkey import bias_equivalent, enrollment, kit, measure, model, spice
 
 ROW = bias_equivalent.FORCED_ROW
 TRUE = {"flip": 0.4, "pull_up_weight": 0.25, "access_weight": -0.09, "bias_bl": 17.0, "bias_blb": 18.5}
@@ -144,10 +144,10 @@ def test_resolved_bits_read_the_last_point_of_each_cell():
              "v(a.q)": np.array([0.0, 1.8]), "v(a.qb)": np.array([1.8, 0.0]),
              "v(b.q)": np.array([1.8, 0.1]), "v(b.qb)": np.array([0.0, 1.7]),
              "v(c.q)": np.array([0.0, 0.9]), "v(c.qb)": np.array([0.0, 0.85])}
-    assert list(model.resolved_bits(table, nodes, 1.8)) == [1, 0, -1]
+    assert list(enrollment.resolved_bits(table, nodes, 1.8)) == [1, 0, -1]
     del table["v(c.qb)"]
-    with pytest.raises(model.ModelError):
-        model.resolved_bits(table, nodes, 1.8)
+    with pytest.raises(measure.MeasurementError):
+        enrollment.resolved_bits(table, nodes, 1.8)
 
 
 # REAL-NUMBER MODEL
@@ -238,3 +238,12 @@ def test_model_without_its_input_fails(icarus_model, tmp_path):
     assert "error" in result.stdout
     with pytest.raises(spice.SimulationError):
         model.read_model_output(result.stdout)
+
+
+def test_enrollment_counts_add_both_passes():
+    log = "\n".join(["Transient timepoints = 600", "Transient iterations = 3000", "Transient analysis time = 20.5",
+                     "Transient timepoints = 620", "Transient iterations = 3100", "Transient analysis time = 21.5"])
+    counts = enrollment.total_counts(log)
+    assert counts == {"timepoints": 1220, "iterations": 6100, "cpu_s": 42.0}
+    with pytest.raises(spice.SimulationError):
+        enrollment.total_counts(log.split("Transient timepoints = 620")[0])
