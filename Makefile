@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS := ngspice iverilog vvp signoff
 
-.PHONY: all setup tools rtl netlists layout test enroll signoff crossings clean
+.PHONY: all setup tools rtl netlists layout flow test enroll signoff crossings clean
 
 all: rtl netlists layout
 
@@ -23,6 +23,12 @@ rtl: build/rtl/morkey_seq.vvp
 build/rtl/morkey_seq.vvp: rtl/morkey_seq.sv | tools
 	@mkdir -p build/rtl
 	iverilog -g2012 -s morkey_seq_cosim -o $@ $<
+
+# SEQUENCER FLOW
+# The stock OpenROAD flow and the timing of its routed design, the same script as the flow bench.
+flow:
+	@mkdir -p build/flow
+	$(PYTHON) -m morkey.flow --work build/flow
 
 # GENERATED NETLISTS
 netlists: spice/morkey_array.spice
