@@ -9,7 +9,8 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(MORKEY_FLOW_DIR)/morkey_seq.sdc
 
 # The kit's full adders take 1.3 ns at the slow corner, so adders are left to ABC. With them the
-# DOUT to errors path missed setup by 4.4 ns against 2.1 ns without.
+# DOUT to errors path missed setup by 4.4 ns against 2.1 ns without (routed and extracted, slow
+# corner, RTL of de382a7).
 export ADDER_MAP_FILE :=
 
 # CORNERS
@@ -19,6 +20,8 @@ MORKEY_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(MORKEY_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES    = $(MORKEY_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+# A hold margin of 0.5 ns gave 0.47 ns at the fast corner for 624 more cells, 2893 against 2269
+# (routed and extracted, RTL of de382a7).
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN

@@ -5,7 +5,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # DRIVE, LOAD AND DERATE
-# Inputs come from kit flip-flops through a buffer, and outputs feed kit buffer cells.
+# A kit buffer drives each input, and each output carries a kit buffer input and its wire.
 set data_inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
 set_load 0.01 [all_outputs]
@@ -33,7 +33,9 @@ foreach port $data_inputs {
 set_input_delay {*}$outside -max 3.0 $host_inputs
 set_input_delay {*}$outside -min 0.2 $host_inputs
 
-# DOUT settles 2.9 ns after the edge that raises SAE at ss_cold and holds until the next SAE.
+# DOUT settles 2.9 ns after the edge that raises SAE at ss_cold (0.3 ns to SAE and 2.6 ns to
+# decide), budgeted here as 4 ns. It then holds until the next SAE, and never moves sooner than
+# 0.5 ns after an edge.
 set_input_delay {*}$outside -max 4.0 $sense_outputs
 set_input_delay {*}$outside -min 0.5 $sense_outputs
 
