@@ -41,9 +41,10 @@ def saved(netlist_text):
 
 def deck(header, netlist, netlist_text, code=puf.DEFAULT_CODE):
     """The whole macro with its controls driven at the sequencer's phase lengths, as the
-    column bench drives them, through the PRE clock after the ramp. Pass BL runs first,
+    column bench drives them, through the PRE clock after the ramp and 1 ns more, so the
+    first read's time lies inside the run. Pass BL runs first,
     then pass BLB in the same session, so both see the same die."""
-    stop = first_read_ns()
+    stop = first_read_ns() + 1
     levels = {1: "vdd", 0: "0"}
     lines = [
         "* puf enrollment: both biased power-ups at typical",
@@ -92,13 +93,17 @@ def resolved_bits(table, nodes, vdd):
 
 
 def total_counts(log):
-    """ngspice's counts summed over the transients of a log."""
+    """ngspice's counts of both transients of a log. rusage prints the session's running total
+    after each, so the last one holds both."""
     found = {}
     for name, label in puf.COUNTS.items():
-        values = re.findall(rf"^{label}(?: \(seconds\))?\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+        values = [float(value) for value in
+                  re.findall(rf"^{label}(?: \(seconds\))?\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)]
         if len(values) != len(SIDES):
             raise spice.SimulationError(f"the log has {len(values)} '{label}' counts, not {len(SIDES)}")
-        found[name] = sum(float(value) for value in values)
+        if values[-1] < values[0]:
+            raise spice.SimulationError(f"the '{label}' counts of the log are not running totals")
+        found[name] = values[-1]
     return found
 
 

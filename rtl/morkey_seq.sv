@@ -75,6 +75,7 @@ module morkey_seq (
   logic        start_last;
   logic        start_edge;
   logic [9:0]  errors;            // mismatching bits in the pattern test
+  logic [15:0] mismatch;          // read-back bits that differ, counted a clock later
   logic        mask_valid;        // a mask enrolled or written since reset
   logic        rejected;          // START answered at once with FAIL
   logic [7:0]  walk;              // mask bit of CHECK and PACK, row in [7:4]
@@ -83,9 +84,8 @@ module morkey_seq (
   logic        walk_selected;
   logic        walk_data;
   logic        walk_last;         // 128th selected bit
-  logic [3:0]  view_row;          // row at MASK and RESP, or the walked row
-  logic [15:0] view_mask;
-  logic [15:0] view_data;
+  logic [15:0] walk_mask;         // mask and data rows of the walk
+  logic [15:0] walk_row_data;
 
   logic [15:0] row_data [16];     // pass-BL data, or the last unbiased read
   logic [15:0] row_mask [16];
@@ -390,10 +390,16 @@ module morkey_seq (
         row_mask[i] <= '0;
       end
       errors     <= '0;
+      mismatch   <= '0;
       mask_valid <= 1'b0;
     end else begin
+      // The read-back is compared in the clock that takes DOUT and counted in the next,
+      // because DOUT, the count and the add did not fit in one clock at the slow corner.
+      mismatch <= (phase == SENSE && command == CMD_PATTERN && sweep != 3'd0) ? DOUT ^ expected : '0;
       if (phase == IDLE && start_edge)
         errors <= '0;
+      else
+        errors <= errors + {5'b0, count_ones(mismatch)};
 
       if (mask_write)
         row_mask[mask_row] <= mask_value;
@@ -411,8 +417,6 @@ module morkey_seq (
           CMD_PATTERN:
             if (sweep == 3'd0)
               row_data[row] <= DOUT;
-            else
-              errors <= errors + {5'b0, count_ones(DOUT ^ expected)};
           default: ;
         endcase
       end
@@ -429,8 +433,8 @@ module morkey_seq (
       RESP <= '0;
     end else begin
       if (!walking) begin
-        MASK <= view_mask;
-        RESP <= view_data;
+        MASK <= row_mask[ADDR];
+        RESP <= row_data[ADDR];
       end
 
       if (phase == IDLE && start_edge) begin
@@ -449,14 +453,14 @@ module morkey_seq (
   // One mask bit a clock, row 0 and column 0 first. CHECK counts the
   // selected bits before the power-up, PACK shifts the read value of each
   // selected bit into KEY from the top, so the first lands in KEY[0].
-  // The walk borrows the row multiplexers of MASK and RESP, which hold
-  // their last row meanwhile.
+  // The walk has row multiplexers of its own, because sharing those of
+  // MASK and RESP put ADDR on a path to FAIL and KEY that missed setup at
+  // the slow corner. MASK and RESP still hold their last row meanwhile.
   assign walking       = phase == CHECK || phase == PACK;
-  assign view_row      = walking ? walk[7:4] : ADDR;
-  assign view_mask     = row_mask[view_row];
-  assign view_data     = row_data[view_row];
-  assign walk_selected = view_mask[walk[3:0]];
-  assign walk_data     = view_data[walk[3:0]];
+  assign walk_mask     = row_mask[walk[7:4]];
+  assign walk_row_data = row_data[walk[7:4]];
+  assign walk_selected = walk_mask[walk[3:0]];
+  assign walk_data     = walk_row_data[walk[3:0]];
   assign walk_last     = walk_selected && found == 7'd127;
 
   always_ff @(posedge CLK or negedge RST_N) begin

@@ -240,10 +240,12 @@ def test_model_without_its_input_fails(icarus_model, tmp_path):
         model.read_model_output(result.stdout)
 
 
-def test_enrollment_counts_add_both_passes():
+def test_enrollment_counts_are_the_running_totals_after_both_passes():
     log = "\n".join(["Transient timepoints = 600", "Transient iterations = 3000", "Transient analysis time = 20.5",
-                     "Transient timepoints = 620", "Transient iterations = 3100", "Transient analysis time = 21.5"])
+                     "Transient timepoints = 1220", "Transient iterations = 6100", "Transient analysis time = 42.0"])
     counts = enrollment.total_counts(log)
     assert counts == {"timepoints": 1220, "iterations": 6100, "cpu_s": 42.0}
     with pytest.raises(spice.SimulationError):
-        enrollment.total_counts(log.split("Transient timepoints = 620")[0])
+        enrollment.total_counts(log.split("Transient timepoints = 1220")[0])
+    with pytest.raises(spice.SimulationError):
+        enrollment.total_counts(log.replace("= 1220", "= 500"))
