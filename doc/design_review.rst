@@ -30,8 +30,10 @@ that covers it. Where the part that covers a case is not built yet, the case sta
      - Cell node capacitance of 3.5 fF or more. The schematic cell has 3.8 fF (single-cell .ac at tt),
        the extracted array 4.73 fF.
      - The extracted array's node capacitance is a project row of ``morkey_array.toml`` (at least
-       3.5 fF, 4.73 fF at tt). The model, which prints both noise parts and the smallest margin in
-       noise sigmas, is not built yet (pending).
+       3.5 fF). The ``model`` bench prints the sampled noise, the noise at the decision point, the
+       node gain and the smallest margin in noise sigmas at every corner. The decision noise turned
+       out larger than the sampled part, and ``power_up_errors`` stands in ``signoff/pending``
+       (``doc/design_notes.md``, Model).
    * - R3
      - With each side driven by its own buffer, the window is centred on the buffers' offset
        difference, which skews the ones and costs margin.
@@ -49,7 +51,7 @@ that covers it. Where the part that covers a case is not built yet, the case sta
      - Long, weak pull-ups (0.42/1.5 um). The column bench puts the pull-up weight at 0.09 to 0.34
        and the access weight at -0.075 to -0.1 over the five corners.
      - The flips row at every corner. ``bias_equivalent`` prints ``pullup_weight`` and
-       ``access_weight``. The model's spread of x(c) - x(tt) is pending with the model.
+       ``access_weight``. The ``model`` bench prints the spread of x(c) - x(tt) at every corner.
    * - R5
      - The kit scales nfet mismatch with geometry, so a small pull-down pair alone overshoots the
        efficiency limit.
@@ -68,7 +70,9 @@ that covers it. Where the part that covers a case is not built yet, the case sta
      - A mask kept only in flip-flops is lost at every reset.
      - high
      - Mask load port (MASK_IN, MASK_WE), FAIL on a key read with no mask.
-     - The logic bench, which is not built yet (pending).
+     - ``logic_bench`` loads a mask through MASK_IN after a reset and reads the key, and checks FAIL
+       for a key read with no mask and for a mask of 127 bits. The puf bench does not see KEY,
+       because the d_cosim wrapper has no KEY outputs.
    * - R8
      - The pfet-input buffer ran out of input range at ss_cold.
      - medium
@@ -78,7 +82,8 @@ that covers it. Where the part that covers a case is not built yet, the case sta
      - The CI budget left out the model bench and the planted faults.
      - medium
      - Budget by count of passes.
-     - ``.ci/run`` prints the minutes of each configuration.
+     - ``.ci/run`` prints the minutes of each configuration and their sum, which
+       ``doc/cpu_budget.md`` records with every bench and fault counted.
    * - R10
      - Writing and reading the pattern row by row cannot catch a stuck address bit.
      - low
@@ -121,8 +126,10 @@ that covers it. Where the part that covers a case is not built yet, the case sta
      - The CPU budget cannot hold the whole-macro cost of about 26 CPU-min a puf run.
      - high
      - KLU, a clock without corners, a 30-clock Ramp and a 3-clock margin after DONE bring a puf
-       run to 13.4 to 15.1 CPU-min on the extracted array, and the whole sign-off to 192 CPU-min
-       (counts in ``doc/cpu_budget.md``).
+       run to 13.4 to 15.1 CPU-min on the extracted array. The enrollment deck then drove the
+       controls from sources at the sequencer's phase lengths and read the cells at the end of the
+       ramp, which gave the same e on both dies in about a fifth of the CPU (counts in
+       ``doc/cpu_budget.md``).
      - ``.ci/run`` prints the CPU minutes of each configuration and their sum. ``puf`` prints
        ngspice's timepoints, iterations and CPU seconds of both decks.
    * - R15
@@ -138,8 +145,8 @@ that covers it. Where the part that covers a case is not built yet, the case sta
      - Pull-downs of 0.5/0.2 um give a cell offset sigma of 44 to 46 mV on the two dies, and the
        pull-up and access weights are printed at every corner.
      - ``cell_offset_sigma`` on both dies. ``bias_equivalent`` prints ``pullup_weight`` and
-       ``access_weight``. The model's smallest margin and spread of x(c) - x(tt) are pending with
-       the model.
+       ``access_weight``. The ``model`` bench prints the smallest margin in noise sigmas and the
+       spread of x(c) - x(tt) at every corner.
    * - R17
      - Buffer B drives both buses in the key read, and a phase margin taken with one bus misses it.
      - medium

@@ -15,6 +15,7 @@ CORNERS = ("slow", "fast")
 TIMING_FIGURES = ("setup_slack_ns", "hold_slack_ns", "cells")
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 UNTIMED_NS = 1e3
+MAX_CORES = 2
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -146,8 +147,9 @@ def main(argv=None):
     parser.add_argument("--judge-only", action="store_true",
                         help="judge the routed design already in the work folder")
     options = parser.parse_args(argv)
-    # NUM_CORES in the environment caps the flow below what nproc gives, on a shared machine
-    cores = os.environ.get("NUM_CORES") or str(len(os.sched_getaffinity(0)))
+    # CI is held to CPU minutes, and the router's threads past two cost CPU for little wall time:
+    # one run took 33 CPU-min on eight threads and 10 on two. NUM_CORES in the environment overrides.
+    cores = os.environ.get("NUM_CORES") or str(min(MAX_CORES, len(os.sched_getaffinity(0))))
     try:
         if options.work is None:
             raise FlowError("no work folder: set SIGNOFF_DIR or give --work")

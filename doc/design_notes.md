@@ -184,6 +184,18 @@ now carries. All figures are from schematic simulations at the corner named.
   loads, tt, ss_cold and ff_hot). This is far below the access threshold. The read edges fall in
   0.15 to 0.19 ns against 0.25 to 0.33 ns before, and rise in 0.36 to 0.64 ns as before.
 
+- **Pattern count missed setup at the slow corner.** The read-back was compared, counted and added
+  to the error count in the clock that takes DOUT, 7.7 ns of logic after DOUT's 4 ns input budget,
+  and setup missed by 2.08 ns (flow bench, routed and extracted, ss_n40C_1v60 with the 5 % derate).
+  The compare is now registered and counted in the next clock, which is still inside Power down.
+- **ADDR on a path to FAIL and KEY.** The first mask walk of the key read shared the row
+  multiplexers of MASK and RESP, selected by ADDR when idle, so STA saw ADDR reach FAIL and KEY
+  through the walk and setup missed by 1.18 ns. The walk now has multiplexers of its own.
+- **START is taken without a synchroniser.** A START that changes inside the setup window of the
+  clock edge can leave BUSY high with the sequencer idle (seen in an Icarus bench that changed
+  START exactly on the edge). A synchroniser would add a clock to every command, so the host must
+  drive START from the same clock. This is a condition of use in the datasheet.
+
 ## Whole-macro runs
 
 - **Three minutes of subcircuit expansion for each deck.** Without the kit's own start-up settings,
@@ -425,4 +437,50 @@ which a device is missing or doubled, and reads the drawn mismatch of each devic
 - **Outer bitlines lighter.** BL0 and BLB15 had 7.5 fF of wiring against 8.3 fF for the others,
   because they had no neighbouring bitline, so the two lines of the outer columns differed. The
   dummy lines bring them to 8.2 fF.
+
+## Model
+
+The model (`model/morkey_model.sv`, run by the `model` bench of `morkey/model.py`) takes each cell's
+pair differences from the die's drawn delvto and its block parameters from schematic runs at
+typical and at the corner. One column bench of matched cells holds a lane for each parameter, each
+lane's forced cell a few millivolts from its own flip point. Every lane is read when the split of a
+probe lane (1 mV of forced pull-down offset) first reaches 0.1 V in the ramp, where the splits are
+still linear in the offsets. The bias gain is the column's bias equivalent over its bus difference
+at the end of Bias, and each die's window is that gain times the die's own bus difference from an
+operating point of the whole macro.
+
+- **Linear reading against the bisection.** With probes of 4 mV and 20 mV on the pull-up and access
+  gates, the lanes saturated before the ratios settled, and the bias came out 1.3 mV high with a
+  pull-up weight that fell with the reading level. With 1 mV probes, 5 mV pair forces and the bias
+  lanes started at the expected flip point, the column gave 17.1 and 17.2 mV of bias, a pull-up
+  weight of 0.212 and an access weight of -0.084 at tt, against 16.88 mV, 0.212 and -0.075 from the
+  bisection of `bias_equivalent`. At ss_cold it gave 17.9 and 17.8 mV, 0.327 and -0.090 against
+  17.38 to 17.62 mV, 0.338 and -0.087 (schematic column, `signoff sim` at each corner).
+- **Enrollment with a floating code.** The first transistor enrollment tied the code pins to a node
+  named vdd that no source drove, so the bias generator saw code 0 and e came out 0.92 and 1.00.
+  The deck now drives that node.
+- **A start time that set a 20 ps step.** `tran` with a start time takes its largest step from the
+  saved span, so the enrollment ran at 20 ps steps for over four minutes. The deck now saves every
+  point of both passes, which are short.
+- **Noise.** ngspice has no periodic noise analysis, so the noise is an estimate from two .noise
+  runs of one matched cell. The node noise with the word lines open and the rail at 0 V, integrated
+  over every frequency, is what the word lines sample: 1.40 mV on the node difference at tt, 1.67 mV
+  in nfet terms through the node gain of 1.19. The noise at the decision point is taken with the
+  rail held at its level at the decision (1.11 V at tt, 1.15 V at ss_cold), referred to the forced
+  pull-down gate and integrated from 1 Hz to the bandwidth of an integration over the time from the
+  start of the ramp to the decision, 1/(2T) (6.1 MHz at tt, 3.8 MHz at ss_cold). It is 2.76 mV at
+  tt and 4.28 mV at ss_cold. The input-referred density at ss_cold is flat at 4.8 uV/rtHz from
+  1 kHz to 100 kHz, so flicker noise adds little and the lower limit hardly matters. One power-up
+  thus has 3.2 mV of noise at tt and 4.5 mV at ss_cold, 7 to 10 % of the cell offset sigma.
+- **Power-up errors.** The plan budgeted 1.5 mV of noise, the sampled part alone. With the decision
+  noise the selected cells nearest the window stand 4.5 to 5.4 noise sigmas from their flip point at
+  tt and 3.2 to 3.9 at ss_cold, so the model counts 0 and 6 errors in 10^6 power-ups at tt and 207
+  and 3702 at ss_cold on the two dies at the default code (model bench and `make sweeps`, block
+  parameters from schematic runs, die from the extracted array). The code sweep at ss_cold reaches
+  no error at code 13 on die 1 and code 12 on die 2, where e is 0.54 and 0.58, and the window that
+  takes also raises the bias equivalent at the other corners towards and past 30 mV. The row stands
+  in `signoff/pending` with these three settings of the window as its attempts.
+- **Model against transistors.** The model's e is 0.6953 and 0.7344 against 0.7188 and 0.7500 from
+  the transistor enrollment of the same dies, an error of 0.023 and 0.016, and the two disagree on
+  12 cells of each die (model bench at tt).
 
