@@ -60,16 +60,17 @@ wide fan-out), which every whole-macro simulation holds at transistor level.
 | CODE[3:0] | input | Bias code, straight to the bias generator. Default 8. dV is linear in the code |
 | BUSY | output | High from the clock that takes START until the command ends |
 | DONE | output | Set when a command ends, cleared by the next START |
-| FAIL | output | Pattern test with read-back errors, or CMD = 11 |
-| ADDR[3:0] | input | Row shown on MASK and RESP |
-| MASK[15:0] | output | Enrolled mask of row ADDR, one clock after ADDR. A 1 marks a selected cell |
-| RESP[15:0] | output | Read data of row ADDR, one clock after ADDR. The pass-BL read after enrollment, the unbiased read after a key read, the first read after a pattern test |
-| MASK_IN[15:0], MASK_WE | input | Mask load from the host. Not built yet (see below) |
-| KEY[127:0], KEY_VALID | output | First 128 selected bits in row order. Not built yet, held at 0 |
+| FAIL | output | Rises with DONE for CMD = 11, a key read with no mask or with a mask of fewer than 128 bits, and a pattern test with read-back errors |
+| ADDR[3:0] | input | Row shown on MASK and RESP, and row of a mask write |
+| MASK[15:0] | output | Mask of row ADDR, one clock after ADDR. A 1 marks a selected cell. Holds its last row while a key read walks the mask |
+| RESP[15:0] | output | Read data of row ADDR, one clock after ADDR. The pass-BL read after enrollment, the unbiased read after a key read, the first read after a pattern test. Holds like MASK |
+| MASK_IN[15:0], MASK_WE | input | Mask row written at ADDR on a rising CLK edge while BUSY is low. Ignored while BUSY is high |
+| KEY[127:0] | output | First 128 selected bits of the last key read, row 0 and column 0 first, in KEY[0]. Cleared by reset and by every START |
+| KEY_VALID | output | High from the end of a successful key read until the next START or reset |
 
-The mask port and key compaction stand in `signoff/pending` (`sequencer_mask_port`). Until they are
-built, MASK_IN and MASK_WE are ignored, KEY and KEY_VALID are held at 0, and a key read without a
-mask does not raise FAIL. The host reads the mask and the key-read data row by row through ADDR.
+The mask is helper data that the host keeps. Reset clears it, and a key read then answers FAIL
+until the host writes the mask back through MASK_IN or a new enrollment ends. START is taken
+without a synchroniser, so the host must drive START, CMD, ADDR, MASK_IN and MASK_WE from CLK.
 
 ## Operating conditions
 
@@ -135,10 +136,12 @@ rows, every row is written (WRITE_OPEN and WRITE_CLOSE, one clock each, from row
 WR_BL or WR_BLB set and PASS on) and then read back. Rows of odd address parity get all ones and the
 others all zeros, and the complement is written and read the same way.
 
-| CMD | Command | Power-ups | Clocks from START to DONE | Time at 100 MHz |
+| CMD | Command | Power-ups | Clocks with BUSY high | Time at 100 MHz |
 |---|---|---|---|---|
 | 00 | enroll | pass BL, then pass BLB | 188 | 1.88 us |
-| 01 | read key | one unbiased | 94 | 0.94 us |
+| 01 | read key | one unbiased, after a walk of the mask that counts its bits, then a walk that packs KEY | 2 (i + 1) + 94, where i is the index of the 128th selected bit: 350 to 606 | 3.5 to 6.1 us |
+| 01 | read key, mask of fewer than 128 bits | none, FAIL after the counting walk | 256 | 2.56 us |
+| 01 | read key, no mask | none, answered with DONE and FAIL | 0 | on the edge that takes START |
 | 10 | pattern test | one unbiased, 3 reads and 2 writes of every row | 254 | 2.54 us |
 | 11 | none, answered with DONE and FAIL | none | 0 | on the edge that takes START |
 
