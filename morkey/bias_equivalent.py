@@ -16,6 +16,9 @@ NEIGHBOUR_FORCE = 0.2   # V, far beyond any cell's own offset
 PAIR_FORCE = 0.02       # V on one pull-up or access gate, for the weights
 SEARCH_MV = 64.0
 STEPS = 9               # 128 mV / 2^9 = 0.25 mV, inside the 0.5 mV asked for
+BRACKET_MV = 1.5        # each side of a lane's linear estimate
+BRACKET_STEPS = 4       # 3 mV / 2^4 = 0.19 mV, finer than the whole-range search
+DECISION_V = 0.1        # the estimate reads every lane when a probe lane's split reaches this
 BUFFER_A_OFFSET = 0.005
 BUFFER_A_INPUT = "xa_in"   # input fingers of buffer A in morkey_bias, by name
 DEFAULT_CODE = 8
@@ -52,6 +55,12 @@ GENERATORS = [
 ]
 
 FORCED_DEVICES = {"pullup": "xpu_q", "access": "xax_q"}
+
+# Forced offsets of the estimate run, near each lane's flip point, in mV. The two unbiased lanes
+# differ only in buffer A, which is off in the unbiased pass, so they serve as probes 2 mV apart.
+ESTIMATE_MV = {"bl_zeros": -17.0, "bl_ones": -17.0, "blb_zeros": 17.0, "blb_ones": 17.0,
+               "unbiased": 1.0, "unbiased_offset_a": -1.0, "unbiased_pullup": -5.0, "unbiased_access": 2.0}
+PROBES = ("unbiased", "unbiased_offset_a")
 
 
 def times():
@@ -217,7 +226,7 @@ def forced_nodes():
     return [f"v(x{name}_r{FORCED_ROW}.{node})" for name, *_ in LANES for node in ("q", "qb")]
 
 
-def deck(header, netlist_path, netlist_text, buffer_a_device):
+def deck(header, netlist_path, netlist_text, buffer_a_device, script):
     forced = forced_bitcell(netlist_text)
     lines = [
         "* bias_equivalent: forced-offset search in one column",
@@ -240,7 +249,7 @@ def deck(header, netlist_path, netlist_text, buffer_a_device):
         ".save v(vdda) " + " ".join(forced_nodes()),
         ".control",
         "set num_threads=1",
-        *search_script(),
+        *script,
         ".endc",
         ".end",
         "",
@@ -261,13 +270,44 @@ def run_and_read():
     return lines
 
 
-def search_script():
-    """Bisection of every lane at once. The bounds live in shell variables, because each new
-    transient makes a new current plot and vectors made with let stay behind in the old one."""
+def estimate_script():
+    """One transient with every lane near its flip point, its forced-cell nodes written out."""
+    return ([f"alterparam vx_{name} = {ESTIMATE_MV[name] / 1000}" for name, *_ in LANES]
+            + ["reset", f"tran 1n {stop_ns()}n", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+               "wrdata estimate.txt v(vdda) " + " ".join(forced_nodes())])
+
+
+def estimates(table):
+    """Each lane's flip point in mV, from its split at the moment a probe lane's split first
+    reaches DECISION_V in the ramp, where the splits are still linear in the forced offset."""
+    time = table["time"]
+    split = {}
+    for name, *_ in LANES:
+        q, qb = f"v(x{name}_r{FORCED_ROW}.q)", f"v(x{name}_r{FORCED_ROW}.qb)"
+        if q not in table or qb not in table:
+            raise measure.MeasurementError(f"the estimate table has no nodes of lane {name}")
+        split[name] = table[q] - table[qb]
+    probe = np.maximum(*[np.abs(split[name]) for name in PROBES])
+    reached = np.nonzero((time >= times()["RAMP"] * 1e-9) & (probe >= DECISION_V))[0]
+    if len(reached) == 0:
+        raise measure.MeasurementError("the probe lanes never reach the decision level in the ramp")
+    at = reached[0]
+    first, second = PROBES
+    gain = (split[first][at] - split[second][at]) / (ESTIMATE_MV[first] - ESTIMATE_MV[second])
+    if gain <= 0:
+        raise measure.MeasurementError("a larger forced offset did not move the cell towards a one")
+    return {name: ESTIMATE_MV[name] - split[name][at] / gain for name, *_ in LANES}
+
+
+def search_script(bounds=None, steps=STEPS):
+    """Bisection of every lane at once between its bounds in mV, by default the whole search
+    range. The bounds live in shell variables, because each new transient makes a new current
+    plot and vectors made with let stay behind in the old one."""
     names = [name for name, *_ in LANES]
+    bounds = bounds or {name: (-SEARCH_MV, SEARCH_MV) for name in names}
     lines = []
-    for label, value in (("low", -SEARCH_MV), ("high", SEARCH_MV)):
-        lines += [f"alterparam vx_{name} = {value / 1000}" for name in names]
+    for label, side in (("low", 0), ("high", 1)):
+        lines += [f"alterparam vx_{name} = {bounds[name][side] / 1000:.6g}" for name in names]
         lines += run_and_read()
         if label == "low":
             lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -275,8 +315,8 @@ def search_script():
         for name in names:
             lines += [f"let end_{label}_{name} = split_{name}", f"print end_{label}_{name}"]
     for name in names:
-        lines += [f"set low_{name} = {-SEARCH_MV / 1000}", f"set high_{name} = {SEARCH_MV / 1000}"]
-    lines.append(f"repeat {STEPS}")
+        lines += [f"set low_{name} = {bounds[name][0] / 1000:.6g}", f"set high_{name} = {bounds[name][1] / 1000:.6g}"]
+    lines.append(f"repeat {steps}")
     for name in names:
         lines += [f"let middle = ($low_{name} + $high_{name}) / 2",
                   f"set middle_{name} = \"$&middle\"",
@@ -352,8 +392,22 @@ def main():
     except (KeyError, ValueError) as error:
         sys.exit(f"bias_equivalent: the bench environment is incomplete ({error})")
     netlist_text = netlist_path.read_text()
-    log = spice.run(deck(header, netlist_path, netlist_text, BUFFER_A_INPUT), folder, "search")
-    flips = flip_points(log)
+
+    # LINEAR ESTIMATE, THEN A NARROW BISECTION
+    # The whole range is searched again only if the estimate's bracket misses a flip point.
+    spice.run(deck(header, netlist_path, netlist_text, BUFFER_A_INPUT, estimate_script()), folder, "estimate")
+    found = estimates(measure.read_table(folder / "estimate.txt", ["v(vdda)", *forced_nodes()]))
+    bounds = {name: (value - BRACKET_MV, value + BRACKET_MV) for name, value in found.items()}
+    log = spice.run(deck(header, netlist_path, netlist_text, BUFFER_A_INPUT, search_script(bounds, BRACKET_STEPS)),
+                    folder, "search")
+    try:
+        flips = flip_points(log)
+    except measure.MeasurementError as error:
+        print(f"the linear estimate missed ({error}); searching the whole range")
+        log = spice.run(deck(header, netlist_path, netlist_text, BUFFER_A_INPUT, search_script()), folder, "search")
+        flips = flip_points(log)
+    for name, value in found.items():
+        print(f"estimate_{name}_mv = {value:.2f}")
     for name, value in figures(flips).items():
         print(f"bias equivalent, lane {name}:")
         print(f"offset_mv = {value:.2f}")

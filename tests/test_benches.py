@@ -241,3 +241,41 @@ def test_clock_rises_mid_period_with_real_edges():
     edge = measure.rise_time(time, clock, 0.18, 1.62)
     assert 0.25e-9 < edge < 0.5e-9
     assert clock.min() > -1e-6 and clock.max() < 1.8 + 1e-6
+
+
+# LINEAR ESTIMATE
+
+def estimate_table(flips, growth=1.0, swap=False):
+    """Splits that grow as exp(t / 8 ns) from the start of the ramp, each in proportion to the
+    lane's forced offset less its flip point."""
+    start = bias_equivalent.times()["RAMP"]
+    time = np.linspace(0, (start + 200) * 1e-9, 4001)
+    gain = np.where(time > start * 1e-9, 1e-4 * growth * (np.exp((time - start * 1e-9) / 8e-9) - 1), 0.0)
+    table = {"time": time, "v(vdda)": np.zeros_like(time)}
+    for name, *_ in bias_equivalent.LANES:
+        split = gain * (bias_equivalent.ESTIMATE_MV[name] - flips[name])
+        if swap and name in bias_equivalent.PROBES:
+            split = -split
+        table[f"v(x{name}_r{bias_equivalent.FORCED_ROW}.q)"] = 0.5 + split / 2
+        table[f"v(x{name}_r{bias_equivalent.FORCED_ROW}.qb)"] = 0.5 - split / 2
+    return table
+
+
+def test_estimates_find_every_flip_point():
+    flips = dict(FLIPS, unbiased_offset_a=FLIPS["unbiased"])
+    for growth in (1.0, 3.0):
+        found = bias_equivalent.estimates(estimate_table(flips, growth))
+        for name, value in flips.items():
+            assert found[name] == pytest.approx(value, abs=1e-6), name
+
+
+def test_estimates_without_a_lane_or_a_decision_or_with_swapped_probes_fail():
+    flips = dict(FLIPS, unbiased_offset_a=FLIPS["unbiased"])
+    table = estimate_table(flips)
+    del table[f"v(xblb_ones_r{bias_equivalent.FORCED_ROW}.q)"]
+    with pytest.raises(measure.MeasurementError):
+        bias_equivalent.estimates(table)
+    with pytest.raises(measure.MeasurementError):
+        bias_equivalent.estimates(estimate_table(flips, growth=1e-9))
+    with pytest.raises(measure.MeasurementError):
+        bias_equivalent.estimates(estimate_table(flips, swap=True))

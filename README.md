@@ -9,9 +9,12 @@ enrolled value on every later unbiased power-up, at every corner, without error 
 The circuits are hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and
 cap_mim_m3_1. The array and its bitline pass devices are drawn (`tools/draw_array.py`, 75.8 x
 53.6 um, 4062 um2), and every sign-off run simulates the array as extracted from that layout, with
-the decoder, switch, bias generator and columns as schematics. The sequencer is SystemVerilog,
-and it acts in every whole-macro simulation as its RTL in ngspice's d_cosim, with its outputs driven
-onto the macro by kit buffer cells at transistor level.
+the decoder, switch, bias generator and columns as schematics. The sequencer is SystemVerilog.
+It acts as its RTL in ngspice's d_cosim, with its outputs driven onto the macro by kit buffer cells
+at transistor level, in every corner run (unbiased power-up, readout and pattern test) and in
+`make enroll`. The enrollment decks of the benches drive the same controls from sources at its
+phase lengths and read the cells at the end of the ramp, which gives the same e on both dies for a
+fifth of the CPU.
 
 Each power-up runs Reset (4 clocks of 10 ns), Bias (6), Close (3), Float (1) and Ramp (30), then
 reads the 16 rows in 3 clocks each. The word lines close in Close with a slow, current-limited edge
@@ -44,13 +47,13 @@ clock later, and precharge waits until the ramp is over. The default bias code i
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of commit 20b2a05 (`signoff run
+The figures below are from the clean-clone `.ci/run` of commit 42c707d (`signoff run
 signoff/morkey.toml` and `signoff run signoff/morkey_array.toml`), on the two dies of signoff's
-fixed seeds where a row has mismatch. In the whole-macro rows (puf bench) the
-array and its pass devices are extracted from the drawn layout and the decoder, switch, bias
-generator and columns are schematics. The block rows are schematic unless marked extracted. The
-full sign-off, corner by corner, is in `build/signoff/morkey/spec/table.md` after a run. The
-datasheet and the behavioural model are not built yet.
+fixed seeds where a row has mismatch. In the whole-macro rows the array and its pass devices are
+extracted from the drawn layout and the decoder, switch, bias generator and columns are
+schematics. The model rows take their block parameters from schematic runs and the mismatch of the
+extracted array. The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical
+and maximum over the corners, the model's e against bias code, and the area of each block.
 
 | Row | Limit | Figure | Corners | Netlist |
 |---|---|---|---|---|
@@ -59,9 +62,12 @@ datasheet and the behavioural model are not built yet.
 | Flips against enrollment | 0 | 0 on both dies | all five | extracted array |
 | Pattern errors | 0 | 0 on both dies | all five | extracted array |
 | Energy, power-up and 16 reads | 0.5 pJ/bit | 0.4544, 0.4175 pJ/bit | tt | extracted array |
-| Rail at the first read | 95 % or more | 100.05 to 100.07 % | all five | extracted array |
+| Errors in 10^6 power-ups (model) | 0 | 0 and 6 (tt), 207 and 3702 (ss_cold), 0 and 0 (ff_hot), 0 and 7 (sf_hot), 0 and 15 (fs_cold), not met | all five | model |
+| Model e against transistors | 0.06 | 0.0234, 0.0156 | tt | model, extracted array |
+| Each die's bias window (model, project row) | 10 to 30 mV | 14.57 to 17.28 mV | tt | model |
+| Rail at the first read | 95 % or more | 100 % | all five | extracted array |
 | Cell offset sigma | 30 to 52 mV | 45.68, 44.39 mV | tt | drawn mismatch |
-| Bias equivalent, default code | 10 to 30 mV | 16.88 (tt), 17.38 to 17.62 (ss_cold), 16.12 to 16.62 (ff_hot), 13.12 to 13.62 (sf_hot), 20.88 mV (fs_cold) | all five | schematic column |
+| Bias equivalent, default code | 10 to 30 mV | 13.12 (sf_hot) to 20.88 mV (fs_cold) | all five | schematic column |
 | Buffer A offset moving the unbiased flip point | 0.5 mV | 0 to 0.25 mV | all five | schematic |
 | Lowest node through Close, column bench | -0.1 V or more | 0.059 to 0.093 V | all five | schematic |
 | Lowest node through Close, whole array | -0.1 V or more | 0.036 to 0.069 V | all five | extracted array |
@@ -72,14 +78,19 @@ datasheet and the behavioural model are not built yet.
 | Bitline bias error at word-line close | 1 mV | 0.071 to 0.765 mV | all five | extracted array as load |
 | Rail 10 to 90 % | 40 to 120 ns | 56.0 to 106.0 ns, one column within 4.1 % | all five | extracted array as load |
 | PWR_EN to 95 % of VDD | 300 ns | 82.8 to 165.7 ns | all five | extracted array as load |
-| Cell node capacitance | 3.5 fF or more | 4.73 (tt), 5.36 (ss_cold), 4.46 fF (ff_hot) | three | extracted |
+| Logic bench failures | 0 | 0 of 18 cases | | sequencer RTL and macro model |
+| Unknown outputs after reset | 0 | 0 after 803 resets | | sequencer RTL in Icarus |
+| Routing violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 0.20 ns (slow), 0.24 ns (slow) | slow and fast Liberty, 5 % derate | sequencer, routed and extracted |
+| Cell node capacitance | 3.5 fF or more | 4.40 to 5.31 fF | three | extracted |
 | Array DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, LVS match | | extracted |
 | Array area | | 4062 um2 (75.8 x 53.6 um) | | drawn |
 
-The run took 192 CPU-min of sign-off in 32 minutes on 8 cores (`doc/cpu_budget.md`). The rows that
-are not met, and the parts that are not built yet (the model, the logic bench, the reset test, the
-flow, the sequencer's mask port and two planted faults), are listed with their reasons in
-`signoff/pending`. The crossings outside CI are recorded in `doc/design_notes.md`.
+The four planted faults are caught in CI: the Miller capacitor on the wrong node (phase margin),
+the tap select wired two code bits low (each die's bias window, 1.5 to 4.1 mV), a pass device drawn
+at half width (LVS) and the mask compare written as OR (logic bench). The errors row is out of
+reach at the default code, because the noise at the decision point is 2 to 3 times what the plan
+budgeted (`doc/design_notes.md`, Model). It stands in `signoff/pending` with the common-mode row
+and the parts that are listed there. `doc/cpu_budget.md` records the CPU minutes of each run.
 
 ## Use
 
@@ -92,11 +103,20 @@ make test       # builds everything from source and runs the tests; .ci/run call
 ```
 
 `make enroll` took 3 min 54 s on one core (229 s of CPU, schematic array) and prints each phase as
-the simulation reaches it. `--seed` and `--code` of `python3 -m morkey.enroll` choose another die
-and bias code. `make crossings` runs each block's shortest bench at the crossings of the
-specification's ranges that CI's corners leave out (about 45 CPU-min, outside CI).
+the simulation reaches it. It enrolls through the sequencer and the sense amplifiers. `--seed`
+and `--code` of `python3 -m morkey.enroll` choose another die and bias code. Longer runs are make
+targets outside CI, whose results are recorded in the docs:
 
-The project needs the `signoff` command, which is its sign-off. `.ci/run` runs `make test`, then
+| Target | Runs |
+|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges that CI's corners leave out (about 45 CPU-min) |
+| `make sweeps`, `make sweep-plots` | the model at every bias code, both dies, every corner, and the plots of e and the bias equivalent against code (about 8 CPU-min a corner) |
+| `make plots` | the array rail against time at three corners |
+| `make flow` | the sequencer through the stock OpenROAD flow, into `build/flow` |
+| `make areas` | the area estimate of each schematic block |
+
+The project needs the `signoff` command, which is its sign-off, and the machine's ngspice, Icarus,
+Verilator, Yosys, OpenROAD flow, Magic, netgen and KLayout. `.ci/run` runs `make test`, then
 `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
@@ -107,10 +127,12 @@ pending list.
 |---|---|
 | `spice/` | one subcircuit a block, and the top-level netlist `morkey_macro.spice` |
 | `rtl/` | the sequencer `morkey_seq.sv` and its d_cosim wrapper |
-| `benches/` | plain ngspice decks that signoff runs |
-| `morkey/` | the command benches (`puf`, `bias_equivalent`), measurements and the enrollment job |
-| `tools/` | generators of the array netlist, its layout and the layout plot |
+| `model/` | the real-number model: the cell equations, the array model of the `model` bench and the macro model of the logic bench |
+| `flow/` | the OpenROAD design configuration, SDC and Tcl of the sequencer |
+| `benches/` | plain ngspice decks that signoff runs, and the logic bench and reset test of the sequencer |
+| `morkey/` | the command benches (`puf`, `bias_equivalent`, `model`, `logic_bench`, `reset_test`, `flow`), measurements and the enrollment job |
+| `tools/` | generators of the array netlist, its layout, the logic bench's cell files, the plots and the area estimate |
 | `tests/` | pytest tests; `tests/cases/` holds the inputs that they do not make at run time, and `tests/faults/` the planted faults |
-| `doc/` | design review table, design notes, CPU budget and the layout plot |
+| `doc/` | datasheet, design review table, design notes, CPU budget and the plots |
 | `signoff/` | the two sign-off configurations (`morkey.toml` of kind models, `morkey_array.toml` of kind analog for the drawn array), the locked limits and the pending list |
-| `crossings/` | the configuration of the crossings run outside CI |
+| `crossings/`, `sweeps/` | the configurations of the crossings and the code sweeps, run outside CI |

@@ -228,16 +228,40 @@ array load. The Ramp phase of 300 ns leaves 134 ns of margin at ss_cold.
 
 ## Efficiency against bias code (model)
 
-This section will hold the model's efficiency e against the bias code CODE, from 0 to 15, as a
-table and a plot. The model and its sweep are not built yet (`signoff/pending`, `model`), so it has
-no figures. The transistor enrollment gives e only at the default code (0.7188 and 0.7500 on the
-two dies at code 8, CI run of 20b2a05).
+![Model efficiency against bias code, enrollment at tt, both dies](e_vs_code.png)
 
-| CODE | e | Netlist | Run |
-|---|---|---|---|
-| 0 to 15 | not built yet | model | |
+The model enrolls each die at tt with the window that its own bias levels give at each code, and
+counts the cells whose preference lies outside the window on both sides. The table and the plot
+are from `make sweeps` (the `code_sweep` bench of `sweeps/morkey_sweeps.toml` at tt on the two dies
+of signoff's fixed seeds, model with block parameters from schematic runs and the mismatch of the
+extracted array), and `tools/plot_sweeps.py` (`make sweep-plots`) draws them. At the default code
+the transistor enrollment of the same dies gives 0.7188 and 0.7500.
 
-The plot of e against CODE goes here once the model's sweep is built.
+| CODE | Window b_BL (mV), die 1, die 2 | e, die 1, die 2 |
+|---|---|---|
+| 0 | -0.1, -2.7 | 0.9922, 0.9375 |
+| 1 | 2.0, -0.5 | 0.9453, 0.9883 |
+| 2 | 4.1, 1.7 | 0.9219, 0.9688 |
+| 3 | 6.3, 3.8 | 0.8867, 0.9023 |
+| 4 | 8.4, 5.9 | 0.8398, 0.8555 |
+| 5 | 10.5, 8.1 | 0.8047, 0.8242 |
+| 6 | 12.7, 10.3 | 0.7617, 0.8086 |
+| 7 | 14.8, 12.5 | 0.7344, 0.7695 |
+| 8 | 16.9, 14.6 | 0.6953, 0.7344 |
+| 9 | 19.0, 16.8 | 0.6719, 0.6953 |
+| 10 | 21.2, 19.0 | 0.6406, 0.6758 |
+| 11 | 23.3, 21.2 | 0.6133, 0.6328 |
+| 12 | 25.4, 23.3 | 0.5820, 0.5820 |
+| 13 | 27.5, 25.5 | 0.5391, 0.5469 |
+| 14 | 29.7, 27.7 | 0.5078, 0.5039 |
+| 15 | 31.8, 29.8 | 0.4648, 0.4844 |
+
+![Bias equivalent of die 1 against code at the five corners (model)](bias_vs_code.png)
+
+The second plot is the bias equivalent of die 1 at each corner, the column's bias gain at that
+corner times the die's own bias levels there, from the same sweeps. dV is linear in the code, and
+the fs_cold corner, where VDD is highest and every tap a fixed fraction of it, leaves the
+specification's 30 mV first, above code 11.
 
 ## Area
 

@@ -438,6 +438,19 @@ which a device is missing or doubled, and reads the drawn mismatch of each devic
   because they had no neighbouring bitline, so the two lines of the outer columns differed. The
   dummy lines bring them to 8.2 fF.
 
+## CPU of the benches
+
+- **Sign-off over its CPU budget.** With the model, the flow and the logic benches added, the
+  clean-clone `.ci/run` of 42c707d took 243.6 CPU-min against 240. The column bench's bisection now
+  starts from a linear estimate: one transient with every lane near its flip point, read when a
+  probe lane's split reaches 0.1 V, gives each flip point, and the bisection runs over 1.5 mV each
+  side of it in four steps, seven transients in place of eleven. At tt it gave 16.86 to 16.98 mV
+  against 16.88 mV from the whole-range bisection, and at the ff crossing of 105 C and 1.62 V
+  14.68 to 15.05 mV against 14.62 to 15.12 mV (three steps, `signoff sim`). Where the bracket misses
+  a flip point, the bench searches the whole range again.
+- **Flow threads.** The flow took 33 CPU-min on eight router threads and 10 on two, with nearly the
+  same wall time, so the flow bench runs on two.
+
 ## Model
 
 The model (`model/morkey_model.sv`, run by the `model` bench of `morkey/model.py`) takes each cell's
