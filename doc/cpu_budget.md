@@ -51,14 +51,34 @@ minutes of tests. Each whole-macro ngspice process holds 2.2 GB and the block be
 2.3 GB, so eight at once take about 18 GB of the machine's 23. A second clean-clone `.ci/run`, of
 8923b46 and alone on the machine, took 202.2 CPU-min in 30.3 minutes and gave the same figures.
 
+## Enrollment without the sequencer
+
+The puf and model benches enroll with a deck that drives the macro's controls from sources at the
+sequencer's phase lengths, as the column bench does, and reads the cells at the start of the first
+read. Its two power-ups took 82 s of CPU on both dies at tt against 316 to 381 s for the enrollment
+through the sequencer and the sense amplifiers, and gave the same e, ones and mask (`signoff sim
+signoff/morkey.toml puf --corner tt`). `make enroll` still enrolls through the sequencer.
+
+## CI runs with the model, the logic and the flow
+
+The clean-clone `.ci/run` of 42c707d took 243.6 CPU-min of sign-off in 34.9 minutes on 8 cores,
+243.1 for `signoff/morkey.toml` and 0.5 for `signoff/morkey_array.toml`, over the budget of 240.
+Its enrollment decks took 87 to 103 CPU s and its corner decks 563 to 718 CPU s, with ten
+ngspice processes and the flow's two threads on eight cores. The column bench's bisection then
+started from a linear estimate (seven transients in place of eleven), and the flow was held to two
+threads (`doc/design_notes.md`, CPU of the benches).
+
 ## Budget by bench
 
-| Bench | Runs in CI | Budget a run | Total |
+| Bench | Runs in CI | Measured a run | Total |
 |---|---|---|---|
-| puf | 5 corners x 2 dies | 15 CPU-min | 150 CPU-min |
-| bias_equivalent | 5 corners | 7 CPU-min | 35 CPU-min |
+| puf | 5 corners x 2 dies | 11 to 14 CPU-min | about 125 CPU-min |
+| model | 5 corners x 2 dies | 1.5 CPU-min, 2.2 at tt with the transistor enrollment | about 17 CPU-min |
+| bias_equivalent | 5 corners | 3.8 CPU-min with the estimate (7 before) | about 20 CPU-min |
 | close_edge | 5 corners | 2 CPU-min | 10 CPU-min |
+| flow | 1 | 10 to 12.5 CPU-min on two threads | 12 CPU-min |
+| logic_bench, reset_test | 1 each | under 1 CPU-min | 1 CPU-min |
 | leakage, buffer_loop, bias_startup, switch_ramp | 16 | under 1 CPU-min | 11 CPU-min |
-| buffer_loop under the Miller fault | 5 corners | under 1 CPU-min | 3 CPU-min |
+| faults: Miller capacitor (buffer_loop, 5 corners), tap select (model at tt, 2 dies), mask compare (logic bench) | | | about 9 CPU-min |
 | drawn array (DRC, LVS, extraction, node capacitance, pass-width fault) | 1 | | 1 CPU-min |
 | tests | 1 | | 2 CPU-min |

@@ -162,8 +162,17 @@ clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/morkey.toml`
 | Ones among selected bits | enrollment at tt | 51.56 | 53.50 | 55.43 | % | 40 to 60 | extracted | 20b2a05 |
 | Cell offset sigma, nfet-equivalent | drawn mismatch of each die | 44.39 | 45.04 | 45.68 | mV | 30 to 52 | extracted | 20b2a05 |
 | Flips among selected cells, unbiased power-up | five corners | 0 | 0 | 0 | | 0 | extracted | 20b2a05 |
-| Errors in 10^6 unbiased power-ups of the selected bits | five corners | | | | | 0 | model | model not built |
-| Model e against the transistor array | tt | | | | | 0.06 | model | model not built |
+| Errors in 10^6 unbiased power-ups of the selected bits | five corners | 0 | 0, 6 | 3702 | | 0 (not met) | model | 42c707d |
+| Smallest selected margin in noise sigmas | five corners | 3.21 | 5.36, 4.54 | 7.06 | | | model | 42c707d |
+| Noise of one unbiased power-up, nfet-equivalent | five corners | 2.13 | 3.22, 3.23 | 4.56 | mV | | model (.noise estimate) | 42c707d |
+| Spread of x(c) - x(tt) | four corners other than tt | 0.82 | | 1.31 | mV | | model | 42c707d |
+| Model e against the transistor array | tt | 0.0156 | | 0.0234 | | 0.06 | model | 42c707d |
+| Each die's bias window | tt, both passes | 14.57 | | 17.28 | mV | 10 to 30 | model | 42c707d |
+| Sequencer logic bench failures | 18 cases | | 0 | | | 0 | RTL and macro model | 42c707d |
+| Unknown outputs after reset | 803 resets | | 0 | | | 0 | RTL, Icarus | 42c707d |
+| Sequencer routing violations | | | 0 | | | 0 | routed | 42c707d |
+| Sequencer setup slack, 5 % derate | slow and fast Liberty | 0.20 | | 1.58 | ns | 0 or more | routed and extracted | 42c707d |
+| Sequencer hold slack, 5 % derate | slow and fast Liberty | 0.24 | | 0.28 | ns | 0 or more | routed and extracted | 42c707d |
 | Pattern read-back errors | five corners | 0 | 0 | 0 | | 0 | extracted | 20b2a05 |
 | Energy, one unbiased power-up and 16 reads | tt | 0.4175 | 0.4360 | 0.4544 | pJ/bit | 0.5 | extracted | 20b2a05 |
 | Energy, one unbiased power-up and 16 reads | five corners | 0.3033 | 0.4360 | 0.6741 | pJ/bit | none | extracted | 60be1bd |
@@ -287,9 +296,10 @@ devices.
 | morkey_switch | 1 | 1884 | 1884 | estimate from 61 devices |
 | morkey_bias | 1 | 9040 | 9040 | estimate from 247 devices |
 | morkey_column | 16 | 86 | 1382 | estimate from 28 devices |
-| morkey_seq | 1 | | | from the OpenROAD flow, not run yet |
-| Macro | | | 17462 without the sequencer | sum of the rows above |
+| morkey_seq | 1 | 112500 | 112500 | core of the OpenROAD flow, 3546 cells at 35 % utilisation (flow bench, CI run of 42c707d) |
+| Macro | | | 129962 | sum of the rows above |
 
-The macro figure leaves out the sequencer and the wiring between the blocks. The Miller capacitors
+The macro figure leaves out the wiring between the blocks. The sequencer's core is sized for
+routing at 35 % utilisation and holds 512 flip-flops of mask and row data and 128 of key. The Miller capacitors
 take 1058 of the 3616 um2 device sum of the bias generator (two of 22 x 22 um) and 441 of the
 754 um2 of the switch (one of 20 x 20 um).
