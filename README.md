@@ -47,7 +47,7 @@ clock later, and precharge waits until the ramp is over. The default bias code i
 
 ## Results
 
-The figures below are from the clean-clone `.ci/run` of commit 42c707d (`signoff run
+The figures below are from the clean-clone `.ci/run` of commit c99df44 (`signoff run
 signoff/morkey.toml` and `signoff run signoff/morkey_array.toml`), on the two dies of signoff's
 fixed seeds where a row has mismatch. In the whole-macro rows the array and its pass devices are
 extracted from the drawn layout and the decoder, switch, bias generator and columns are
@@ -67,9 +67,9 @@ and maximum over the corners, the model's e against bias code, and the area of e
 | Each die's bias window (model, project row) | 10 to 30 mV | 14.57 to 17.28 mV | tt | model |
 | Rail at the first read | 95 % or more | 100 % | all five | extracted array |
 | Cell offset sigma | 30 to 52 mV | 45.68, 44.39 mV | tt | drawn mismatch |
-| Bias equivalent, default code | 10 to 30 mV | 13.12 (sf_hot) to 20.88 mV (fs_cold) | all five | schematic column |
-| Buffer A offset moving the unbiased flip point | 0.5 mV | 0 to 0.25 mV | all five | schematic |
-| Lowest node through Close, column bench | -0.1 V or more | 0.059 to 0.093 V | all five | schematic |
+| Bias equivalent, default code | 10 to 30 mV | 13.19 (sf_hot) to 20.86 mV (fs_cold) | all five | schematic column |
+| Buffer A offset moving the unbiased flip point | 0.5 mV | 0 to 0.19 mV | all five | schematic |
+| Lowest node through Close, column bench | -0.1 V or more | 0.060 to 0.093 V | all five | schematic |
 | Lowest node through Close, whole array | -0.1 V or more | 0.036 to 0.069 V | all five | extracted array |
 | Common-mode difference at the end of Close | 5 mV | 1.78 to 2.75 mV, 5.33 mV at sf_hot (not met) | all five | extracted array |
 | Header-off array supply current | 1 nA | 0.198 nA | tt | extracted array |
@@ -90,7 +90,7 @@ the tap select wired two code bits low (each die's bias window, 1.5 to 4.1 mV), 
 at half width (LVS) and the mask compare written as OR (logic bench). The errors row is out of
 reach at the default code, because the noise at the decision point is 2 to 3 times what the plan
 budgeted (`doc/design_notes.md`, Model). It stands in `signoff/pending` with the common-mode row
-and the parts that are listed there. `doc/cpu_budget.md` records the CPU minutes of each run.
+and the parts that are listed there. That run took 285.4 CPU-min of sign-off against the budget of 240 (`doc/cpu_budget.md`), which stands in `signoff/pending`.
 
 ## Use
 

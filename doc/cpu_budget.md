@@ -68,6 +68,15 @@ ngspice processes and the flow's two threads on eight cores. The column bench's 
 started from a linear estimate (seven transients in place of eleven), and the flow was held to two
 threads (`doc/design_notes.md`, CPU of the benches).
 
+The clean-clone `.ci/run` of c99df44, with both cuts, took 285.4 CPU-min of sign-off in 39.3
+minutes, 284.9 for `signoff/morkey.toml` and 0.5 for `signoff/morkey_array.toml`, alone on the
+machine. Its puf decks did exactly the work of the run before (7706 timepoints and 41810
+iterations in the corner deck of die 1 at tt in both runs) but took 27 % more CPU: 116 to 149 s
+for the enrollment decks and 708 to 896 s for the corner decks. The host ran slower during that
+run, and the same decks took 82 s and 504 to 516 s when run two at a time. At the CPU of the run
+of 42c707d, the cuts would bring the sign-off to about 228 CPU-min. The budget is not met in a
+measured run, and it stands in `signoff/pending` as `ci_cpu_budget`.
+
 ## Budget by bench
 
 | Bench | Runs in CI | Measured a run | Total |

@@ -162,17 +162,17 @@ clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/morkey.toml`
 | Ones among selected bits | enrollment at tt | 51.56 | 53.50 | 55.43 | % | 40 to 60 | extracted | 20b2a05 |
 | Cell offset sigma, nfet-equivalent | drawn mismatch of each die | 44.39 | 45.04 | 45.68 | mV | 30 to 52 | extracted | 20b2a05 |
 | Flips among selected cells, unbiased power-up | five corners | 0 | 0 | 0 | | 0 | extracted | 20b2a05 |
-| Errors in 10^6 unbiased power-ups of the selected bits | five corners | 0 | 0, 6 | 3702 | | 0 (not met) | model | 42c707d |
-| Smallest selected margin in noise sigmas | five corners | 3.21 | 5.36, 4.54 | 7.06 | | | model | 42c707d |
-| Noise of one unbiased power-up, nfet-equivalent | five corners | 2.13 | 3.22, 3.23 | 4.56 | mV | | model (.noise estimate) | 42c707d |
-| Spread of x(c) - x(tt) | four corners other than tt | 0.82 | | 1.31 | mV | | model | 42c707d |
-| Model e against the transistor array | tt | 0.0156 | | 0.0234 | | 0.06 | model | 42c707d |
-| Each die's bias window | tt, both passes | 14.57 | | 17.28 | mV | 10 to 30 | model | 42c707d |
-| Sequencer logic bench failures | 18 cases | | 0 | | | 0 | RTL and macro model | 42c707d |
-| Unknown outputs after reset | 803 resets | | 0 | | | 0 | RTL, Icarus | 42c707d |
-| Sequencer routing violations | | | 0 | | | 0 | routed | 42c707d |
-| Sequencer setup slack, 5 % derate | slow and fast Liberty | 0.20 | | 1.58 | ns | 0 or more | routed and extracted | 42c707d |
-| Sequencer hold slack, 5 % derate | slow and fast Liberty | 0.24 | | 0.28 | ns | 0 or more | routed and extracted | 42c707d |
+| Errors in 10^6 unbiased power-ups of the selected bits | five corners | 0 | 0, 6 | 3702 | | 0 (not met) | model | 42c707d, c99df44 |
+| Smallest selected margin in noise sigmas | five corners | 3.21 | 5.36, 4.54 | 7.06 | | | model | 42c707d, c99df44 |
+| Noise of one unbiased power-up, nfet-equivalent | five corners | 2.13 | 3.22, 3.23 | 4.56 | mV | | model (.noise estimate) | 42c707d, c99df44 |
+| Spread of x(c) - x(tt) | four corners other than tt | 0.82 | | 1.31 | mV | | model | 42c707d, c99df44 |
+| Model e against the transistor array | tt | 0.0156 | | 0.0234 | | 0.06 | model | 42c707d, c99df44 |
+| Each die's bias window | tt, both passes | 14.57 | | 17.28 | mV | 10 to 30 | model | 42c707d, c99df44 |
+| Sequencer logic bench failures | 18 cases | | 0 | | | 0 | RTL and macro model | 42c707d, c99df44 |
+| Unknown outputs after reset | 803 resets | | 0 | | | 0 | RTL, Icarus | 42c707d, c99df44 |
+| Sequencer routing violations | | | 0 | | | 0 | routed | 42c707d, c99df44 |
+| Sequencer setup slack, 5 % derate | slow and fast Liberty | 0.20 | | 1.58 | ns | 0 or more | routed and extracted | 42c707d, c99df44 |
+| Sequencer hold slack, 5 % derate | slow and fast Liberty | 0.24 | | 0.28 | ns | 0 or more | routed and extracted | 42c707d, c99df44 |
 | Pattern read-back errors | five corners | 0 | 0 | 0 | | 0 | extracted | 20b2a05 |
 | Energy, one unbiased power-up and 16 reads | tt | 0.4175 | 0.4360 | 0.4544 | pJ/bit | 0.5 | extracted | 20b2a05 |
 | Energy, one unbiased power-up and 16 reads | five corners | 0.3033 | 0.4360 | 0.6741 | pJ/bit | none | extracted | 60be1bd |
@@ -182,12 +182,12 @@ clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/morkey.toml`
 | One column's ramp against the whole array | tt | | 4.10 | | % | 10 | extracted | 20b2a05 |
 | Header-off array supply current | tt | | 0.198 | | nA | 1 | extracted | 20b2a05 |
 | Header-off array supply current | ff_hot | | | 0.833 | nA | 40 (stretch) | extracted | 20b2a05 |
-| Bias equivalent, default code | five corners, both passes and neighbour states | 13.12 | 16.88 | 20.88 | mV | 10 to 30 | schematic | 20b2a05 |
-| Shift of the unbiased flip point, 5 mV forced on buffer A | five corners | 0 | 0 | 0.25 | mV | 0.5 | schematic | 20b2a05, typ 60be1bd |
+| Bias equivalent, default code | five corners, both passes and neighbour states | 13.19 | 16.95 to 17.07 | 20.86 | mV | 10 to 30 | schematic | c99df44 |
+| Shift of the unbiased flip point, 5 mV forced on buffer A | five corners | 0 | 0 | 0.19 | mV | 0.5 | schematic | c99df44 |
 | Buffer phase margin, array as load | five corners | 70.6 | 75.5 | 78.1 | deg | 60 or more | extracted | 20b2a05, typ 60be1bd |
 | Bitline bias error at word-line close | five corners | 0.071 | 0.203 | 0.765 | mV | 1 | extracted | 20b2a05, typ 60be1bd |
 | Lowest cell node through Close, whole array | five corners | 0.036 | 0.057 | 0.069 | V | -0.1 or more | extracted | 20b2a05, typ 60be1bd |
-| Lowest cell node through Close, column bench | five corners | 0.059 | 0.077 | 0.093 | V | -0.1 or more | schematic | 20b2a05, typ 60be1bd |
+| Lowest cell node through Close, column bench | five corners | 0.060 | 0.077 | 0.093 | V | -0.1 or more | schematic | c99df44 |
 | Common-mode difference at the end of Close | five corners | 1.78 | 2.52 | 5.33 | mV | 5 | extracted | 20b2a05 |
 | Cell node capacitance, smaller node | tt, ss_cold, ff_hot | 4.40 | 4.68 | 5.31 | fF | 3.5 or more | extracted | 60be1bd |
 
