@@ -90,7 +90,7 @@ the tap select wired two code bits low (each die's bias window, 1.5 to 4.1 mV), 
 at half width (LVS) and the mask compare written as OR (logic bench). The errors row is out of
 reach at the default code, because the noise at the decision point is 2 to 3 times what the plan
 budgeted (`doc/design_notes.md`, Model). It stands in `signoff/pending` with the common-mode row
-and the parts that are listed there. That run took 285.4 CPU-min of sign-off against the budget of 240 (`doc/cpu_budget.md`), which stands in `signoff/pending`.
+and the parts that are listed there. That run took 285.4 CPU-min of sign-off against the budget of 240, and a run of the same code on d8ea85f took 219.2 CPU-min with the same figures (`doc/cpu_budget.md`).
 
 ## Use
 

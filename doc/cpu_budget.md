@@ -74,8 +74,10 @@ machine. Its puf decks did exactly the work of the run before (7706 timepoints a
 iterations in the corner deck of die 1 at tt in both runs) but took 27 % more CPU: 116 to 149 s
 for the enrollment decks and 708 to 896 s for the corner decks. The host ran slower during that
 run, and the same decks took 82 s and 504 to 516 s when run two at a time. At the CPU of the run
-of 42c707d, the cuts would bring the sign-off to about 228 CPU-min. The budget is not met in a
-measured run, and it stands in `signoff/pending` as `ci_cpu_budget`.
+of 42c707d, the cuts would bring the sign-off to about 228 CPU-min. A third clean-clone
+`.ci/run`, of d8ea85f (the same code, with only the docs and the pending list changed), took
+219.2 CPU-min in 30.9 minutes with the same figures, within the budget. Two runs of one commit
+thus differed by 66 CPU-min on this host, which is wider than the margin that the budget leaves.
 
 ## Budget by bench
 
