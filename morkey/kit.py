@@ -1,4 +1,5 @@
 """Threshold shifts that the kit draws for the bitcell devices."""
+import functools
 import re
 
 import numpy as np
@@ -83,6 +84,9 @@ def extracted_devices(body):
     return found
 
 
+# Every probe name asks this of the same netlist text, 1024 times for the cells of an enrollment,
+# and each answer parses the array, so the answer is kept for the life of the process.
+@functools.lru_cache(maxsize=8)
 def is_extracted(netlist_text):
     """True when the array in netlist_text is flat, with no bitcell instances."""
     if netlist_text is None:
