@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from morkey import measure, sequence, spice
-from morkey.puf import DEFAULT_CODE
+from morkey.macro import code_resistors, power_up_sources, times
 
 ROWS = 16
 COLUMNS = 16
@@ -21,7 +21,6 @@ BRACKET_STEPS = 4       # 3 mV / 2^4 = 0.19 mV, finer than the whole-range searc
 DECISION_V = 0.1        # the estimate reads every lane when a probe lane's split reaches this
 BUFFER_A_OFFSET = 0.005
 BUFFER_A_INPUT = "xa_in"   # input fingers of buffer A in morkey_bias, by name
-DEFAULT_CODE = 8
 
 # Wire loads of the drawn array, from its extraction (bitline, word line, one bus, the rail
 # of the eight columns that the bench holds)
@@ -30,9 +29,6 @@ WORDLINE_FF = 13.9
 BUS_FF = 19.0
 RAIL_FF = 234.0
 NODE_FF = 4.7           # cell node of the extracted array at tt
-
-START_NS = 20.0
-EDGE_NS = 0.2
 
 # LANES: name, generator, neighbour state, forced pair
 LANES = [
@@ -61,10 +57,6 @@ FORCED_DEVICES = {"pullup": "xpu_q", "access": "xax_q"}
 ESTIMATE_MV = {"bl_zeros": -17.0, "bl_ones": -17.0, "blb_zeros": 17.0, "blb_ones": 17.0,
                "unbiased": 1.0, "unbiased_offset_a": -1.0, "unbiased_pullup": -5.0, "unbiased_access": 2.0}
 PROBES = ("unbiased", "unbiased_offset_a")
-
-
-def times():
-    return sequence.phase_starts(START_NS)
 
 
 def stop_ns():
@@ -139,32 +131,15 @@ def offset_bias(netlist_text, prefix):
 
 # STIMULUS
 
-def pwl(name, node, changes, initial):
-    """A control through 1 kOhm, with EDGE_NS edges at the given (ns, level) changes."""
-    points = [f"0 {{{initial}}}"]
-    level = initial
-    for at, new in changes:
-        points.append(f"{at}n {{{level}}} {at + EDGE_NS}n {{{new}}}")
-        level = new
-    return [f"v{name} {node}_source 0 pwl({' '.join(points)})", f"r{name} {node}_source {node} 1k"]
 
 
 def controls():
     """The controls of one power-up at the sequencer's own phase lengths."""
-    levels = {1: "vdd", 0: "0"}
-    lines = []
-    for node, changes in sequence.power_up_edges(START_NS).items():
-        lines += pwl(node, node, [(at, levels[level]) for at, level in changes], levels[sequence.IDLE_LEVELS[node]])
+    lines = power_up_sources()
     for node in ("a0", "a1", "a2", "a3", "wl_en", "sae", "wr_bl", "wr_blb", "low"):
         lines.append(f"r{node} {node} 0 1k")
     lines.append("rhigh high vdd 1k")
-    for bit in range(4):
-        lines.append(f"rcode{bit} code{bit} {'vdd' if (DEFAULT_CODE >> bit) & 1 else '0'} 1k")
-    return lines
-
-
-def lanes_of(generator):
-    return [lane for lane in LANES if lane[1] == generator]
+    return lines + code_resistors()
 
 
 def nfet(name, drain, gate, source, width, length):
@@ -173,12 +148,12 @@ def nfet(name, drain, gate, source, width, length):
     return f"{name} {drain} {gate} {source} 0 sky130_fd_pr__nfet_01v8 w={width:g} l={length} {junction}"
 
 
-def generator(name, sel_bl, sel_blb, cell):
+def generator(name, sel_bl, sel_blb, cell, lanes=LANES):
     """One bias generator with its own decoder, loaded on both buses and on every word line
-    as the whole array loads them. The columns that the bench does not hold are one lumped
-    column of scaled pass and access devices, wire and node capacitance."""
+    as the whole array loads them. The columns that the bench does not hold, of the given
+    lanes, are one lumped column of scaled pass and access devices, wire and node capacitance."""
     codes = "code0 code1 code2 code3"
-    others = COLUMNS - len(lanes_of(name))
+    others = COLUMNS - sum(1 for lane in lanes if lane[1] == name)
     wordlines = " ".join(f"wl{row}_{name}" for row in range(ROWS))
     lines = [
         f"* generator {name}",

@@ -7,6 +7,7 @@ import time
 import numpy as np
 
 from morkey import measure, puf, spice
+from morkey.macro import DEFAULT_CODE
 
 BLOCKS = ["morkey_bitcell", "morkey_bitline_pass", "morkey_array", "morkey_decoder",
           "morkey_switch", "morkey_bias", "morkey_column"]
@@ -34,7 +35,7 @@ class Progress:
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seed", type=int, default=1, help="mismatch seed, one die each")
-    parser.add_argument("--code", type=int, default=puf.DEFAULT_CODE, choices=range(16), metavar="0..15")
+    parser.add_argument("--code", type=int, default=DEFAULT_CODE, choices=range(16), metavar="0..15")
     parser.add_argument("--folder", default="build/enroll")
     arguments = parser.parse_args()
     vvp = spice.ROOT / "build/rtl/morkey_seq.vvp"

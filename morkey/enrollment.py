@@ -1,13 +1,13 @@
 """Transistor enrollment at typical: both biased power-ups of the whole macro, read from the cells."""
 import pathlib
-import re
 
 import numpy as np
 
-from morkey import bias_equivalent, kit, measure, puf, sequence, spice
+from morkey import kit, measure, sequence, spice
+from morkey.macro import (ARRAY, DEFAULT_CODE, close_common_mode, code_resistors, counts, macro_instance, node_probes,
+                          power_up_sources, times)
 
 TYPICAL = {"temp": 27, "vdd": 1.8}
-START_NS = bias_equivalent.START_NS
 SIDES = ("bl", "blb")
 
 
@@ -27,11 +27,11 @@ def macro_controls(levels):
 
 def first_read_ns():
     """The first word-line opening, one PRE clock after the ramp."""
-    return sequence.phase_starts(START_NS)["PRE"] + sequence.PERIOD_NS
+    return times()["PRE"] + sequence.PERIOD_NS
 
 
 def cell_nodes(netlist_text):
-    return [kit.cell_node(puf.ARRAY, row, column, node, netlist_text)
+    return [kit.cell_node(ARRAY, row, column, node, netlist_text)
             for row in range(measure.ROWS) for column in range(measure.COLUMNS) for node in ("q", "qb")]
 
 
@@ -39,28 +39,25 @@ def saved(netlist_text):
     return ["v(wl_all)", "v(xmacro.vdda)", *cell_nodes(netlist_text)]
 
 
-def deck(header, netlist, netlist_text, code=puf.DEFAULT_CODE):
+def deck(header, netlist, netlist_text, code=DEFAULT_CODE):
     """The whole macro with its controls driven at the sequencer's phase lengths, as the
     column bench drives them, through the PRE clock after the ramp and 1 ns more, so the
     first read's time lies inside the run. Pass BL runs first,
     then pass BLB in the same session, so both see the same die."""
     stop = first_read_ns() + 1
-    levels = {1: "vdd", 0: "0"}
     lines = [
         "* puf enrollment: both biased power-ups at typical",
         *header,
         f".include {netlist}",
         f".include {spice.ROOT / 'spice/morkey_macro.spice'}",
-        *puf.macro_instance(),
+        *macro_instance(),
         "vmacro vdd_macro 0 {vdd}",
         "vio vdd 0 {vdd}",
     ]
-    for node, changes in sequence.power_up_edges(START_NS).items():
-        lines += bias_equivalent.pwl(node, node, [(at, levels[level]) for at, level in changes if at < stop],
-                                     levels[sequence.IDLE_LEVELS[node]])
+    lines += power_up_sources(stop)
     lines += macro_controls({"a0": 0, "a1": 0, "a2": 0, "a3": 0, "wl_en": 0, "sel_bl": 1, "sel_blb": 0,
                              "wr_bl": 0, "wr_blb": 0, "sae": 0})
-    lines += [f"rcode{bit} code{bit} {'vdd' if (code >> bit) & 1 else '0'} 1k" for bit in range(4)]
+    lines += code_resistors(code)
     vectors = saved(netlist_text)
     lines += [
         ".save " + " ".join(vectors),
@@ -76,7 +73,7 @@ def deck(header, netlist, netlist_text, code=puf.DEFAULT_CODE):
         if side == "blb":
             lines += ["alter vsel_bl dc = 0", f"alter vsel_blb dc = {TYPICAL['vdd']:g}"]
         lines += [f"tran 0.5n {stop}n", "rusage all", f"wrdata pass_{side}.txt " + " ".join(vectors)]
-    lines += [*kit.array_delvto_lines(puf.ARRAY, netlist_text), ".endc", ".end", ""]
+    lines += [*kit.array_delvto_lines(ARRAY, netlist_text), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -92,22 +89,9 @@ def resolved_bits(table, nodes, vdd):
     return bits
 
 
-def total_counts(log):
-    """ngspice's counts of both transients of a log. rusage prints the session's running total
-    after each, so the last one holds both."""
-    found = {}
-    for name, label in puf.COUNTS.items():
-        values = [float(value) for value in
-                  re.findall(rf"^{label}(?: \(seconds\))?\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)]
-        if len(values) != len(SIDES):
-            raise spice.SimulationError(f"the log has {len(values)} '{label}' counts, not {len(SIDES)}")
-        if values[-1] < values[0]:
-            raise spice.SimulationError(f"the '{label}' counts of the log are not running totals")
-        found[name] = values[-1]
-    return found
 
 
-def enroll(netlist, seed, folder, code=puf.DEFAULT_CODE):
+def enroll(netlist, seed, folder, code=DEFAULT_CODE):
     """Mask and enrolled values (16 x 16), the die's delvto, the rail at the first read of each
     pass, the common mode of the probed cells at the end of Close in each pass, the count of
     unresolved cells and ngspice's counts."""
@@ -121,8 +105,8 @@ def enroll(netlist, seed, folder, code=puf.DEFAULT_CODE):
         reads.append(resolved_bits(table, nodes, TYPICAL["vdd"]).reshape(measure.ROWS, measure.COLUMNS))
         rails.append(100 * measure.value_at(table["time"], table["v(xmacro.vdda)"], first_read_ns() * 1e-9)
                      / TYPICAL["vdd"])
-        common += puf.close_common_mode(table, TYPICAL["vdd"], puf.node_probes(netlist_text))
+        common += close_common_mode(table, TYPICAL["vdd"], node_probes(netlist_text))
     mask, enrolled = measure.select(reads[0], reads[1])
     unresolved = int(sum(np.count_nonzero(read < 0) for read in reads))
-    return (mask, enrolled, kit.read_array_delvto(log, puf.ARRAY, netlist_text), min(rails), common, unresolved,
-            total_counts(log))
+    return (mask, enrolled, kit.read_array_delvto(log, ARRAY, netlist_text), min(rails), common, unresolved,
+            counts(log, len(SIDES)))

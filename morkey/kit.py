@@ -128,6 +128,15 @@ def read_array_delvto(log, array_path, netlist_text=None):
     return shifts
 
 
+def same_die(first, second):
+    """Fails unless two reads of a die's delvto give the same pair differences."""
+    for device in ("pd", "pu", "ax"):
+        a = first[f"{device}_q"] - first[f"{device}_qb"]
+        b = second[f"{device}_q"] - second[f"{device}_qb"]
+        if not np.allclose(a, b, atol=1e-3):
+            raise spice.SimulationError(f"the {device} pairs differ between the two decks: not the same die")
+
+
 def pelgrom_sigma_mv(kind, width, length):
     """Per-device delvto sigma in mV from the kit's mismatch expressions."""
     area = width * length

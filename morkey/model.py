@@ -9,7 +9,8 @@ import sys
 
 import numpy as np
 
-from morkey import bias_equivalent, enrollment, kit, measure, puf, spice
+from morkey import bias_equivalent, enrollment, kit, measure, spice
+from morkey.macro import ARRAY, DEFAULT_CODE, macro_instance, times
 from morkey.enrollment import macro_controls, typical_header
 
 PROBE_MV = 1.0           # forced pull-down offset of the two probe lanes
@@ -20,7 +21,6 @@ POWER_UPS = 1_000_000
 NOISE_SEED = 20261222    # the model's own draws, offset by the die's seed
 LOW_FREQUENCY = 1.0      # Hz, lower end of the decision noise
 
-ARRAY = puf.ARRAY
 MODEL_SOURCES = ["model/morkey_cell_pkg.sv", "model/morkey_model.sv"]
 
 # LANES: name, generator, forced pair, forced pull-down offset in units of (probe, bias guess)
@@ -61,7 +61,7 @@ def die_deck(header, netlist, netlist_text, codes):
         *header,
         f".include {netlist}",
         f".include {spice.ROOT / 'spice/morkey_macro.spice'}",
-        *puf.macro_instance(),
+        *macro_instance(),
         "vmacro vdd_macro 0 {vdd}",
         *macro_controls(BIAS_LEVELS),
         *[f"vcode{bit} code{bit} 0 dc 0" for bit in range(4)],
@@ -123,17 +123,13 @@ def column_deck(header, netlist, netlist_text, lanes, guess_mv):
         f"cwire_rail vdda 0 {bias_equivalent.RAIL_FF}f",
         *bias_equivalent.controls(),
     ]
-    saved_lanes = bias_equivalent.LANES
-    try:
-        bias_equivalent.LANES = [(name, generator, 0, pair) for name, generator, pair, _ in lanes]
-        for generator in generators:
-            lines += bias_equivalent.generator(generator, *GENERATORS[generator], "morkey_bias")
-        for name, generator, pair, _ in lanes:
-            lines += bias_equivalent.lane(name, generator, 0, pair)
-    finally:
-        bias_equivalent.LANES = saved_lanes
+    column_lanes = [(name, generator, 0, pair) for name, generator, pair, _ in lanes]
+    for generator in generators:
+        lines += bias_equivalent.generator(generator, *GENERATORS[generator], "morkey_bias", column_lanes)
+    for lane in column_lanes:
+        lines += bias_equivalent.lane(*lane)
     saved = column_vectors(lanes)
-    stop = bias_equivalent.times()["PRE"]
+    stop = times()["PRE"]
     lines += [
         ".save " + " ".join(saved),
         ".option klu",
@@ -167,7 +163,7 @@ def sensitivities(table, lanes, guess_mv, probe_mv=PROBE_MV, pair_mv=PAIR_FORCE_
     offsets: split = h (vx + x), with x the lane's own preference for a one.
     """
     time = table["time"]
-    start = bias_equivalent.times()
+    start = times()
     row = bias_equivalent.FORCED_ROW
     names = {name for name, *_ in lanes}
     for needed in ("plus", "minus", "pullup", "access", "bl"):
@@ -221,7 +217,7 @@ def column(header, netlist, netlist_text, lanes, guess_mv, folder, name):
     log = spice.run(column_deck(header, netlist, netlist_text, lanes, guess_mv), folder, name)
     table = measure.read_table(pathlib.Path(folder) / "column.txt", column_vectors(lanes))
     found = sensitivities(table, lanes, guess_mv)
-    start = bias_equivalent.times()
+    start = times()
     # The bias gain is taken against the settled bus at the end of Bias, where the die's
     # operating point gives its own levels, and against the stored node difference at the
     # start of the ramp, through which the sampled noise enters.
@@ -427,7 +423,7 @@ def blocks(bench, codes, corner_codes=None):
     die_log = spice.run(die_deck(typical_header(bench["seed"]), netlist, netlist_text, codes), folder, "die")
     found["levels"] = die_levels(die_log, codes)
     found["die"] = kit.read_array_delvto(die_log, ARRAY, netlist_text)
-    guess = GAIN_GUESS * found["levels"][puf.DEFAULT_CODE if puf.DEFAULT_CODE in codes else codes[0]]["bl"]
+    guess = GAIN_GUESS * found["levels"][DEFAULT_CODE if DEFAULT_CODE in codes else codes[0]]["bl"]
 
     # BLOCKS AT TYPICAL AND AT THE CORNER
     found["typical"] = column(typical_header(), netlist, netlist_text, TYPICAL_LANES, guess, folder / "typical",
@@ -449,7 +445,7 @@ def blocks(bench, codes, corner_codes=None):
 
 def main():
     bench = environment()
-    code = puf.DEFAULT_CODE
+    code = DEFAULT_CODE
     found = blocks(bench, [code])
     typical, corner, corner_noise = found["typical"], found["corner"], found["corner_noise"]
     levels = found["levels"]
@@ -485,7 +481,7 @@ def main():
     if bench["corner"] == "tt":
         mask, _, enrolled_die, _, _, unresolved, _ = enrollment.enroll(
             bench["netlist"], bench["seed"], bench["folder"] / "enrollment")
-        puf.same_die(found["die"], enrolled_die)
+        kit.same_die(found["die"], enrolled_die)
         transistor_e = measure.efficiency(mask)
         print(f"transistor_efficiency = {transistor_e:.4f}")
         print(f"transistor_unresolved = {unresolved}")

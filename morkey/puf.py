@@ -1,19 +1,18 @@
 """The puf bench: enrollment at typical, then the unbiased power-up and pattern test at a corner."""
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
 
-from morkey import kit, measure, sequence, spice
+from morkey import enrollment, kit, measure, sequence, spice
 from morkey.cosim import sequencer_netlist
+from morkey.macro import ARRAY, DEFAULT_CODE, close_common_mode, counts, macro_instance, node_probes, reset_starts
 
 PERIOD_NS = sequence.PERIOD_NS
 ENROLL, READ_KEY, PATTERN = 0b00, 0b01, 0b10
 START_NS = 60.0
 CLOCK_SHARPNESS = 10   # tanh(10 sin(wt)) rises from 10 to 90 % in 2.2 / (10 w), 0.35 ns at 100 MHz
-DEFAULT_CODE = 8
 
 # A cell's pull-up pair counts at 0.2 of its pull-down pair: a 20 mV forced offset on one
 # pull-up gate was balanced by 3.7 to 4.2 mV on a pull-down gate (single cell, tt, 27 C, 80 ns ramp).
@@ -25,17 +24,8 @@ POWER_UP_CLOCKS = sum(sequence.phase_clocks().values()) + 16 * 3 + 2
 PATTERN_EXTRA_CLOCKS = 2 * (16 * 2 + 16 * 3)
 MARGIN_CLOCKS = 3
 
-ARRAY = "xmacro.xarray"
-
-# Cells at the four corners of the array, whose nodes give the common mode at the end of Close
-PROBED_CELLS = [(0, 0), (0, 15), (15, 0), (15, 15)]
-
 SAVED = ["v(sae)", "v(pwr_en)", "v(wl_en)", "v(wl_all)", "v(done)", "v(fail)", "v(xmacro.vdda)", "i(vmacro)",
          *[f"v(dout{column})" for column in range(measure.COLUMNS)]]
-
-# ngspice's own counts of a transient, as rusage prints them
-COUNTS = {"timepoints": "Transient timepoints", "iterations": "Transient iterations",
-          "cpu_s": "Transient analysis time"}
 
 
 def stimulus(command, code, stop_ns):
@@ -61,19 +51,6 @@ def stimulus(command, code, stop_ns):
     for node, level in levels.items():
         lines.append(f"r{node} {node} {'vdd' if level else '0'} 1k")
     return lines
-
-
-def macro_instance():
-    controls = "a0 a1 a2 a3 wl_en wl_all pwr_en rail_dis code0 code1 code2 code3 " \
-               "bias_en sel_bl sel_blb bus_dis wr_bl wr_blb pass pre_n sae"
-    outputs = " ".join(f"dout{column}" for column in range(measure.COLUMNS))
-    return [f"xmacro {controls}", f"+ {outputs} vdd_macro 0 morkey_macro"]
-
-
-def node_probes(netlist_text=None):
-    """The probed cell nodes, named as in the schematic or in the extracted array."""
-    return [kit.cell_node(ARRAY, row, column, node, netlist_text)
-            for row, column in PROBED_CELLS for node in ("q", "qb")]
 
 
 def saved(netlist_text=None):
@@ -138,24 +115,6 @@ def check_done(table, vdd):
         raise measure.MeasurementError("the sequencer never raised DONE")
 
 
-def reset_starts(table, vdd):
-    """Start of Reset of each power-up, where WL_ALL rises."""
-    starts = measure.crossings(table["time"], table["v(wl_all)"], vdd / 2, +1)
-    if len(starts) == 0:
-        raise measure.MeasurementError("WL_ALL never rises")
-    return starts
-
-
-def close_common_mode(table, vdd, probes):
-    """Common mode of the probed cell nodes at the end of Close, in V, one value a power-up."""
-    levels = []
-    for start in reset_starts(table, vdd):
-        at = sequence.phase_starts(start * 1e9)["FLOAT"] * 1e-9
-        nodes = [measure.value_at(table["time"], table[probe], at) for probe in probes]
-        levels.append(float(np.mean(nodes)))
-    return levels
-
-
 def phase_energy(table, vdd, read_end):
     """Energy drawn by the macro in each phase of the first power-up and its 16 reads, in J."""
     starts = sequence.phase_starts(reset_starts(table, vdd)[0] * 1e9)
@@ -168,17 +127,6 @@ def phase_energy(table, vdd, read_end):
     current = -table["i(vmacro)"]
     return {name: measure.energy(table["time"], current, supply, bounds[index], bounds[index + 1])
             for index, (name, _) in enumerate(edges)}
-
-
-def counts(log):
-    """ngspice's timepoints, iterations and CPU seconds of the transient in a log."""
-    found = {}
-    for name, label in COUNTS.items():
-        match = re.findall(rf"^{label}(?: \(seconds\))?\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
-        if not match:
-            raise spice.SimulationError(f"the log has no '{label}' count")
-        found[name] = float(match[-1])
-    return found
 
 
 def flip_report(mask, enrolled, readout, die):
@@ -199,12 +147,6 @@ def row_hex(bits):
     return f"{sum(1 << column for column, bit in enumerate(bits) if bit):04x}"
 
 
-def same_die(first, second):
-    for device in ("pd", "pu", "ax"):
-        a = first[f"{device}_q"] - first[f"{device}_qb"]
-        b = second[f"{device}_q"] - second[f"{device}_qb"]
-        if not np.allclose(a, b, atol=1e-3):
-            raise spice.SimulationError(f"the {device} pairs differ between the two decks: not the same die")
 
 
 def enroll(netlists, vvp, seed, folder, code=DEFAULT_CODE, progress=None):
@@ -244,9 +186,6 @@ def main():
         sys.exit(f"puf: {vvp} is missing; run make first")
 
     # ENROLLMENT AT TYPICAL
-    # The enrollment module builds its deck from this one's macro, so it is imported here.
-    from morkey import enrollment
-
     folder = folder / "puf"
     mask, enrolled, enroll_die, rail_enroll, enroll_common, enroll_unresolved, enroll_counts = enrollment.enroll(
         netlist, seed, folder / "enrollment")
@@ -256,7 +195,7 @@ def main():
     netlist_text = netlist.read_text()
     log = spice.run(deck(f"puf unbiased power-up and pattern, {corner}", [f".include {header}"], [netlist], vvp,
                          PATTERN, corner_stop, "corner.txt", netlist_text=netlist_text), folder, "corner")
-    same_die(enroll_die, kit.read_array_delvto(log, ARRAY, netlist_text))
+    kit.same_die(enroll_die, kit.read_array_delvto(log, ARRAY, netlist_text))
     table = measure.read_table(folder / "corner.txt", saved(netlist_text))
     check_done(table, vdd)
     reads = measure.sample_reads(table, vdd)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from morkey import bias_equivalent, measure, puf, sequence, spice
+from morkey import bias_equivalent, kit, macro, measure, puf, sequence, spice
 
 NETLIST = """* cells
 .subckt morkey_bitcell BL BLB WL VDDA VSS
@@ -85,7 +85,7 @@ def test_pair_bitcell_forces_one_more_gate():
 
 
 def close_table(dip, dip_lane):
-    t = bias_equivalent.times()
+    t = macro.times()
     time = np.linspace(0, bias_equivalent.stop_ns() * 1e-9, 2001)
     table = {"time": time, "v(vdda)": np.zeros_like(time)}
     for name, *_ in bias_equivalent.LANES:
@@ -147,10 +147,10 @@ def test_power_up_without_a_read_fails():
 
 def test_another_die_is_refused():
     die = {f"{device}_{side}": np.zeros((16, 16)) for device in ("pd", "pu", "ax") for side in ("q", "qb")}
-    puf.same_die(die, {key: value + 5.0 for key, value in die.items()})
+    kit.same_die(die, {key: value + 5.0 for key, value in die.items()})
     other = dict(die, pd_q=die["pd_q"] + np.eye(16))
     with pytest.raises(spice.SimulationError):
-        puf.same_die(die, other)
+        kit.same_die(die, other)
 
 
 def power_up_table(starts_ns, common_levels, current_ma=1.0):
@@ -162,23 +162,23 @@ def power_up_table(starts_ns, common_levels, current_ma=1.0):
         wl_all[(time > start * 1e-9) & (time < (start + 100) * 1e-9)] = 1.8
         nodes[time > start * 1e-9] = level
     table = {"time": time, "v(wl_all)": wl_all, "i(vmacro)": np.full_like(time, -current_ma * 1e-3)}
-    for probe in puf.node_probes():
+    for probe in macro.node_probes():
         table[probe] = nodes.copy()
     return table
 
 
 def test_close_common_mode_of_each_power_up():
     table = power_up_table([100, 1200], [0.12, 0.09])
-    assert puf.close_common_mode(table, 1.8, puf.node_probes()) == pytest.approx([0.12, 0.09])
+    assert macro.close_common_mode(table, 1.8, macro.node_probes()) == pytest.approx([0.12, 0.09])
     table = power_up_table([100, 1200], [0.09, 0.12])
-    assert puf.close_common_mode(table, 1.8, puf.node_probes()) == pytest.approx([0.09, 0.12])
+    assert macro.close_common_mode(table, 1.8, macro.node_probes()) == pytest.approx([0.09, 0.12])
 
 
 def test_close_common_mode_without_wl_all_fails():
     table = power_up_table([100], [0.12])
     table["v(wl_all)"][:] = 0
     with pytest.raises(measure.MeasurementError):
-        puf.close_common_mode(table, 1.8, puf.node_probes())
+        macro.close_common_mode(table, 1.8, macro.node_probes())
 
 
 def test_phase_energy_splits_a_constant_current_by_phase_length():
@@ -202,12 +202,12 @@ Transient analysis time = 146.9
 
 
 def test_counts_read_the_transient_lines():
-    assert puf.counts(LOG) == {"timepoints": 2337, "iterations": 13558, "cpu_s": 146.9}
+    assert macro.counts(LOG) == {"timepoints": 2337, "iterations": 13558, "cpu_s": 146.9}
 
 
 def test_counts_without_a_line_fail():
     with pytest.raises(spice.SimulationError):
-        puf.counts(LOG.replace("Transient timepoints", "Timepoints"))
+        macro.counts(LOG.replace("Transient timepoints", "Timepoints"))
 
 
 def test_flip_report_names_each_flipped_cell():
@@ -248,7 +248,7 @@ def test_clock_rises_mid_period_with_real_edges():
 def estimate_table(flips, growth=1.0, swap=False):
     """Splits that grow as exp(t / 8 ns) from the start of the ramp, each in proportion to the
     lane's forced offset less its flip point."""
-    start = bias_equivalent.times()["RAMP"]
+    start = macro.times()["RAMP"]
     time = np.linspace(0, (start + 200) * 1e-9, 4001)
     gain = np.where(time > start * 1e-9, 1e-4 * growth * (np.exp((time - start * 1e-9) / 8e-9) - 1), 0.0)
     table = {"time": time, "v(vdda)": np.zeros_like(time)}

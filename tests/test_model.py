@@ -3,7 +3,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from morkey import bias_equivalent, enrollment, kit, measure, model, spice
+from morkey import bias_equivalent, enrollment, kit, macro, measure, model, spice
 
 ROW = bias_equivalent.FORCED_ROW
 TRUE = {"flip": 0.4, "pull_up_weight": 0.25, "access_weight": -0.09, "bias_bl": 17.0, "bias_blb": 18.5}
@@ -26,7 +26,7 @@ def lane_preference(name, true):
 def column_table(true=TRUE, lanes=model.TYPICAL_LANES, growth=1.0):
     """Splits that grow as exp(t / 8 ns) from the start of the ramp, each in proportion to the
     lane's offset, on a rail that ramps with them."""
-    start = bias_equivalent.times()["RAMP"]
+    start = macro.times()["RAMP"]
     time = np.linspace(0, (start + 200) * 1e-9, 4001)
     gain = np.where(time > start * 1e-9, 1e-4 * growth * (np.exp((time - start * 1e-9) / 8e-9) - 1), 0.0)
     table = {"time": time, "v(vdda)": np.clip((time - start * 1e-9) / 100e-9, 0, 1) * 1.8}
@@ -240,12 +240,12 @@ def test_model_without_its_input_fails(icarus_model, tmp_path):
         model.read_model_output(result.stdout)
 
 
-def test_enrollment_counts_are_the_running_totals_after_both_passes():
+def test_counts_of_two_transients_are_the_running_totals():
     log = "\n".join(["Transient timepoints = 600", "Transient iterations = 3000", "Transient analysis time = 20.5",
                      "Transient timepoints = 1220", "Transient iterations = 6100", "Transient analysis time = 42.0"])
-    counts = enrollment.total_counts(log)
+    counts = macro.counts(log, 2)
     assert counts == {"timepoints": 1220, "iterations": 6100, "cpu_s": 42.0}
     with pytest.raises(spice.SimulationError):
-        enrollment.total_counts(log.split("Transient timepoints = 1220")[0])
+        macro.counts(log.split("Transient timepoints = 1220")[0], 2)
     with pytest.raises(spice.SimulationError):
-        enrollment.total_counts(log.replace("= 1220", "= 500"))
+        macro.counts(log.replace("= 1220", "= 500"), 2)
