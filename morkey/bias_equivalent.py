@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from morkey import measure, sequence, spice
-from morkey.macro import code_resistors, power_up_sources, times
+from morkey.macro import DEFAULT_CODE, code_resistors, power_up_sources, times
 
 ROWS = 16
 COLUMNS = 16
@@ -133,13 +133,13 @@ def offset_bias(netlist_text, prefix):
 
 
 
-def controls():
-    """The controls of one power-up at the sequencer's own phase lengths."""
+def controls(code=DEFAULT_CODE):
+    """The controls of one power-up at the sequencer's own phase lengths, at a bias code."""
     lines = power_up_sources()
     for node in ("a0", "a1", "a2", "a3", "wl_en", "sae", "wr_bl", "wr_blb", "low"):
         lines.append(f"r{node} {node} 0 1k")
     lines.append("rhigh high vdd 1k")
-    return lines + code_resistors()
+    return lines + code_resistors(code)
 
 
 def nfet(name, drain, gate, source, width, length):
@@ -201,7 +201,7 @@ def forced_nodes():
     return [f"v(x{name}_r{FORCED_ROW}.{node})" for name, *_ in LANES for node in ("q", "qb")]
 
 
-def deck(header, netlist_path, netlist_text, buffer_a_device, script):
+def deck(header, netlist_path, netlist_text, buffer_a_device, script, code=DEFAULT_CODE):
     forced = forced_bitcell(netlist_text)
     lines = [
         "* bias_equivalent: forced-offset search in one column",
@@ -214,7 +214,7 @@ def deck(header, netlist_path, netlist_text, buffer_a_device, script):
         *[f".param vx_{name}=0" for name, *_ in LANES],
         "xswitch pwr_en rail_dis vdda vdd 0 morkey_switch",
         f"cwire_rail vdda 0 {RAIL_FF}f",
-        *controls(),
+        *controls(code),
     ]
     for name, sel_bl, sel_blb, cell in GENERATORS:
         lines += generator(name, sel_bl, sel_blb, cell)
