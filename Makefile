@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS := ngspice iverilog vvp verilator signoff
 
-.PHONY: all setup tools rtl netlists layout extracted plots areas sweeps sweep-plots flow test enroll signoff crossings clean
+.PHONY: all setup tools rtl netlists layout typical extracted plots areas sweeps sweep-plots flow test enroll signoff crossings clean
 
 all: rtl netlists layout
 
@@ -50,6 +50,13 @@ extracted: build/extracted/morkey_array.spice
 build/extracted/morkey_array.spice: build/gds/morkey_array.gds
 	signoff extract signoff/morkey_array.toml morkey_array
 
+# MODEL BLOCKS AT TYPICAL
+# The model's matched column and noise at tt, the same for every die and corner, recorded in
+# build/model/blocks/ before the model and code-sweep benches start (about 3 CPU-min once).
+# Those benches record each other corner's blocks at its first run.
+typical: setup tools
+	$(PYTHON) -m morkey.model --typical
+
 # DATASHEET PLOTS AND AREAS
 # The rail ramp runs three ngspice decks one after the other, about a CPU-minute each.
 plots: setup doc/rail_ramp.png
@@ -67,7 +74,7 @@ areas: layout
 SWEEP_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 SWEEP_RUNS := build/signoff/morkey-sweeps.sim.code_sweep/spec/code_sweep
 
-sweeps: all
+sweeps: all typical
 	@mkdir -p build/sweeps
 	@for corner in $(SWEEP_CORNERS); do \
 	  signoff sim sweeps/morkey_sweeps.toml code_sweep --corner $$corner --samples 2 > build/sweeps/$$corner.log 2>&1 \
@@ -97,7 +104,7 @@ crossings: all
 	    || { echo "$$bench at $$corner failed"; exit 1; }; \
 	  head -n 1 build/crossings/$$bench.$$corner.log; done; done
 
-signoff: all
+signoff: all typical
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -3,7 +3,8 @@ Design review
 
 The plan was read by reviewers with no part in it, who worked concrete cases through it by hand.
 A second reading of the plan added R11 and R12, and a reading of the reordered release sequence
-added R13 to R17. Each case below is kept with the fix that the design carries and the test or run
+added R13 to R17. A review of the built macro added R18 to R22, and a reviewer new to the design
+added R23 to R27. Each case below is kept with the fix that the design carries and the test or run
 that covers it. Where the part that covers a case is not built yet, the case stands in
 ``signoff/pending``.
 
@@ -153,3 +154,80 @@ that covers it. Where the part that covers a case is not built yet, the case sta
      - B's output stage is sized for both buses.
      - ``buffer_loop`` takes B's loop with both buses and all word lines open, which is kept after
        every resize.
+   * - R18
+     - The regeneration noise was taken at a state that the cell never passes through: the cell held
+       balanced at the rail of the decision, 57 pA a side at ss_cold, while the ramp charges the
+       nodes at about 0.1 uA.
+     - high
+     - The regeneration noise is taken along the power-up: seeded transients of 128 matched cells
+       on a ladder of forced offsets, driven by the real switch, decoder and bias generator, with a
+       channel-noise source on each pull-down and pull-up sized from that device's own ``.noise``
+       density at its bias, and a probit fit with its 90 % interval. The noise row takes the upper
+       end, with the sampled kT/C part and flicker added.
+     - The ``model`` bench prints both estimates, the interval and each deck's flip point at every
+       corner. ``tests/test_regeneration.py`` compares each source's density with ``.noise`` in weak
+       and moderate inversion.
+   * - R19
+     - The model's bias gain followed where its lanes started, 1.183 to 1.417 over six dies.
+     - high
+     - Every lane is moved onto its flip point before the column is read, from a start that is the
+       same for every die; one gain for every die.
+     - ``tests/test_column_bench.py`` holds the gain against the bisection of ``bias_equivalent`` at
+       codes 8 and 4. ``model_agreement`` on four further dies at tt, outside CI
+       (``doc/design_notes.md``, Model).
+   * - R20
+     - The window moves too much between dies: 10.6 to 18.0 mV of bus difference at code 8 over six
+       dies.
+     - high
+     - Not built yet: the bias generator is to be designed for 1 mV sigma of bus difference.
+     - Stands in ``signoff/pending``.
+   * - R21
+     - The default window leaves thin margins at both ends.
+     - medium
+     - Not built yet: b(tt) near 20 mV and e near 0.65 with 6.3 noise sigmas of margin.
+     - Stands in ``signoff/pending``. The ``model`` bench prints the smallest margin of each noisy
+       enrollment.
+   * - R22
+     - The sign-off table called the extracted-array runs schematic.
+     - low
+     - Each bench lists the leaf blocks that its deck uses: ``puf`` the drawn array and the
+       decoder, switch, bias generator and columns; ``model`` also the bitcell and pass pair of its
+       matched column and noise runs.
+     - The benches' cell lists in ``signoff/morkey.toml`` and the README's results table, which
+       names the netlist of each row.
+   * - R23
+     - No default code puts the window 2 mV inside 10 to 30 mV over corners, crossings and dies
+       together, partly because the string hangs from VDD.
+     - high
+     - Not built yet: a dV that does not follow VDD and a window budgeted over corners, crossings
+       and dies.
+     - Stands in ``signoff/pending``.
+   * - R24
+     - The margin was counted on a noiseless enrollment.
+     - high
+     - Each die is enrolled ten times with seeded noise at tt; the error row takes the worst count
+       and the noiseless enrollment is kept for the agreement on e.
+     - The ``model`` bench prints the errors and the smallest margin of every noisy enrollment at
+       every corner.
+   * - R25
+     - A test of the noise formula cannot catch a wrong scale of the realised source, and the probit
+       interval assumes independent reads.
+     - medium-high
+     - A known-answer test of the source construction on one device and a capacitor; each deck
+       fitted alone; the cells driven by the real switch and decoder.
+     - ``tests/test_regeneration.py`` holds the variance over seeds within 10 % of the integrated
+       ``.noise``, and reads a source of twice the variance far outside that band. The ``model``
+       bench prints each deck's flip point and sigma.
+   * - R26
+     - More node capacitance would break the buffer's phase margin and the energy.
+     - medium-high
+     - Not built yet: node capacitance is raised only with ``buffer_loop`` and ``energy`` passing.
+     - Stands in ``signoff/pending``.
+   * - R27
+     - The transient noise at the stated precision does not fit the CPU budget as counted.
+     - medium
+     - 384 reads a corner in three decks, 2 ns holds, no sources on the access pair; the matched
+       column and noise runs once a corner and shared by both dies, tt recorded by ``make typical``.
+     - ``.ci/run`` prints the CPU minutes of ``make typical`` and of each configuration, and
+       ``doc/cpu_budget.md`` counts them.
+

@@ -44,6 +44,30 @@ package morkey_cell_pkg;
       angle = 6.283185307179586 * uniform();
       return radius * $cos(angle);
     endfunction
+
+    // ERRORS OF ONE CELL
+    // The count of reads against the enrolled value in trials power-ups of error probability p,
+    // drawn from its binomial law rather than by one draw a power-up: Poisson by inversion
+    // below a mean of 30, where p stays under 3e-5, and the normal law above, where a count of
+    // zero has a probability below 1e-13.
+    function real errors(input real trials, input real p);
+      real mean, term, sum, u, count;
+      mean = trials * p;
+      if (mean < 30.0) begin
+        u = uniform();
+        count = 0.0;
+        term = $exp(-mean);
+        sum = term;
+        while (u > sum && count < trials && (count < mean || term > 1.0e-17)) begin
+          count += 1.0;
+          term = term * mean / count;
+          sum += term;
+        end
+        return count;
+      end
+      count = $floor(mean + $sqrt(mean * (1.0 - p)) * draw() + 0.5);
+      return count < 0.0 ? 0.0 : count > trials ? trials : count;
+    endfunction
   endclass
 
 endpackage

@@ -1,4 +1,7 @@
 """The model bench: block simulations at typical and at the corner, then the real-number model."""
+import fcntl
+import hashlib
+import json
 import math
 import os
 import pathlib
@@ -9,7 +12,7 @@ import sys
 
 import numpy as np
 
-from morkey import bias_equivalent, enrollment, kit, measure, spice
+from morkey import bias_equivalent, enrollment, kit, measure, regeneration, spice
 from morkey.macro import ARRAY, DEFAULT_CODE, counts, macro_instance, times
 from morkey.enrollment import macro_controls, typical_header
 
@@ -23,10 +26,21 @@ COLUMN_TRANSIENTS = 6    # the first from the start, then one for each move
 DECISION_MARGIN_NS = 20  # a transient after the first stops this long after the last decision
 BUS_SPAN_NS = 5          # the bus difference is averaged over this span before word-line close
 POWER_UPS = 1_000_000
+ENROLLMENTS = 10         # noisy enrollments of each die; the error figures are the worst
 NOISE_SEED = 20261222    # the model's own draws, offset by the die's seed
 LOW_FREQUENCY = 1.0      # Hz, lower end of the decision noise
+REGENERATION_DECKS = 3   # seeded transients of 128 matched cells a corner, 384 reads
+REGENERATION_SEED = 7001 # the same matched cells at every corner and die
+FLICKER_FLOOR_MV = 0.1
 
 MODEL_SOURCES = ["model/morkey_cell_pkg.sv", "model/morkey_model.sv"]
+
+# The column and noise runs are of matched cells, the same for every die at one corner. The
+# first run at a corner records them, and the runs after it with the same blocks, header, start
+# and code take the record; `make typical` records tt before the benches start.
+MATCHED_BLOCKS = ["morkey_bitcell", "morkey_bitline_pass", "morkey_decoder", "morkey_switch", "morkey_bias",
+                  "morkey_column"]
+RECORDS = spice.ROOT / "build/model/blocks"
 
 # LANES: name, generator, forced pair, forced pull-down offset in units of (probe, bias guess)
 CORNER_LANES = [
@@ -394,9 +408,14 @@ def decision_noise_deck(header, netlist, netlist_text, rail_v, high_frequency):
 
 
 def noise(header, netlist, netlist_text, found, folder, name):
-    """Noise sigma of one power-up in nfet mV: the sampled node noise through the node gain,
-    and the decision noise over a band of half the inverse of the time from ramp start to
-    decision."""
+    """Noise sigma of one power-up in nfet mV at the corner of header.
+
+    The power-up noise is the node noise sampled at word-line close, through the node gain,
+    the regeneration noise taken along the ramp by seeded transients of matched cells (the
+    upper end of its 90 % interval), and flicker as a random offset per power-up where it
+    exceeds FLICKER_FLOOR_MV. The static estimate, the cell held balanced at the rail of the
+    decision, is kept beside it.
+    """
     sampled_log = spice.run(sampled_noise_deck(header, netlist, found["vcm_v"]), folder, f"{name}_sampled")
     sampled, = spice.require(spice.values(sampled_log), "sampled_noise_v")
     high = 1 / (2 * found["ramp_ns"] * 1e-9)
@@ -407,20 +426,27 @@ def noise(header, netlist, netlist_text, found, folder, name):
         raise ModelError(f"the noise deck's cell is not balanced ({1000 * balance:.1f} mV)")
     if not (sampled > 0 and decision > 0):
         raise ModelError("a noise run gave no noise")
-    parts = {"sampled_mv": 1000 * sampled * found["node_gain"], "decision_mv": 1000 * decision,
+    parts = {"sampled_mv": 1000 * sampled * found["node_gain"], "static_decision_mv": 1000 * decision,
              "band_hz": high}
-    parts["sigma_mv"] = math.hypot(parts["sampled_mv"], parts["decision_mv"])
+    parts["static_sigma_mv"] = math.hypot(parts["sampled_mv"], parts["static_decision_mv"])
+
+    regenerated = regeneration.noise(header, netlist, netlist_text, -found["flip"], found["ramp_ns"],
+                                     pathlib.Path(folder) / f"{name}_regeneration", decks=REGENERATION_DECKS,
+                                     seed=REGENERATION_SEED)
+    parts["regeneration"] = regenerated
+    flicker = regenerated["flicker_mv"] if regenerated["flicker_mv"] > FLICKER_FLOOR_MV else 0.0
+    parts["sigma_mv"] = math.sqrt(parts["sampled_mv"] ** 2 + regenerated["sigma_high_mv"] ** 2 + flicker ** 2)
     return parts
 
 
 # REAL-NUMBER MODEL
 
 def model_input(parameters, pairs):
-    names = ["power_ups", "seed", "bias_bl", "bias_blb", "noise_corner",
+    names = ["power_ups", "seed", "enrollments", "bias_bl", "bias_blb", "noise_typical", "noise_corner",
              "pull_up_weight_typical", "access_weight_typical", "flip_typical",
              "pull_up_weight_corner", "access_weight_corner", "flip_corner"]
-    lines = [f"{name} {parameters[name]:.6g}" if name not in ("power_ups", "seed") else f"{name} {parameters[name]:d}"
-             for name in names]
+    counts = ("power_ups", "seed", "enrollments")
+    lines = [f"{name} {parameters[name]:d}" if name in counts else f"{name} {parameters[name]:.6g}" for name in names]
     lines += [f"{down:.4f} {up:.4f} {access:.4f}" for down, up, access in zip(pairs["pd"], pairs["pu"], pairs["ax"])]
     return "\n".join(lines) + "\n"
 
@@ -442,14 +468,30 @@ def build_model(folder):
 
 
 MODEL_FIGURES = ["model_selected", "model_efficiency", "model_ones_pct", "model_errors", "model_expected_errors",
-                 "model_margin_sigma", "model_shift_sigma_mv"]
+                 "model_margin_sigma", "model_noiseless_errors", "model_noiseless_expected_errors",
+                 "model_noiseless_margin_sigma", "model_shift_sigma_mv"]
 _CELL_LINE = re.compile(r"^cell (\d+) selected ([01]) enrolled ([01]) x_typical (\S+) x_corner (\S+)$")
+_ENROLLMENT_LINE = re.compile(r"^enrollment (\d+) selected (\d+) errors (\d+) expected (\S+) margin_sigma (\S+)$")
+
+
+def read_enrollments(text):
+    """Selected cells, errors, expected errors and smallest margin of each noisy enrollment."""
+    rows = [match for match in map(_ENROLLMENT_LINE.match, (line.strip() for line in text.splitlines())) if match]
+    if [int(match[1]) for match in rows] != list(range(1, len(rows) + 1)) or not rows:
+        raise ModelError("the model printed no numbered run of noisy enrollments")
+    try:
+        return [{"selected": int(match[2]), "errors": int(match[3]), "expected_errors": float(match[4]),
+                 "margin_sigma": float(match[5])} for match in rows]
+    except ValueError as error:
+        raise ModelError(f"unparsed enrollment line ({error})") from None
 
 
 def read_model_output(text):
-    """The model's figures and its per-cell selection, enrolled value and preferences."""
+    """The model's figures, its noisy enrollments and its per-cell noiseless selection and
+    enrolled value."""
     found = spice.values(text)
     figures = dict(zip(MODEL_FIGURES, spice.require(found, *MODEL_FIGURES)))
+    figures["enrollments"] = read_enrollments(text)
     cells = {}
     for line in text.splitlines():
         match = _CELL_LINE.match(line.strip())
@@ -474,14 +516,17 @@ def run_model(executable, folder, parameters, pairs):
 
 # BENCH
 
-def block_parameters(typical, corner, corner_noise, levels, code, seed, power_ups=POWER_UPS):
+def block_parameters(found, code, seed, power_ups=POWER_UPS, enrollments=ENROLLMENTS):
     """The model's parameters. The die's own bias levels set its window through the bias gain."""
+    typical, corner, levels = found["typical"], found["corner"], found["levels"]
     return {
         "power_ups": power_ups,
         "seed": NOISE_SEED + seed,
+        "enrollments": enrollments,
         "bias_bl": typical["bus_gain"] * levels[code]["bl"],
         "bias_blb": typical["bus_gain_blb"] * levels[code]["blb"],
-        "noise_corner": corner_noise["sigma_mv"],
+        "noise_typical": found["typical_noise"]["sigma_mv"],
+        "noise_corner": found["corner_noise"]["sigma_mv"],
         "pull_up_weight_typical": typical["pull_up_weight"],
         "access_weight_typical": typical["access_weight"],
         "flip_typical": typical["flip"],
@@ -505,9 +550,8 @@ def environment():
 
 
 def blocks(bench, codes, corner_codes=None):
-    """Every block run of the model: the die at typical, the column at typical and at the
-    corner, the noise at the corner, and the die's bias levels at the corner where
-    corner_codes asks."""
+    """Every block run of the model: the die at typical, the column and the noise at typical
+    and at the corner, and the die's bias levels at the corner where corner_codes asks."""
     folder, netlist = bench["folder"], bench["netlist"]
     folder.mkdir(parents=True, exist_ok=True)
     netlist_text = netlist.read_text()
@@ -519,19 +563,14 @@ def blocks(bench, codes, corner_codes=None):
     found["die"] = kit.read_array_delvto(die_log, ARRAY, netlist_text)
 
     # BLOCKS AT TYPICAL AND AT THE CORNER
-    # The matched column starts at the same place on every die and the corner column where the
-    # typical one was read, so no die's own bias levels reach the gain.
-    found["typical"] = column(typical_header(), netlist, netlist_text, TYPICAL_LANES,
-                              start_offsets(TYPICAL_LANES, BIAS_START_MV), folder / "typical", "column")
+    found["typical"], found["typical_noise"], found["typical_source"] = typical_blocks(netlist, netlist_text, folder)
     if bench["corner"] == "tt":
-        found["corner"] = found["typical"]
-        found["corner_noise"] = noise(typical_header(), netlist, netlist_text, found["typical"], folder / "typical",
-                                      "noise")
+        found["corner"], found["corner_noise"] = found["typical"], found["typical_noise"]
+        found["corner_source"] = found["typical_source"]
     else:
-        header = kit.matched(bench["header_text"])
         start = {name: found["typical"]["forced_mv"][name] for name, *_ in CORNER_LANES}
-        found["corner"] = column(header, netlist, netlist_text, CORNER_LANES, start, folder / "corner", "column")
-        found["corner_noise"] = noise(header, netlist, netlist_text, found["corner"], folder / "corner", "noise")
+        found["corner"], found["corner_noise"], found["corner_source"] = matched_blocks(
+            kit.matched(bench["header_text"]), netlist, netlist_text, CORNER_LANES, start, folder / "corner")
     if corner_codes:
         corner_log = spice.run(die_deck(bench["header_text"].splitlines(), netlist, netlist_text, corner_codes),
                                folder / "corner", "die")
@@ -539,36 +578,144 @@ def blocks(bench, codes, corner_codes=None):
     return found
 
 
+# MATCHED BLOCKS
+
+def normal_text(subckt_text):
+    """A subcircuit without comments, blank lines and spacing, in lower case."""
+    lines = (re.sub(r"[;$].*", "", line).split() for line in subckt_text.splitlines()
+             if not line.lstrip().startswith("*"))
+    return "\n".join(" ".join(tokens).lower() for tokens in lines if tokens)
+
+
+def blocks_key(header, netlist_text, start_mv):
+    """What the matched blocks depend on: their subcircuits, the header, the lanes' start and
+    the code that runs and reads them."""
+    digest = hashlib.sha256()
+    for name in MATCHED_BLOCKS:
+        digest.update(normal_text(bias_equivalent.subckt(netlist_text, name)).encode() + b"\n")
+    # a header's comment names the sample, which the matched blocks do not depend on
+    digest.update("\n".join(line for line in header if not line.lstrip().startswith("*")).encode())
+    digest.update(json.dumps(start_mv, sort_keys=True).encode())
+    for source in sorted((spice.ROOT / "morkey").glob("*.py")):
+        digest.update(source.read_bytes())
+    return digest.hexdigest()
+
+
+def matched_runs(header, netlist, netlist_text, lanes, start_mv, folder):
+    """The matched column, read with every lane on its flip point, and its noise."""
+    found = column(header, netlist, netlist_text, lanes, start_mv, folder, "column")
+    found.pop("log")
+    found["transients"] = len(found.pop("readings"))
+    return found, noise(header, netlist, netlist_text, found, folder, "noise")
+
+
+def plain(value):
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, np.generic):
+        return value.item()
+    raise TypeError(f"no record for {type(value).__name__}")
+
+
+def matched_blocks(header, netlist, netlist_text, lanes, start_mv, folder, records=RECORDS):
+    """The matched column and noise at the corner of header, from the record of an earlier run
+    on the same inputs or run here and recorded, and where they came from. A lock on each record
+    lets one run make it while the others wait."""
+    key = blocks_key(header, netlist_text, start_mv)
+    records.mkdir(parents=True, exist_ok=True)
+    record = records / f"{key}.json"
+    with open(records / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if record.is_file():
+            try:
+                found = json.loads(record.read_text())
+                if found["key"] != key:
+                    raise KeyError("key")
+                return found["column"], found["noise"], os.path.relpath(record, spice.ROOT)
+            except (ValueError, KeyError, TypeError) as error:
+                raise ModelError(f"{record} is not a record of the matched blocks ({error})") from None
+        column_found, noise_found = matched_runs(header, netlist, netlist_text, lanes, start_mv, folder)
+        written = record.with_suffix(".part")
+        written.write_text(json.dumps({"key": key, "column": column_found, "noise": noise_found}, indent=1,
+                                      default=plain) + "\n")
+        written.replace(record)
+        return column_found, noise_found, "this run"
+
+
+def typical_blocks(netlist, netlist_text, folder):
+    """The matched blocks at tt. The column starts at the same place on every die, so no die's
+    own bias levels reach the gain."""
+    return matched_blocks(typical_header(), netlist, netlist_text, TYPICAL_LANES,
+                          start_offsets(TYPICAL_LANES, BIAS_START_MV), folder / "typical")
+
+
+def record_typical():
+    """Records the matched blocks at tt from the schematic blocks of spice/."""
+    folder = RECORDS.parent
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "blocks.spice"
+    netlist.write_text("\n".join((spice.ROOT / f"spice/{name}.spice").read_text() for name in MATCHED_BLOCKS))
+    *_, source = typical_blocks(netlist, netlist.read_text(), folder)
+    print(f"typical blocks: {source}")
+
+
+def print_noise(label, parts):
+    regenerated = parts["regeneration"]
+    print(f"noise_sampled_{label}_mv = {parts['sampled_mv']:.3f}")
+    print(f"noise_regeneration_{label}_mv = {regenerated['sigma_mv']:.3f}")
+    print(f"noise_regeneration_{label}_low_mv = {regenerated['sigma_low_mv']:.3f}")
+    print(f"noise_regeneration_{label}_high_mv = {regenerated['sigma_high_mv']:.3f}")
+    print(f"noise_regeneration_{label}_reads = {regenerated['reads']}")
+    print(f"noise_regeneration_{label}_flip_mv = {regenerated['flip_mv']:.3f}")
+    for index, deck in enumerate(regenerated["decks"], start=1):
+        print(f"noise_regeneration_{label}_deck{index}_flip_mv = {deck['flip_mv']:.3f}")
+        print(f"noise_regeneration_{label}_deck{index}_sigma_mv = {deck['sigma_mv']:.3f}")
+    print(f"noise_regeneration_{label}_cpu_s = {regenerated['cpu_s']:.1f}")
+    print(f"noise_flicker_{label}_mv = {regenerated['flicker_mv']:.3f}")
+    print(f"noise_{label}_mv = {parts['sigma_mv']:.3f}")
+    print(f"noise_static_decision_{label}_mv = {parts['static_decision_mv']:.3f}")
+    print(f"noise_static_{label}_mv = {parts['static_sigma_mv']:.3f}")
+    print(f"noise_band_{label}_mhz = {parts['band_hz'] / 1e6:.2f}")
+
+
 def main():
     bench = environment()
     code = DEFAULT_CODE
     found = blocks(bench, [code])
-    typical, corner, corner_noise = found["typical"], found["corner"], found["corner_noise"]
-    levels = found["levels"]
+    typical, corner, levels = found["typical"], found["corner"], found["levels"]
 
     # MODEL
-    parameters = block_parameters(typical, corner, corner_noise, levels, code, bench["seed"])
+    parameters = block_parameters(found, code, bench["seed"])
     figures, selected, enrolled = run_model(build_model(bench["folder"]), bench["folder"], parameters,
                                             pair_differences(found["die"]))
 
-    print("Figures of the model, with block parameters from schematic block runs and the noise an estimate "
-          "from .noise (no periodic noise analysis in ngspice)")
-    for name in ("bias_bl", "bias_blb", "noise_corner", "pull_up_weight_corner",
+    print("Figures of the model, with block parameters from schematic block runs. The noise is an estimate "
+          "from .noise (no periodic noise analysis in ngspice) and from seeded transients of matched cells "
+          "whose sources are sized from .noise")
+    print(f"Typical column and noise from {found['typical_source']}, corner ones from {found['corner_source']}")
+    for name in ("bias_bl", "bias_blb", "noise_typical", "noise_corner", "pull_up_weight_corner",
                  "access_weight_corner", "flip_corner", "pull_up_weight_typical", "access_weight_typical",
                  "flip_typical"):
         print(f"{name}_param = {parameters[name]:.4f}")
     for side in ("bias_bl", "bias_blb"):
         print(f"bias_window_mv = {parameters[side]:.3f}")
     print(f"bias_level_bl_mv = {levels[code]['bl']:.3f}")
+    print(f"bias_level_blb_mv = {levels[code]['blb']:.3f}")
     print(f"bias_gain = {typical['bus_gain']:.4f}")
     print(f"node_gain_corner = {corner['node_gain']:.4f}")
-    print(f"noise_sampled_corner_mv = {corner_noise['sampled_mv']:.3f}")
-    print(f"noise_decision_corner_mv = {corner_noise['decision_mv']:.3f}")
-    print(f"noise_band_corner_mhz = {corner_noise['band_hz'] / 1e6:.2f}")
     print(f"decision_rail_corner_v = {corner['rail_v']:.3f}")
+    print_noise("corner", found["corner_noise"])
+    if bench["corner"] != "tt":
+        print_noise("typical", found["typical_noise"])
+    for index, row in enumerate(figures["enrollments"], start=1):
+        print(f"enrollment{index}_selected = {row['selected']}")
+        print(f"enrollment{index}_errors = {row['errors']}")
+        print(f"enrollment{index}_margin_sigma = {row['margin_sigma']:.3f}")
     print(f"errors = {int(figures['model_errors'])}")
     print(f"expected_errors = {figures['model_expected_errors']:.3e}")
     print(f"margin_sigma = {figures['model_margin_sigma']:.3f}")
+    print(f"noiseless_errors = {int(figures['model_noiseless_errors'])}")
+    print(f"noiseless_margin_sigma = {figures['model_noiseless_margin_sigma']:.3f}")
     print(f"shift_sigma_mv = {figures['model_shift_sigma_mv']:.3f}")
     print(f"model_efficiency = {figures['model_efficiency']:.4f}")
     print(f"model_ones_pct = {figures['model_ones_pct']:.2f}")
@@ -595,8 +742,7 @@ def sweep():
     rows = ["code,bias_level_typical_mv,bias_bl_mv,bias_blb_mv,efficiency,ones_pct,errors,expected_errors,"
             "margin_sigma,bias_level_corner_mv,bias_equivalent_corner_mv"]
     for code in codes:
-        parameters = block_parameters(found["typical"], found["corner"], found["corner_noise"], found["levels"],
-                                      code, bench["seed"])
+        parameters = block_parameters(found, code, bench["seed"])
         figures, _, _ = run_model(executable, bench["folder"], parameters, pair_differences(found["die"]))
         corner_level = found["corner_levels"][code]["bl"]
         rows.append(f"{code},{found['levels'][code]['bl']:.3f},{parameters['bias_bl']:.3f},"
@@ -611,6 +757,11 @@ def sweep():
 
 if __name__ == "__main__":
     try:
-        sweep() if sys.argv[1:] == ["--sweep"] else main()
+        if sys.argv[1:] == ["--sweep"]:
+            sweep()
+        elif sys.argv[1:] == ["--typical"]:
+            record_typical()
+        else:
+            main()
     except (ModelError, measure.MeasurementError, spice.SimulationError) as error:
         sys.exit(f"model: {error}")

@@ -316,8 +316,12 @@ def test_resolved_bits_read_the_last_point_of_each_cell():
 # REAL-NUMBER MODEL
 
 def model_output(selected=3, cells=256):
-    lines = ["model_selected = 3", "model_efficiency = 0.0117", "model_ones_pct = 66.67", "model_errors = 2",
-             "model_expected_errors = 1.500e+00", "model_margin_sigma = 4.100", "model_shift_sigma_mv = 1.200"]
+    lines = ["enrollment 1 selected 4 errors 2 expected 1.500e+00 margin_sigma 4.100",
+             "enrollment 2 selected 3 errors 0 expected 2.000e-01 margin_sigma 5.200",
+             "model_selected = 3", "model_efficiency = 0.0117", "model_ones_pct = 66.67", "model_errors = 2",
+             "model_expected_errors = 1.500e+00", "model_margin_sigma = 4.100", "model_noiseless_errors = 0",
+             "model_noiseless_expected_errors = 2.000e-01", "model_noiseless_margin_sigma = 5.200",
+             "model_shift_sigma_mv = 1.200"]
     for index in range(cells):
         lines.append(f"cell {index} selected {int(index < selected)} enrolled {int(index % 3 != 2)} "
                      f"x_typical 1.0 x_corner 1.5")
@@ -332,6 +336,23 @@ def test_model_output_gives_figures_and_cells():
     assert list(enrolled[:3]) == [1, 1, 0]
 
 
+def test_model_output_gives_each_noisy_enrollment():
+    figures, _, _ = model.read_model_output(model_output())
+    assert [row["errors"] for row in figures["enrollments"]] == [2, 0]
+    assert [row["margin_sigma"] for row in figures["enrollments"]] == [4.1, 5.2]
+    assert figures["enrollments"][0]["selected"] == 4
+
+
+def test_model_output_with_a_missing_or_garbled_enrollment_fails():
+    with pytest.raises(model.ModelError):
+        model.read_model_output(model_output().replace("enrollment 1 ", "enrollment 3 "))
+    with pytest.raises(model.ModelError):
+        model.read_model_output("\n".join(line for line in model_output().splitlines()
+                                          if not line.startswith("enrollment")))
+    with pytest.raises(model.ModelError):
+        model.read_model_output(model_output().replace("expected 2.000e-01", "expected 2.0.0"))
+
+
 def test_model_output_with_a_missing_figure_or_cell_fails():
     with pytest.raises(spice.SimulationError):
         model.read_model_output(model_output().replace("model_errors = 2", "model errors 2"))
@@ -340,8 +361,9 @@ def test_model_output_with_a_missing_figure_or_cell_fails():
 
 
 def parameters(**changes):
-    values = {"power_ups": 1000, "seed": 5, "bias_bl": 17.0, "bias_blb": 17.0, "noise_corner": 0.01, "pull_up_weight_typical": 0.2, "access_weight_typical": -0.1,
-              "flip_typical": 0.0, "pull_up_weight_corner": 0.2, "access_weight_corner": -0.1, "flip_corner": 0.0}
+    values = {"power_ups": 1000, "seed": 5, "enrollments": 1, "bias_bl": 17.0, "bias_blb": 17.0, "noise_typical": 0.0,
+              "noise_corner": 0.01, "pull_up_weight_typical": 0.2, "access_weight_typical": -0.1, "flip_typical": 0.0,
+              "pull_up_weight_corner": 0.2, "access_weight_corner": -0.1, "flip_corner": 0.0}
     values.update(changes)
     return values
 
@@ -393,6 +415,37 @@ def test_model_errors_follow_the_noise(icarus_model, tmp_path):
     assert figures["model_margin_sigma"] == pytest.approx(2.0)
 
 
+def test_error_counts_follow_the_poisson_mean(icarus_model, tmp_path):
+    # one selected cell 4.5 sigma from its flip point errs Q(4.5) 1e6 = 3.40 times in 1e6 power-ups,
+    # so 64 enrollments of the same cells give a mean count of 3.40 with a standard error of 0.23
+    pull_down = [22.5] + [0.0] * 255
+    values = parameters(power_ups=1_000_000, enrollments=64, noise_corner=5.0)
+    result, (figures, _, _) = run_icarus(icarus_model, tmp_path, values, pull_down)
+    counts = [row["errors"] for row in figures["enrollments"]]
+    assert len(counts) == 64
+    assert figures["model_expected_errors"] == pytest.approx(3.398, rel=1e-3)
+    assert np.mean(counts) == pytest.approx(3.398, abs=0.8)
+    assert figures["model_errors"] == max(counts)
+
+
+def test_noisy_enrollments_keep_an_edge_cell_and_report_the_worst(icarus_model, tmp_path):
+    # 100 cells far outside the window and one on its BLB edge, which a noiseless enrollment
+    # drops and a noisy one keeps about half the time, at 3 noise sigmas from its flip point
+    pull_down = [40.0] * 100 + [17.0] + [0.0] * 155
+    values = parameters(power_ups=10_000, enrollments=64, noise_typical=1.0, noise_corner=17.0 / 3)
+    result, (figures, selected, _) = run_icarus(icarus_model, tmp_path, values, pull_down)
+    rows = figures["enrollments"]
+    kept = [row["selected"] == 101 for row in rows]
+    assert all(row["selected"] in (100, 101) for row in rows)
+    assert 16 <= sum(kept) <= 48
+    assert not selected[100] and figures["model_selected"] == 100
+    assert figures["model_noiseless_margin_sigma"] == pytest.approx(40.0 / (17.0 / 3), rel=1e-3)
+    assert figures["model_margin_sigma"] == pytest.approx(3.0, rel=1e-3)
+    assert all(row["errors"] > 0 for row, edge in zip(rows, kept) if edge)
+    assert figures["model_errors"] == max(row["errors"] for row in rows) > figures["model_noiseless_errors"]
+    assert figures["model_margin_sigma"] == min(row["margin_sigma"] for row in rows)
+
+
 def test_model_without_its_input_fails(icarus_model, tmp_path):
     result = subprocess.run(["vvp", "-n", str(icarus_model)], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode != 0 or "error" in result.stdout
@@ -401,6 +454,9 @@ def test_model_without_its_input_fails(icarus_model, tmp_path):
     assert "error" in result.stdout
     with pytest.raises(spice.SimulationError):
         model.read_model_output(result.stdout)
+    (tmp_path / "model.in").write_text(model.model_input(parameters(enrollments=0), pairs([1.0] * 256)))
+    result = subprocess.run(["vvp", "-n", str(icarus_model)], cwd=tmp_path, capture_output=True, text=True)
+    assert "error" in result.stdout
 
 
 def test_counts_of_two_transients_are_the_running_totals():
@@ -412,3 +468,68 @@ def test_counts_of_two_transients_are_the_running_totals():
         macro.counts(log.split("Transient timepoints = 1220")[0], 2)
     with pytest.raises(spice.SimulationError):
         macro.counts(log.replace("= 1220", "= 500"), 2)
+
+
+# MATCHED BLOCKS
+
+CELL = """* a cell
+.subckt morkey_bitcell BL BLB WL VDDA VSS
+xpd_q    q  qb VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.2
+.ends morkey_bitcell
+"""
+HEADER = [".lib /kit/models.lib tt", ".temp 27"]
+START = {"plus": 1.0, "bl": -17.0}
+
+
+def blocks_netlist(bitcell=CELL):
+    others = "\n".join(f".subckt {name} a b\nr1 a b 1k\n.ends {name}" for name in model.MATCHED_BLOCKS[1:])
+    return bitcell + others + "\n"
+
+
+def test_blocks_key_ignores_comments_and_spacing_but_not_a_size_corner_or_start():
+    key = model.blocks_key(HEADER, blocks_netlist(), START)
+    spaced = CELL.replace("xpd_q    q  qb", "* the pull-down\nxpd_q q qb").replace("l=0.2", "l=0.2 ; length")
+    assert model.blocks_key(HEADER, blocks_netlist(spaced), START) == key
+    assert model.blocks_key(HEADER, blocks_netlist(CELL.replace("w=0.5", "w=0.6")), START) != key
+    assert model.blocks_key([".lib /kit/models.lib ss", ".temp 27"], blocks_netlist(), START) != key
+    assert model.blocks_key(["* tt sample 2", *HEADER], blocks_netlist(), START) == key
+    assert model.blocks_key(HEADER, blocks_netlist(), {**START, "bl": -17.5}) != key
+    with pytest.raises(spice.SimulationError):
+        model.blocks_key(HEADER, blocks_netlist().replace("morkey_column", "nokit_column"), START)
+
+
+@pytest.fixture
+def recorded(tmp_path, monkeypatch):
+    """Matched runs that give flip 0.2 and noise 2.5 mV and count their calls."""
+    runs = []
+    monkeypatch.setattr(model, "matched_runs", lambda *_: runs.append(1) or ({"flip": 0.2}, {"sigma_mv": 2.5}))
+    monkeypatch.setattr(model.spice, "ROOT", tmp_path)
+    return runs
+
+
+def blocks(tmp_path, netlist_text, records):
+    return model.matched_blocks(HEADER, tmp_path / "cells.spice", netlist_text, [], START, tmp_path, records)
+
+
+def test_matched_blocks_run_once_and_then_come_from_their_record(tmp_path, recorded):
+    records = tmp_path / "records"
+    column, noise, source = blocks(tmp_path, blocks_netlist(), records)
+    assert (column["flip"], noise["sigma_mv"], source, recorded) == (0.2, 2.5, "this run", [1])
+    column, noise, source = blocks(tmp_path, blocks_netlist(), records)
+    assert (column["flip"], noise["sigma_mv"], recorded) == (0.2, 2.5, [1])
+    assert source.startswith("records/") and source.endswith(".json")
+    # a block with a planted fault runs its own
+    assert blocks(tmp_path, blocks_netlist(CELL.replace("w=0.5", "w=0.6")), records)[2] == "this run"
+    assert recorded == [1, 1]
+
+
+def test_a_garbled_record_fails(tmp_path, recorded):
+    records = tmp_path / "records"
+    blocks(tmp_path, blocks_netlist(), records)
+    record, = records.glob("*.json")
+    record.write_text('{"key": "')
+    with pytest.raises(model.ModelError):
+        blocks(tmp_path, blocks_netlist(), records)
+    record.write_text('{"column": {}, "noise": {}}')
+    with pytest.raises(model.ModelError):
+        blocks(tmp_path, blocks_netlist(), records)

@@ -117,6 +117,7 @@ targets outside CI, whose results are recorded in the docs:
 
 The project needs the `signoff` command, which is its sign-off, and the machine's ngspice, Icarus,
 Verilator, Yosys, OpenROAD flow, Magic, netgen and KLayout. `.ci/run` runs `make test`, then
+`make typical` (the model's matched column and noise at tt, which every model run shares), then
 `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
@@ -130,7 +131,7 @@ pending list.
 | `model/` | the real-number model: the cell equations, the array model of the `model` bench and the macro model of the logic bench |
 | `flow/` | the OpenROAD design configuration, SDC and Tcl of the sequencer |
 | `benches/` | plain ngspice decks that signoff runs, and the logic bench and reset test of the sequencer |
-| `morkey/` | the command benches (`puf`, `bias_equivalent`, `model`, `logic_bench`, `reset_test`, `flow`), measurements and the enrollment job |
+| `morkey/` | the command benches (`puf`, `bias_equivalent`, `model`, `logic_bench`, `reset_test`, `flow`), the regeneration noise of the model bench, measurements and the enrollment job |
 | `tools/` | generators of the array netlist, its layout, the logic bench's cell files, the plots and the area estimate |
 | `tests/` | pytest tests; `tests/cases/` holds the inputs that they do not make at run time, and `tests/faults/` the planted faults |
 | `doc/` | datasheet, design review table, design notes, CPU budget and the plots |

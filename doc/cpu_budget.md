@@ -79,17 +79,41 @@ of 42c707d, the cuts would bring the sign-off to about 228 CPU-min. A third clea
 219.2 CPU-min in 30.9 minutes with the same figures, within the budget. Two runs of one commit
 thus differed by 66 CPU-min on this host, which is wider than the margin that the budget leaves.
 
+## Regeneration noise
+
+The model bench's regeneration noise is counted by deck: 128 noisy cells, the switch, decoder and
+bias generator and eight columns, from 0 to 60 ns after the decision. One deck at ss_cold
+(`signoff sim signoff/morkey.toml model --corner ss_cold`, rerun alone):
+
+| Deck | Timepoints | Iterations | Transient CPU s |
+|---|---|---|---|
+| sources on all six devices, 2 ns holds | 781 | 2596 | 37.5 |
+| no sources on the access pair, taken | 782 | 2591 | 29.8 |
+| all six devices, 4 ns holds, not taken (sigma 2.5 % low) | 625 | | 27.6 |
+| no sources | 467 | 1820 | 13.5 |
+
+Three decks, 384 reads, hold sigma to about 13 % either side at 90 % (1.75 to 2.31 mV about 2.00 mV
+at tt). With the table deck and the flicker run, one noise call takes about 1.6 CPU-min at ss_cold
+and 1.4 at tt. The model bench first ran the typical column and noise in every run and the corner
+ones in both dies' runs: 4.8 CPU-min a run at tt and 5.6 at ss_cold, about 40 CPU-min over the
+budget in all. Those runs are of matched cells, the same for every die, so they now run once a
+corner: `make typical` records tt in 2.0 to 2.4 CPU-min, and the first die's run at each other
+corner records its corner for the second. The model bench then took 2.1 to 2.5 CPU-min a run at tt
+(with the transistor enrollment) and 3.7 CPU-min for both dies at ss_cold (`signoff sim`, two dies
+at a time).
+
 ## Budget by bench
 
 | Bench | Runs in CI | Measured a run | Total |
 |---|---|---|---|
 | puf | 5 corners x 2 dies | 11 to 14 CPU-min | about 125 CPU-min |
-| model | 5 corners x 2 dies | 1.5 CPU-min, 2.2 at tt with the transistor enrollment | about 17 CPU-min |
+| make typical | 1 | 2.0 to 2.4 CPU-min | about 2.4 CPU-min |
+| model | 5 corners x 2 dies | 3.7 CPU-min for both dies at a corner other than tt, 2.1 to 2.5 a run at tt with the transistor enrollment | about 20 CPU-min |
 | bias_equivalent | 5 corners | 3.8 CPU-min with the estimate (7 before) | about 20 CPU-min |
 | close_edge | 5 corners | 2 CPU-min | 10 CPU-min |
 | flow | 1 | 10 to 12.5 CPU-min on two threads | 12 CPU-min |
 | logic_bench, reset_test | 1 each | under 1 CPU-min | 1 CPU-min |
 | leakage, buffer_loop, bias_startup, switch_ramp | 16 | under 1 CPU-min | 11 CPU-min |
-| faults: Miller capacitor (buffer_loop, 5 corners), tap select (model at tt, 2 dies), mask compare (logic bench) | | | about 9 CPU-min |
+| faults: Miller capacitor (buffer_loop, 5 corners), tap select (model at tt, 2 dies, with its own typical blocks), mask compare (logic bench) | | | about 12 CPU-min |
 | drawn array (DRC, LVS, extraction, node capacitance, pass-width fault) | 1 | | 1 CPU-min |
-| tests | 1 | | 2 CPU-min |
+| tests | 1 | 4.7 CPU-min with the column bench and the regeneration source checks | 5 CPU-min |

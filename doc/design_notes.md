@@ -497,3 +497,132 @@ operating point of the whole macro.
   the transistor enrollment of the same dies, an error of 0.023 and 0.016, and the two disagree on
   12 cells of each die (model bench at tt).
 
+- **One bias gain for every die.** The bias lanes used to start at 1.35 times the die's own bus
+  difference, and a lane several millivolts from its flip point has already compressed when the
+  probes reach the decision level. One linear reading thus followed the start. Over dies of 10.6 to
+  18.0 mV of bus difference at code 8 the gain went from 1.183 to 1.417, and on the last of them the
+  model put e at 0.52 against 0.637 from the transistors. The column is now read with every lane on
+  its flip point. The first transient starts the bias lanes of the typical column at 17 mV on every
+  die, and the corner column where the typical one was read. Each later transient moves every lane
+  onto the flip point of the reading before, with the probe pair 1 mV either side of the plain
+  cell's, and the column is read once every lane lies within 0.25 mV of where it was put. A column
+  that has not settled in six transients stops the bench. Near its flip point a bias lane's split
+  grows faster than the probes', by about 30 % at tt and 57 % at fs_cold, so a plain step
+  overshoots, and at fs_cold the bias lane swung about its flip point for five transients. A lane
+  that two readings in a row place within 1.5 mV of its flip point is therefore moved along the
+  line through the two. A lane 0.25 mV off moves the reading by at most 0.06 mV at tt and 0.09 mV
+  at fs_cold. The transients after the first stop 20 ns after the last decision, which the moves
+  left within 0.01 ns in every run.
+
+At tt the typical column settles in two transients on every die, and each lane lies this far from
+its flip point at the reading (model bench at tt, `signoff sim`, schematic column):
+
+| Lane | plus, minus | pullup | access | bl | blb |
+|---|---|---|---|---|---|
+| Distance at the reading | -0.001 mV | 0.029 mV | 0.021 mV | -0.024 mV | 0.010 mV |
+
+The two transients take 1023 and 627 timepoints and 3294 and 2081 iterations, against 1023 and
+3288 for the single transient of the earlier reading, so the typical column costs about 1.6 times
+as much. Run alone on this host, the first took 30 to 36 s of transient CPU and the second 17 to
+22 s, against 27 to 35 s for the earlier deck. At ss_cold the corner column, started
+where the typical one was read, settled in three transients on both dies (model bench at
+ss_cold); the other corners were not counted by transient.
+
+`tests/test_column_bench.py` reads the column with the corner lanes at code 8 from 7 mV above its
+flip point and at code 4 from 1.7 mV below, and bisects the bl lane in the same deck with the
+scripts of `bias_equivalent`, to 0.19 mV (schematic blocks at tt):
+
+| Code | Bus difference | Column bias and gain | Transients | Bisection bias and gain |
+|---|---|---|---|---|
+| 8 | 14.255 mV | 17.116 mV, 1.2007 | 4 | 17.022 mV, 1.1941 |
+| 4 | 7.140 mV | 8.543 mV, 1.1966 | 2 | 8.449 mV, 1.1835 |
+
+The test allows 0.15 mV between the two biases, which is half the last bracket and the 0.06 mV of
+the reading, and between the gains of the two codes the sum of both allowances over their bus
+differences (0.032). From the start at code 8 a single reading gave 20.16 mV, a gain of 1.414,
+which the test catches. A finer bisection of the same lanes, 3 mV in four steps, gave 17.019 and
+8.551 mV, gains of 1.1939 and 1.1977. Before the start was made the same for every die, with the
+bias lanes started at 1.2 times each die's own bus difference, the six dies below took two to four
+transients and gave gains of 1.1956 to 1.2015 (model bench at tt).
+
+The model bench at tt on six dies, the fixed seeds of `signoff sim` and those of `--seed 2` and
+`--seed 4`, with the extracted array in the transistor enrollment:
+
+| Seed | Bus difference, code 8 | Bias gain | Model e | Transistor e | Error |
+|---|---|---|---|---|---|
+| 1 | 14.118 mV | 1.1968 | 0.7070 | 0.7188 | 0.0118 |
+| 2 | 12.083 mV | 1.1968 | 0.7344 | 0.7500 | 0.0156 |
+| 20001 | 11.260 mV | 1.1968 | 0.7266 | 0.7539 | 0.0273 |
+| 20002 | 9.359 mV | 1.1968 | 0.7734 | 0.8086 | 0.0352 |
+| 40001 | 17.455 mV | 1.1968 | 0.6562 | 0.7148 | 0.0586 |
+| 40002 | 14.769 mV | 1.1968 | 0.7266 | 0.7383 | 0.0117 |
+
+The model's e lies below the transistors' on all six dies. With both windows of the model scaled by
+one factor and the model rerun on the same inputs, e meets the transistors' at a factor of about
+0.97 on the die of seed 40002, 0.95 on that of seed 1 and below 0.85 on those of seeds 20001 and
+40001, so no single gain closes the difference. The die of seed 40001 stands at 0.0586 against the
+limit of 0.06.
+
+- **Regeneration noise along the power-up.** The static estimate held the balanced cell at the
+  rail of the decision, a state that the cell never passes through: at ss_cold its nodes sit at
+  0.43 V and draw 57 pA a side, while the ramp charges them at about 0.1 uA. The model bench now
+  takes the regeneration noise from seeded transients (`morkey/regeneration.py`). 128 matched cells
+  in eight columns, each with its own forced pull-down offset on a ladder of 4 mV either side
+  (two prior sigmas of 2 mV) of the flip point of the column bench, power up from the real switch,
+  decoder and bias generator of the unbiased pass, so the rail and the word-line edge are the
+  macro's. Neighbouring ladder steps sit in different columns. Each pull-down and pull-up
+  has a current source across its channel whose density is the kit's own `.noise` channel density
+  at that device's gate and drain voltages, from a table deck on a grid past the highest corner
+  supply, fitted as ln S = A(g) + B(g) d + C(d) and held in piecewise-linear functions. Its value
+  is a seeded Gaussian held for 2 ns, of variance S / (2 ts). The split of every cell at the end of
+  its deck is its read, and a probit fit of P(one) against the forced offset gives sigma with its
+  90 % profile-likelihood interval. Three decks of 128 cells give 384 reads a corner.
+- **Hold time of the sources.** A probe cell 1 mV from its flip point grows from 1 to 100 mV in
+  22 ns at tt and 26 ns at ss_cold, a regeneration time constant of about 5 ns. For an exponential
+  weight of time constant tau, values held for ts carry (2 tau / ts) tanh(ts / 2 tau) of the white
+  variance: 0.987 at 2 ns, 0.95 at 4 ns. The 4 ns hold saved 26 % of the transient CPU at ss_cold
+  (625 against 781 timepoints) but reads sigma 2.5 % low, so the sources hold 2 ns.
+- **Sources left out.** The access pair gets no source: its word line is low from before the
+  sources start, and its density stays under 1e-33 A^2/Hz, four decades under the pull-downs' at
+  the decision. Its sources took a fifth of the transient CPU (29.8 against 37.5 s, one deck at
+  ss_cold, the same timepoints).
+- **An unresolved cell.** At ss_cold one cell of 384 still stood at 35.7 mV of split 60 ns after the
+  decision, short of the tenth of VDD that the first reader asked for, and the bench stopped. A
+  split of 20 mV is 14 times the differential kT/C noise of two 4 fF nodes, so the reader now takes
+  the sign of every split past 20 mV and stops the bench on any smaller one.
+- **What the new estimate leaves out.** The sources are white channel noise, the kit's thermal
+  part at each bias, with no induced gate noise and no noise of the gate and junction
+  resistances. The flicker part comes from one `.noise` run of the balanced cell at the rail of
+  the decision, referred to the forced gate and integrated from 1 Hz to the inverse of the time
+  from ramp start to decision, and enters as a random offset per power-up; it is 0.49 mV at tt and
+  0.35 mV at ss_cold, above the 0.1 mV under which the model would drop it. The sampled kT/C part
+  comes from `.noise` as before, through the node gain. The three parts are added as independent.
+  The transient covers one power-up pattern of the matched cell with the unbiased pass; the
+  mismatch of a real die moves each cell's bias point by a few millivolts, which the sources do not
+  follow. ngspice's timestep control was left as in the other decks, and the known-answer test of
+  `tests/test_regeneration.py` holds the realised variance of a source on one device and a
+  capacitor within 10 % of the integrated `.noise`.
+- **Both estimates.** The row takes the upper end of the interval. At the default code the model
+  bench gave (schematic cells, `signoff sim signoff/morkey.toml model --corner ss_cold`, which also
+  prints tt as its typical):
+
+| Corner | Sampled | Regeneration, 90 % interval | Flicker | Power-up noise | Static estimate |
+|---|---|---|---|---|---|
+| tt | 1.66 mV | 2.00 mV, 1.75 to 2.31 | 0.49 mV | 2.89 mV | 3.24 mV |
+| ss_cold | 1.55 mV | 1.75 mV, 1.53 to 2.01 | 0.35 mV | 2.56 mV | 4.55 mV |
+
+  Fitted alone, the three decks put the flip point at 0.31, 0.06 and 0.25 mV at tt and 0.35, 0.14
+  and 0.03 mV at ss_cold, each with a standard error of about 0.2 mV, and sigma at 1.73, 1.84 and
+  2.41 mV and at 1.90, 1.59 and 1.75 mV: the decks agree within their errors, as independent reads
+  would. Four decks at tt (512 reads, other seeds) had given 1.86 mV, 1.66 to 2.10.
+- **A noisy enrollment.** On silicon both enrollment reads are noisy, so cells just inside the
+  window get kept. The model now enrolls each die ten times at tt with its own seeded noise on
+  both passes, and reads each enrollment's selected cells at the corner. power_up_errors takes the
+  largest count of the ten and the bench prints each enrollment's smallest margin; the noiseless
+  enrollment is kept for model_agreement, which compares it with the transistor enrollment.
+- **Matched blocks run once a corner.** The column and noise runs are of matched cells, the same
+  for every die. The first run at a corner records them in `build/model/blocks/`, under a key of
+  their subcircuits, the corner's header, the lanes' start and the bench's code, and the other
+  die's run takes the record under a file lock; `make typical` records tt before the benches start.
+  A planted fault in one of those blocks changes the key, so its runs make their own.
+
