@@ -86,16 +86,25 @@ def close_common_mode(table, vdd, probes):
 
 # COUNTS
 
-def counts(log, transients=1):
-    """ngspice's timepoints, iterations and CPU seconds of the transients of a log. rusage
-    prints the session's running total after each transient, so the last one holds them all."""
+def printed_counts(log, transients):
+    """Every timepoints, iterations and CPU-seconds count that rusage printed in a log, in
+    order, which must be one of each for each transient."""
     found = {}
     for name, label in COUNTS.items():
         values = [float(value) for value in
                   re.findall(rf"^{label}(?: \(seconds\))?\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)]
         if len(values) != transients:
             raise spice.SimulationError(f"the log has {len(values)} '{label}' counts, not {transients}")
+        found[name] = values
+    return found
+
+
+def counts(log, transients=1):
+    """ngspice's timepoints, iterations and CPU seconds of the transients of a log. rusage
+    prints the session's running total after each transient, so the last one holds them all."""
+    found = printed_counts(log, transients)
+    for name, values in found.items():
         if values != sorted(values):
-            raise spice.SimulationError(f"the '{label}' counts of the log are not running totals")
+            raise spice.SimulationError(f"the '{COUNTS[name]}' counts of the log are not running totals")
         found[name] = values[-1]
     return found

@@ -378,32 +378,12 @@ def sampled_noise_deck(header, netlist, vcm_v):
 def decision_noise_deck(header, netlist, netlist_text, rail_v, high_frequency):
     """The balanced cell at the rail of the decision, with its word line closed: the noise
     referred to the forced pull-down gate, in the band of one decision."""
-    forced = "\n".join(line + " ac 1" if line.lower().startswith("vforce_") else line
-                       for line in bias_equivalent.forced_bitcell(netlist_text).splitlines())
-    return "\n".join([
-        "* model noise: noise at the decision point",
-        *header,
-        f".include {netlist}",
-        forced,
-        "xcell bl blb 0 vdda 0 morkey_bitcell_forced vx=0",
-        f"cbl bl 0 {bias_equivalent.BITLINE_FF}f",
-        f"cblb blb 0 {bias_equivalent.BITLINE_FF}f",
-        "rbl bl 0 1g",
-        "rblb blb 0 1g",
-        f"vrail vdda 0 dc {rail_v:g}",
-        f".nodeset v(xcell.q)={rail_v / 2:g} v(xcell.qb)={rail_v / 2:g}",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let balance_v = v(xcell.q) - v(xcell.qb)",
-        "print balance_v",
+    return regeneration.balanced_cell_deck("* model noise: noise at the decision point", header, netlist,
+                                           netlist_text, rail_v, [
         f"noise v(xcell.q, xcell.qb) v.xcell.vforce_qb dec 20 {LOW_FREQUENCY:g} {high_frequency:g}",
         "setplot noise2",
         "let decision_noise_v = inoise_total",
         "print decision_noise_v",
-        ".endc",
-        ".end",
-        "",
     ])
 
 

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from morkey import bias_equivalent, kit, measure, spice
-from morkey.macro import COUNTS, times
+from morkey.macro import printed_counts, times
 from morkey.sequence import PERIOD_NS
 
 DEVICES = ("xpd_q", "xpd_qb", "xpu_q", "xpu_qb", "xax_q", "xax_qb")
@@ -373,14 +373,7 @@ def deck_file(deck):
 def deck_counts(log, decks):
     """ngspice's timepoints, iterations and CPU seconds of each transient. reset before every
     transient starts the counts again, so each rusage holds one deck's own."""
-    found = {}
-    for name, label in COUNTS.items():
-        values = [float(value) for value in
-                  re.findall(rf"^{label}(?: \(seconds\))?\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)]
-        if len(values) != decks:
-            raise spice.SimulationError(f"the log has {len(values)} '{label}' counts, not {decks}")
-        found[name] = values
-    return found
+    return printed_counts(log, decks)
 
 
 def read_decks(folder, decks, cells):
@@ -534,15 +527,14 @@ def fit(offsets, reads, chi2=CONFIDENCE_CHI2):
 
 # FLICKER
 
-def flicker_deck(header, netlist, netlist_text, rail_v, high_frequency):
-    """The balanced matched cell at the rail of the decision with its word line closed, as in
-    the model's decision-point deck, with the spectra of every device's 1/f part written out."""
+def balanced_cell_deck(title, header, netlist, netlist_text, rail_v, analysis):
+    """The balanced matched cell at the rail of the decision with its word line closed, its
+    forced pull-down source as the input of a noise run, and the analysis lines after its
+    operating point."""
     forced = "\n".join(line + " ac 1" if line.lower().startswith("vforce_") else line
                        for line in bias_equivalent.forced_bitcell(netlist_text).splitlines())
-    devices = bitcell_devices(netlist_text)
-    parts = [f"onoise.m.xcell.{name}.m{model.lower()}.1overf" for name, *_, model, _ in devices]
     return "\n".join([
-        "* regeneration: flicker noise at the decision point",
+        title,
         *header,
         f".include {netlist}",
         forced,
@@ -558,15 +550,26 @@ def flicker_deck(header, netlist, netlist_text, rail_v, high_frequency):
         "op",
         "let balance_v = v(xcell.q) - v(xcell.qb)",
         "print balance_v",
+        *analysis,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def flicker_deck(header, netlist, netlist_text, rail_v, high_frequency):
+    """The balanced cell of the model's decision-point deck, with the spectra of every device's
+    1/f part written out."""
+    devices = bitcell_devices(netlist_text)
+    parts = [f"onoise.m.xcell.{name}.m{model.lower()}.1overf" for name, *_, model, _ in devices]
+    return balanced_cell_deck("* regeneration: flicker noise at the decision point", header, netlist, netlist_text,
+                              rail_v, [
         f"noise v(xcell.q, xcell.qb) v.xcell.vforce_qb dec 20 {LOW_FREQUENCY:g} {high_frequency:g} 1",
         "setplot noise1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
         "wrdata flicker.txt onoise_spectrum inoise_spectrum " + " ".join(parts),
-        ".endc",
-        ".end",
-        "",
     ]), ["onoise_spectrum", "inoise_spectrum", *parts]
 
 
