@@ -1,4 +1,5 @@
 import os
+import shutil
 from pathlib import Path
 
 COSIM_TOP = "morkey_seq_cosim"
@@ -55,7 +56,7 @@ def _level(vdd, scale):
 
 def sequencer_netlist(vvp_path, vdd="vdd", supply="vdd", ground="0",
                       prefix="seq", drive=None, include_cells=True,
-                      edge="50p", clock_to_output="300p"):
+                      edge="50p", clock_to_output="300p", folder=None):
     """Return the deck lines of the sequencer, its bridges and kit buffers.
 
     vvp_path is the sequencer compiled by iverilog with top level
@@ -67,9 +68,19 @@ def sequencer_netlist(vvp_path, vdd="vdd", supply="vdd", ground="0",
     include_cells adds the .include of the kit's cell library, edge is the
     bridge ramp into the buffer inputs, and clock_to_output is the d_cosim
     output delay, which stands for the flip-flops' clock-to-output time.
+
+    ngspice folds the text of a .model card to lower case, so d_cosim
+    cannot open a path with capitals. With folder, where ngspice runs the
+    deck, the netlist names a copy of the vvp file there.
     """
     path = Path(vvp_path).resolve()
     _check_vvp(path)
+    if folder is not None:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(path, Path(folder) / path.name)
+        path = Path(path.name)
+    elif str(path) != str(path).lower():
+        raise ValueError(f"d_cosim would open {str(path).lower()}: give the deck's folder for {path}")
     cells = dict(DRIVE_CELLS)
     cells.update(drive or {})
     unknown = set(cells) - set(CONTROL_NODES)

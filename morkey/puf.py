@@ -57,7 +57,7 @@ def saved(netlist_text=None):
     return SAVED + node_probes(netlist_text)
 
 
-def deck(title, header, netlists, vvp, command, stop_ns, table, code=DEFAULT_CODE, netlist_text=None):
+def deck(title, header, netlists, vvp, folder, command, stop_ns, table, code=DEFAULT_CODE, netlist_text=None):
     """A whole-macro deck: the macro first, so that the seed draws the same array at every corner."""
     return "\n".join([
         f"* {title}",
@@ -66,7 +66,7 @@ def deck(title, header, netlists, vvp, command, stop_ns, table, code=DEFAULT_COD
         f".include {spice.ROOT / 'spice/morkey_macro.spice'}",
         f".include {spice.CELLS}",
         *macro_instance(),
-        *sequencer_netlist(str(vvp), include_cells=False),
+        *sequencer_netlist(str(vvp), include_cells=False, folder=folder),
         *stimulus(command, code, stop_ns),
         ".save " + " ".join(saved(netlist_text)),
         # KLU gave the same 256 reads as the default solver with 0.66 of its CPU time.
@@ -158,7 +158,7 @@ def enroll(netlists, vvp, seed, folder, code=DEFAULT_CODE, progress=None):
     stop = START_NS + PERIOD_NS * (2 * POWER_UP_CLOCKS + MARGIN_CLOCKS)
     header = [f".lib {spice.MODELS} tt_mm", f".option seed={seed}", ".temp 27", ".param vdd=1.8"]
     netlist_text = "\n".join(pathlib.Path(netlist).read_text() for netlist in netlists)
-    log = spice.run(deck("puf enrollment, tt 1.8 V 27 C", header, netlists, vvp, ENROLL, stop, "enroll.txt",
+    log = spice.run(deck("puf enrollment, tt 1.8 V 27 C", header, netlists, vvp, folder, ENROLL, stop, "enroll.txt",
                          code, netlist_text), folder, "enroll", progress=progress)
     die = kit.read_array_delvto(log, ARRAY, netlist_text)
     table = measure.read_table(pathlib.Path(folder) / "enroll.txt", saved(netlist_text))
@@ -194,7 +194,7 @@ def main():
     corner_stop = START_NS + PERIOD_NS * (POWER_UP_CLOCKS + PATTERN_EXTRA_CLOCKS + MARGIN_CLOCKS)
     netlist_text = netlist.read_text()
     log = spice.run(deck(f"puf unbiased power-up and pattern, {corner}", [f".include {header}"], [netlist], vvp,
-                         PATTERN, corner_stop, "corner.txt", netlist_text=netlist_text), folder, "corner")
+                         folder, PATTERN, corner_stop, "corner.txt", netlist_text=netlist_text), folder, "corner")
     kit.same_die(enroll_die, kit.read_array_delvto(log, ARRAY, netlist_text))
     table = measure.read_table(folder / "corner.txt", saved(netlist_text))
     check_done(table, vdd)

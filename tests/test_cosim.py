@@ -137,3 +137,23 @@ def test_vvp_with_another_top_fails(tmp_path):
                     "-o", str(path), str(RTL)], check=True)
     with pytest.raises(ValueError):
         sequencer_netlist(path)
+
+
+# PATHS WITH CAPITALS
+def model_path(lines):
+    card = next(line for line in lines if "d_cosim" in line)
+    return re.search(r'sim_args=\["([^"]*)"\]', card).group(1)
+
+
+def test_a_path_with_capitals_needs_the_decks_folder(vvp, tmp_path):
+    capitals = tmp_path / "Build" / "morkey_seq.vvp"
+    capitals.parent.mkdir()
+    capitals.write_bytes(vvp.read_bytes())
+    # ngspice would fold the path of the .model card and open build/ in its place
+    with pytest.raises(ValueError, match="folder"):
+        sequencer_netlist(capitals)
+    folder = tmp_path / "Run"
+    lines = sequencer_netlist(capitals, folder=folder)
+    assert model_path(lines) == "morkey_seq.vvp"
+    assert (folder / "morkey_seq.vvp").read_bytes() == vvp.read_bytes()
+    assert model_path(sequencer_netlist(vvp)) == str(vvp.resolve())

@@ -451,6 +451,13 @@ which a device is missing or doubled, and reads the drawn mismatch of each devic
 - **Flow threads.** The flow took 33 CPU-min on eight router threads and 10 on two, with nearly the
   same wall time, so the flow bench runs on two.
 
+- **A checkout path with capitals.** ngspice folds the text of a `.model` card to lower case, so
+  d_cosim was handed a lower-case copy of the vvp path. A clean-clone `.ci/run` of ff8abe9 from
+  a folder named with capitals then ran every puf deck with no sequencer ("Unable to open input
+  file", no DONE), and the ff_hot decks crawled for an hour. The puf decks now copy the vvp file
+  into their own run folder and name it there, and the netlist refuses a path with capitals
+  without a folder.
+
 ## Model
 
 The model (`model/morkey_model.sv`, run by the `model` bench of `morkey/model.py`) takes each cell's
@@ -625,4 +632,20 @@ limit of 0.06.
   their subcircuits, the corner's header, the lanes' start and the bench's code, and the other
   die's run takes the record under a file lock; `make typical` records tt before the benches start.
   A planted fault in one of those blocks changes the key, so its runs make their own.
+- **Four further dies.** The model bench ran at tt on the dies of `--seed 2` and `--seed 4`
+  (`signoff sim signoff/morkey.toml model --corner tt --samples 2` on the code of 2d1ac84,
+  extracted array in the transistor enrollment), beside the two fixed dies:
+
+| Die | Bus difference, code 8 | Bias gain | Model e | Transistor e | model_agreement | Errors, worst of ten | Smallest margin, noisy / noiseless |
+|---|---|---|---|---|---|---|---|
+| 1 | 14.118 mV | 1.1992 | 0.7031 | 0.7188 | 0.0157 | 1397 | 3.00 / 5.87 sigma |
+| 2 | 12.083 mV | 1.1992 | 0.7344 | 0.7500 | 0.0156 | 1288 | 3.03 / 5.09 sigma |
+| 20001 | 11.260 mV | 1.1992 | 0.7266 | 0.7539 | 0.0273 | 10113 | 2.60 / 4.80 sigma |
+| 20002 | 9.359 mV | 1.1992 | 0.7695 | 0.8086 | 0.0391 | 7798 | 2.47 / 3.94 sigma |
+| 40001 | 17.455 mV | 1.1992 | 0.6562 | 0.7148 | 0.0586 | 0 | 5.68 / 7.36 sigma |
+| 40002 | 14.769 mV | 1.1992 | 0.7266 | 0.7383 | 0.0117 | 1 | 4.92 / 6.31 sigma |
+
+  model_agreement holds on all six, the die of seed 40001 by 0.0014. The errors follow the window:
+  the dies with the smallest bus difference keep the most cells near its edges, and ten noisy
+  enrollments keep some of them about 2.5 to 3 sigmas from their flip points.
 
