@@ -47,7 +47,7 @@ clock later, and precharge waits until the ramp is over. The default bias code i
 
 ## Results
 
-The figures below are from the clean-clone `.ci/run` of commit c99df44 (`signoff run
+The figures below are from the clean-clone `.ci/run` of commit db32ad5 (`signoff run
 signoff/morkey.toml` and `signoff run signoff/morkey_array.toml`), on the two dies of signoff's
 fixed seeds where a row has mismatch. In the whole-macro rows the array and its pass devices are
 extracted from the drawn layout and the decoder, switch, bias generator and columns are
@@ -62,9 +62,9 @@ and maximum over the corners, the model's e against bias code, and the area of e
 | Flips against enrollment | 0 | 0 on both dies | all five | extracted array |
 | Pattern errors | 0 | 0 on both dies | all five | extracted array |
 | Energy, power-up and 16 reads | 0.5 pJ/bit | 0.4544, 0.4175 pJ/bit | tt | extracted array |
-| Errors in 10^6 power-ups (model) | 0 | 0 and 6 (tt), 207 and 3702 (ss_cold), 0 and 0 (ff_hot), 0 and 7 (sf_hot), 0 and 15 (fs_cold), not met | all five | model |
-| Model e against transistors | 0.06 | 0.0234, 0.0156 | tt | model, extracted array |
-| Each die's bias window (model, project row) | 10 to 30 mV | 14.57 to 17.28 mV | tt | model |
+| Errors in 10^6 power-ups (model), worst of ten noisy enrollments | 0 | 1397 and 1288 (tt), 534 and 43 (ss_cold), 6879 and 21442 (ff_hot), 3988 and 10829 (sf_hot), 560 and 61 (fs_cold), not met | all five | model |
+| Model e against transistors | 0.06 | 0.0157, 0.0156 | tt | model, extracted array |
+| Each die's bias window (model, project row) | 10 to 30 mV | 14.49 to 17.03 mV | tt | model |
 | Rail at the first read | 95 % or more | 100 % | all five | extracted array |
 | Cell offset sigma | 30 to 52 mV | 45.68, 44.39 mV | tt | drawn mismatch |
 | Bias equivalent, default code | 10 to 30 mV | 13.19 (sf_hot) to 20.86 mV (fs_cold) | all five | schematic column |
@@ -86,11 +86,24 @@ and maximum over the corners, the model's e against bias code, and the area of e
 | Array area | | 4062 um2 (75.8 x 53.6 um) | | drawn |
 
 The four planted faults are caught in CI: the Miller capacitor on the wrong node (phase margin),
-the tap select wired two code bits low (each die's bias window, 1.5 to 4.1 mV), a pass device drawn
-at half width (LVS) and the mask compare written as OR (logic bench). The errors row is out of
-reach at the default code, because the noise at the decision point is 2 to 3 times what the plan
-budgeted (`doc/design_notes.md`, Model). It stands in `signoff/pending` with the common-mode row
-and the parts that are listed there. That run took 285.4 CPU-min of sign-off against the budget of 240, and a run of the same code on d8ea85f took 219.2 CPU-min with the same figures (`doc/cpu_budget.md`).
+the tap select wired two code bits low (each die's bias window), a pass device drawn at half width
+(LVS) and the mask compare written as OR (logic bench). The errors row is out of reach at the
+default code. The model's noise of one power-up is 2.56 to 3.38 mV over the corners, from the
+sampled kT/C part, the regeneration noise of seeded transients of matched cells (the upper end of
+its 90 % interval) and flicker, and ten noisy enrollments keep cells 2.1 to 4.0 noise sigmas from
+their flip points (`doc/design_notes.md`, Model). It stands in `signoff/pending` with the
+common-mode row and the parts that are listed there. That run took 221.5 CPU-min in 34.9
+minutes on 8 cores, against the budget of 240: 1.7 for `make typical`, 219.2 for
+`signoff/morkey.toml` and 0.6 for `signoff/morkey_array.toml`, after 4.3 minutes of tests
+(`doc/cpu_budget.md`).
+
+`signoff sim` labels the puf and model rows "met on the schematic" or "missed on the schematic"
+wherever a bench lists a block without layout, although their decks ran the extracted array, and
+`signoff run` notes the blocks "simulated from the SPICE netlist". The puf decks ran the array and
+its pass devices as extracted with the decoder, switch, bias generator and columns as schematics.
+The model bench took each die's mismatch from the extracted array and its block parameters from
+schematic runs of the bitcell, pass pair, decoder, switch, bias generator and column. The Netlist
+column above says what each deck used.
 
 ## Use
 

@@ -102,6 +102,17 @@ corner records its corner for the second. The model bench then took 2.1 to 2.5 C
 (with the transistor enrollment) and 3.7 CPU-min for both dies at ss_cold (`signoff sim`, two dies
 at a time).
 
+## CI runs with the regeneration noise
+
+The clean-clone `.ci/run` of ff8abe9 ran from a folder named with capitals, where the puf decks
+ran without their sequencer (`doc/design_notes.md`, A checkout path with capitals), so its CPU
+is not counted here. The clean-clone `.ci/run` of db32ad5, from a folder named with capitals and alone on the
+machine, took 221.5 CPU-min in all, within the budget of 240: 1.7 CPU-min for `make typical`,
+219.2 for `signoff/morkey.toml` in 34.9 minutes on 8 cores and 0.6 for
+`signoff/morkey_array.toml`, after 4.3 minutes of tests. Its regeneration decks took 54 to 93 CPU
+s of transient a corner (three decks), and every model run at tt and the second die's run at each
+other corner took the matched blocks from their record.
+
 ## Budget by bench
 
 | Bench | Runs in CI | Measured a run | Total |

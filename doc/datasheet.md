@@ -162,12 +162,14 @@ clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/morkey.toml`
 | Ones among selected bits | enrollment at tt | 51.56 | 53.50 | 55.43 | % | 40 to 60 | extracted | 20b2a05 |
 | Cell offset sigma, nfet-equivalent | drawn mismatch of each die | 44.39 | 45.04 | 45.68 | mV | 30 to 52 | extracted | 20b2a05 |
 | Flips among selected cells, unbiased power-up | five corners | 0 | 0 | 0 | | 0 | extracted | 20b2a05 |
-| Errors in 10^6 unbiased power-ups of the selected bits | five corners | 0 | 0, 6 | 3702 | | 0 (not met) | model | 42c707d, c99df44 |
-| Smallest selected margin in noise sigmas | five corners | 3.21 | 5.36, 4.54 | 7.06 | | | model | 42c707d, c99df44 |
-| Noise of one unbiased power-up, nfet-equivalent | five corners | 2.13 | 3.22, 3.23 | 4.56 | mV | | model (.noise estimate) | 42c707d, c99df44 |
-| Spread of x(c) - x(tt) | four corners other than tt | 0.82 | | 1.31 | mV | | model | 42c707d, c99df44 |
-| Model e against the transistor array | tt | 0.0156 | | 0.0234 | | 0.06 | model | 42c707d, c99df44 |
-| Each die's bias window | tt, both passes | 14.57 | | 17.28 | mV | 10 to 30 | model | 42c707d, c99df44 |
+| Errors in 10^6 unbiased power-ups of the selected bits, worst of ten noisy enrollments | five corners | 43 | 1397, 1288 | 21442 | | 0 (not met) | model | db32ad5 |
+| The same with the noiseless enrollment | five corners | 0 | 0, 0 | 165 | | | model | db32ad5 |
+| Smallest selected margin in noise sigmas, worst of ten noisy enrollments | five corners | 2.14 | 3.00, 3.03 | 4.03 | | | model | db32ad5 |
+| Noise of one unbiased power-up, nfet-equivalent | five corners | 2.56 | 2.89 | 3.38 | mV | | model (sampled kT/C from .noise, regeneration from seeded transients at the upper end of its 90 % interval, flicker) | db32ad5 |
+| Static estimate of the same, kept for comparison | five corners | 2.08 | 3.24 | 4.55 | mV | | model (.noise) | db32ad5 |
+| Spread of x(c) - x(tt) | four corners other than tt | 1.03 | | 1.64 | mV | | model | db32ad5 |
+| Model e against the transistor array | tt | 0.0156 | | 0.0157 | | 0.06 | model | db32ad5 |
+| Each die's bias window | tt, both passes | 14.49 | | 17.03 | mV | 10 to 30 | model | db32ad5 |
 | Sequencer logic bench failures | 18 cases | | 0 | | | 0 | RTL and macro model | 42c707d, c99df44 |
 | Unknown outputs after reset | 803 resets | | 0 | | | 0 | RTL, Icarus | 42c707d, c99df44 |
 | Sequencer routing violations | | | 0 | | | 0 | routed | 42c707d, c99df44 |
@@ -219,8 +221,11 @@ Notes on the figures:
   corners leave out (`make crossings`, recorded in `doc/design_notes.md`). The bitline bias error at
   word-line close missed its 1 mV limit there once, at 1.046 mV (ff section, 105 C, 1.62 V, high
   resistors), and stands in `signoff/pending` (`crossing_bias_startup`).
-- Transient runs in ngspice are noiseless, so the noise of the decision is an estimate from .noise
-  and enters only the model's error row.
+- Transient runs in ngspice are noiseless, so the noise of a power-up enters only the model's error
+  row. Its sampled part comes from .noise, and its regeneration part from seeded transients of
+  matched cells whose sources are sized from .noise (`doc/design_notes.md`, Model). Per corner, in
+  mV (model bench of db32ad5): tt 2.89, ss_cold 2.56, ff_hot 3.37, sf_hot 3.38, fs_cold 2.58, against
+  3.24, 4.55, 2.08, 2.77 and 3.41 from the static estimate.
 
 ## Array rail ramp
 

@@ -648,4 +648,18 @@ limit of 0.06.
   model_agreement holds on all six, the die of seed 40001 by 0.0014. The errors follow the window:
   the dies with the smallest bus difference keep the most cells near its edges, and ten noisy
   enrollments keep some of them about 2.5 to 3 sigmas from their flip points.
+- **Errors and margins at each corner.** On the two fixed dies at the default code (clean-clone
+  `.ci/run` of db32ad5, model bench; dies 1 and 2 in that order):
+
+| Corner | Power-up noise, static estimate | Errors in 10^6, worst of ten noisy enrollments | Smallest margin, noisy | Errors and smallest margin, noiseless |
+|---|---|---|---|---|
+| tt | 2.89 mV, 3.24 mV | 1397, 1288 | 3.00, 3.03 sigma | 0, 0; 5.87, 5.09 sigma |
+| ss_cold | 2.56 mV, 4.55 mV | 534, 43 | 3.27, 4.03 sigma | 0, 0; 6.83, 5.50 sigma |
+| ff_hot | 3.37 mV, 2.08 mV | 6879, 21442 | 2.47, 2.14 sigma | 25, 165; 4.19, 3.64 sigma |
+| sf_hot | 3.38 mV, 2.77 mV | 3988, 10829 | 2.65, 2.38 sigma | 7, 108; 4.40, 3.75 sigma |
+| fs_cold | 2.58 mV, 3.41 mV | 560, 61 | 3.26, 3.82 sigma | 0, 0; 6.87, 5.64 sigma |
+
+  At the hot corners the regeneration noise (2.41 and 2.40 mV, intervals up to 2.82 and 2.80 mV)
+  and the power-up noise lie above the static estimate; at the cold corners they lie below.
+  power_up_errors stays in `signoff/pending` with these figures.
 
