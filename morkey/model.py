@@ -28,7 +28,6 @@ BUS_SPAN_NS = 5          # the bus difference is averaged over this span before 
 POWER_UPS = 1_000_000
 ENROLLMENTS = 10         # noisy enrollments of each die; the error figures are the worst
 NOISE_SEED = 20261222    # the model's own draws, offset by the die's seed
-LOW_FREQUENCY = 1.0      # Hz, lower end of the decision noise
 REGENERATION_DECKS = 3   # seeded transients of 128 matched cells a corner, 384 reads
 REGENERATION_SEED = 7001 # the same matched cells at every corner and die
 FLICKER_FLOOR_MV = 0.1
@@ -339,10 +338,9 @@ def column(header, netlist, netlist_text, lanes, start_mv, folder, name, code=DE
 
     table, found, readings = settle(read, lanes, start_mv)
     found.update(gains(table, found))
-    found["readings"] = readings
+    found["transients"] = len(readings)
     found["counts"] = [counts(log) for log in logs]
     found["ramp_ns"] = found["decision_ns"] - times()["RAMP"]
-    found["log"] = logs[-1]
     return found
 
 
@@ -380,7 +378,7 @@ def decision_noise_deck(header, netlist, netlist_text, rail_v, high_frequency):
     referred to the forced pull-down gate, in the band of one decision."""
     return regeneration.balanced_cell_deck("* model noise: noise at the decision point", header, netlist,
                                            netlist_text, rail_v, [
-        f"noise v(xcell.q, xcell.qb) v.xcell.vforce_qb dec 20 {LOW_FREQUENCY:g} {high_frequency:g}",
+        f"noise v(xcell.q, xcell.qb) v.xcell.vforce_qb dec 20 {regeneration.LOW_FREQUENCY:g} {high_frequency:g}",
         "setplot noise2",
         "let decision_noise_v = inoise_total",
         "print decision_noise_v",
@@ -584,8 +582,6 @@ def blocks_key(header, netlist_text, start_mv):
 def matched_runs(header, netlist, netlist_text, lanes, start_mv, folder):
     """The matched column, read with every lane on its flip point, and its noise."""
     found = column(header, netlist, netlist_text, lanes, start_mv, folder, "column")
-    found.pop("log")
-    found["transients"] = len(found.pop("readings"))
     return found, noise(header, netlist, netlist_text, found, folder, "noise")
 
 

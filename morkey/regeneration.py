@@ -52,7 +52,7 @@ SEED = 7301
 
 # FIT
 CONFIDENCE_CHI2 = 2.705543    # chi-square of one degree of freedom at 90 %
-LOW_FREQUENCY = 1.0           # Hz, lower end of the flicker band
+LOW_FREQUENCY = 1.0           # Hz, lower end of the flicker band and of the static decision noise
 
 
 class RegenerationError(ValueError):

@@ -40,7 +40,7 @@ def columns(tmp_path_factory):
         column["bisection_bias"] = -flip - column["flip"]
         column["bisection_gain"] = column["bisection_bias"] / column["bus_mv"]
         print(f"code {code}: bus {column['bus_mv']:.3f} mV, column bias {column['bias_bl']:.3f} mV and gain "
-              f"{column['bus_gain']:.4f} after {len(column['readings'])} transients, bisection bias "
+              f"{column['bus_gain']:.4f} after {column['transients']} transients, bisection bias "
               f"{column['bisection_bias']:.3f} mV and gain {column['bisection_gain']:.4f}")
         found[code] = column
     return found
