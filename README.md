@@ -94,8 +94,9 @@ its 90 % interval) and flicker, and ten noisy enrollments keep cells 2.1 to 4.0 
 their flip points (`doc/design_notes.md`, Model). It stands in `signoff/pending` with the
 common-mode row and the parts that are listed there. That run took 221.5 CPU-min in 34.9
 minutes on 8 cores, against the budget of 240: 1.7 for `make typical`, 219.2 for
-`signoff/morkey.toml` and 0.6 for `signoff/morkey_array.toml`, after 4.3 minutes of tests
-(`doc/cpu_budget.md`).
+`signoff/morkey.toml` and 0.6 for `signoff/morkey_array.toml`, after 4.3 minutes of tests. A
+later clean-clone run of e2e49f3, with the same decks and figures, took 277.1 CPU-min on the same
+host running slower, over the budget (`doc/cpu_budget.md`).
 
 `signoff sim` labels the puf and model rows "met on the schematic" or "missed on the schematic"
 wherever a bench lists a block without layout, although their decks ran the extracted array, and

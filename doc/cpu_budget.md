@@ -93,7 +93,7 @@ bias generator and eight columns, from 0 to 60 ns after the decision. One deck a
 | no sources | 467 | 1820 | 13.5 |
 
 Three decks, 384 reads, hold sigma to about 13 % either side at 90 % (1.75 to 2.31 mV about 2.00 mV
-at tt). With the table deck and the flicker run, one noise call takes about 1.6 CPU-min at ss_cold
+at tt, model bench, schematic cells). With the table deck and the flicker run, one noise call takes about 1.6 CPU-min at ss_cold
 and 1.4 at tt. The model bench first ran the typical column and noise in every run and the corner
 ones in both dies' runs: 4.8 CPU-min a run at tt and 5.6 at ss_cold, about 40 CPU-min over the
 budget in all. Those runs are of matched cells, the same for every die, so they now run once a
@@ -106,12 +106,20 @@ at a time).
 
 The clean-clone `.ci/run` of ff8abe9 ran from a folder named with capitals, where the puf decks
 ran without their sequencer (`doc/design_notes.md`, A checkout path with capitals), so its CPU
-is not counted here. The clean-clone `.ci/run` of db32ad5, from a folder named with capitals and alone on the
-machine, took 221.5 CPU-min in all, within the budget of 240: 1.7 CPU-min for `make typical`,
+is not counted here. The clean-clone `.ci/run` of db32ad5, from a folder named with capitals
+and alone on the machine, took 221.5 CPU-min in all, within the budget of 240: 1.7 CPU-min for `make typical`,
 219.2 for `signoff/morkey.toml` in 34.9 minutes on 8 cores and 0.6 for
 `signoff/morkey_array.toml`, after 4.3 minutes of tests. Its regeneration decks took 54 to 93 CPU
 s of transient a corner (three decks), and every model run at tt and the second die's run at each
 other corner took the matched blocks from their record.
+
+The clean-clone `.ci/run` of e2e49f3, which changed no deck (the same 7706 and 7712 timepoints in
+the corner decks of die 1 at tt and ff_hot), was green but took 277.1 CPU-min: 2.5 for `make
+typical`, 273.9 for `signoff/morkey.toml` in 43.4 minutes and 0.7 for `signoff/morkey_array.toml`,
+after 6.2 minutes of tests. Its corner decks took 688 and 725 CPU s against 595 and 598 in the
+run of db32ad5, 16 to 21 % more for the same work, as the host ran slower. The budget of 240 is thus
+met by db32ad5's run and missed by 37 CPU-min on e2e49f3's: the sign-off sits within the spread of
+this host's speed, and a run on a slow host goes over the budget.
 
 ## Budget by bench
 
