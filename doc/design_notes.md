@@ -16,6 +16,37 @@ now carries. All figures are from schematic simulations at the corner named.
   45.7 mV on the two dies (puf bench at tt, extracted array) and lowers the relative weight of the
   pull-up and access pairs. The efficiency rose from 0.60 and 0.65 to 0.72 and 0.75.
 
+- **Node capacitance at two values.** We compared the node gain and the noise parts at
+  two values and two connections of the node capacitance on the model bench (`signoff sim
+  signoff/morkey.toml model --schematic`, both fixed dies, block parameters from schematic runs).
+  Every added capacitor was a netlist change of the bitcell only, run on the schematic array, and none is drawn yet.
+
+  | Cell | Corner | Sampled | Regeneration, upper end | Flicker | Total | Node gain | Pull-up weight | Errors in 10^6 (die 1, die 2) |
+  |---|---|---|---|---|---|---|---|---|
+  | no plates, 0.5/0.2 pull-downs | tt | 1.66 mV | 2.31 mV | 0.49 mV | 2.89 mV | 1.18 | 0.22 | 972, 663 |
+  | the same | ff_hot | 1.75 mV | 2.82 mV | 0.59 mV | 3.37 mV | 1.09 | 0.10 | 1231, 6949 |
+  | the same | sf_hot | 1.79 mV | 2.80 mV | 0.56 mV | 3.38 mV | 1.12 | 0.12 | 1647, 5770 |
+  | MIM 1.4 x 1.4 um from each node to VSS | tt | 2.37 mV | 3.57 mV | 0.55 mV | 4.32 mV | 2.55 | 2.01 | 0, 0 at e 0.41 |
+  | MIM 1.0 x 1.3 um from each node to VDDA, 0.5/0.185 pull-downs | ff_hot | 1.25 mV | 1.79 mV | 0.51 mV | 2.25 mV | 1.02 | 0.049 | 2, 1 |
+  | the same | sf_hot | 1.20 mV | 1.91 mV | 0.45 mV | 2.30 mV | 1.03 | 0.045 | 3, 1 |
+  | two anti-parallel MIM 1.0 x 1.0 um between q and qb, 0.5/0.185 pull-downs | tt | 0.75 mV | 1.01 mV | 0.54 mV | 1.37 mV | 1.05 | 0.086 | 0, 0 |
+  | the same | ff_hot | 0.93 mV | 1.37 mV | 0.58 mV | 1.75 mV | 1.04 | 0.073 | 0, 0 |
+  | the same | sf_hot | 0.87 mV | 1.17 mV | 0.57 mV | 1.56 mV | 1.07 | 0.088 | 0, 0 |
+  | the same | ss_cold | | | | 1.13 mV | 1.10 | 0.124 | 0, 0 |
+  | the same | fs_cold | | | | 1.20 mV | | | 0, 0 |
+
+  The bias window at code 8 was 14.6 to 14.7 mV in every row but the VSS one. Capacitance from a
+  node to either supply changes how fast the ramp lifts that node, so both its value and its
+  mismatch enter the decision. A capacitor between q and qb adds only to the differential
+  capacitance, which both noise parts see, leaves the common-mode timing of the ramp as it was, and
+  looks the same from either side, so its own mismatch cannot move the flip point. With two
+  anti-parallel 1.0 x 1.0 um capacitors the smallest margin after ten noisy enrollments was 6.57
+  noise sigmas (ff_hot, die 2) and the shift x(c) - x(tt) at most 0.41 mV sigma (ss_cold). On two
+  further dies (`--seed 5`) it gave zero errors at tt, ff_hot and sf_hot with margins of 5.68 to
+  10.4 sigmas and a model e error of 0 and 0.0078. The drawn cell has no plates yet.
+  Drawing the capacitors between the nodes needs each top plate strapped to the other node's plate,
+  and the two straps must cross the cell's axis at two heights on metal 4.
+
 ## Bias generator
 
 - **Start-up overshoot.** The floating buffer output (0.4 V) was snapped onto the discharged bus
