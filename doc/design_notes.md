@@ -17,7 +17,7 @@ now carries. All figures are from schematic simulations at the corner named.
   pull-up and access pairs. The efficiency rose from 0.60 and 0.65 to 0.72 and 0.75.
 
 - **Node capacitance at two values.** We compared the node gain and the noise parts at
-  two values and two connections of the node capacitance on the model bench (`signoff sim
+  two values and three connections of the node capacitance on the model bench (`signoff sim
   signoff/morkey.toml model --schematic`, both fixed dies, block parameters from schematic runs).
   Every added capacitor was a netlist change of the bitcell only, run on the schematic array, and none is drawn yet.
 
@@ -35,7 +35,8 @@ now carries. All figures are from schematic simulations at the corner named.
   | the same | ss_cold | | | | 1.13 mV | 1.10 | 0.124 | 0, 0 |
   | the same | fs_cold | | | | 1.20 mV | | | 0, 0 |
 
-  The bias window at code 8 was 14.6 to 14.7 mV in every row but the VSS one. Capacitance from a
+  The bias window at code 8 was 14.5 to 17.0 mV without plates and 14.6 to 14.8 mV with plates on
+  VDDA or between the nodes, and 36.3 and 50.9 mV with plates on VSS. Capacitance from a
   node to either supply changes how fast the ramp lifts that node, so both its value and its
   mismatch enter the decision. A capacitor between q and qb adds only to the differential
   capacitance, which both noise parts see, leaves the common-mode timing of the ramp as it was, and
