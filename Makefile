@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS := ngspice iverilog vvp verilator signoff
 
-.PHONY: all setup tools rtl netlists layout typical extracted plots areas sweeps sweep-plots flow test enroll signoff crossings clean
+.PHONY: all setup tools rtl netlists layout extracted plots areas sweeps sweep-plots flow test enroll signoff crossings clean
 
 all: rtl netlists layout
 
@@ -50,13 +50,6 @@ extracted: build/extracted/morkey_array.spice
 build/extracted/morkey_array.spice: build/gds/morkey_array.gds
 	signoff extract signoff/morkey_array.toml morkey_array
 
-# MODEL BLOCKS AT TYPICAL
-# The model's matched column and noise at tt, the same for every die and corner, recorded in
-# build/model/blocks/ before the model and code-sweep benches start (about 3 CPU-min once).
-# Those benches record each other corner's blocks at its first run.
-typical: setup tools
-	$(PYTHON) -m morkey.model --typical
-
 # DATASHEET PLOTS AND AREAS
 # The rail ramp runs three ngspice decks one after the other, about a CPU-minute each.
 plots: setup doc/rail_ramp.png
@@ -69,12 +62,12 @@ areas: layout
 	$(KLAYOUT_PYTHON) tools/block_area.py --array
 
 # MODEL SWEEPS
-# The bias code from 0 to 15 through the model, on both dies and at every corner, with the
-# block runs that the model bench makes. Runs outside CI, about 8 CPU-min a corner.
+# The bias code from 0 to 15 through the model, on both dies and at every corner. Each run
+# simulates its own matched blocks at tt and at its corner. Runs outside CI.
 SWEEP_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 SWEEP_RUNS := build/signoff/morkey-sweeps.sim.code_sweep/spec/code_sweep
 
-sweeps: all typical
+sweeps: setup all
 	@mkdir -p build/sweeps
 	@for corner in $(SWEEP_CORNERS); do \
 	  signoff sim sweeps/morkey_sweeps.toml code_sweep --corner $$corner --samples 2 > build/sweeps/$$corner.log 2>&1 \
@@ -104,7 +97,7 @@ crossings: all
 	    || { echo "$$bench at $$corner failed"; exit 1; }; \
 	  head -n 1 build/crossings/$$bench.$$corner.log; done; done
 
-signoff: all typical
+signoff: setup all
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -10,7 +10,8 @@ import numpy as np
 
 from morkey import bias_equivalent, kit, measure, spice
 from morkey.macro import printed_counts, times
-from morkey.sequence import PERIOD_NS
+from morkey.matched_cell import (BIAS_START_MV, CORNER_LANES, LOW_FREQUENCY, ColumnError, balanced_cell_deck, column,
+                                 start_offsets)
 
 DEVICES = ("xpd_q", "xpd_qb", "xpu_q", "xpu_qb", "xax_q", "xax_qb")
 # The access pair gets no source: its word line is low from before the sources start, and its
@@ -52,7 +53,6 @@ SEED = 7301
 
 # FIT
 CONFIDENCE_CHI2 = 2.705543    # chi-square of one degree of freedom at 90 %
-LOW_FREQUENCY = 1.0           # Hz, lower end of the flicker band and of the static decision noise
 
 
 class RegenerationError(ValueError):
@@ -527,36 +527,6 @@ def fit(offsets, reads, chi2=CONFIDENCE_CHI2):
 
 # FLICKER
 
-def balanced_cell_deck(title, header, netlist, netlist_text, rail_v, analysis):
-    """The balanced matched cell at the rail of the decision with its word line closed, its
-    forced pull-down source as the input of a noise run, and the analysis lines after its
-    operating point."""
-    forced = "\n".join(line + " ac 1" if line.lower().startswith("vforce_") else line
-                       for line in bias_equivalent.forced_bitcell(netlist_text).splitlines())
-    return "\n".join([
-        title,
-        *header,
-        f".include {netlist}",
-        forced,
-        "xcell bl blb 0 vdda 0 morkey_bitcell_forced vx=0",
-        f"cbl bl 0 {bias_equivalent.BITLINE_FF}f",
-        f"cblb blb 0 {bias_equivalent.BITLINE_FF}f",
-        "rbl bl 0 1g",
-        "rblb blb 0 1g",
-        f"vrail vdda 0 dc {rail_v:g}",
-        f".nodeset v(xcell.q)={rail_v / 2:g} v(xcell.qb)={rail_v / 2:g}",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let balance_v = v(xcell.q) - v(xcell.qb)",
-        "print balance_v",
-        *analysis,
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
 def flicker_deck(header, netlist, netlist_text, rail_v, high_frequency):
     """The balanced cell of the model's decision-point deck, with the spectra of every device's
     1/f part written out."""
@@ -665,10 +635,9 @@ def noise(header_lines, netlist_path, netlist_text, centre_mv, decision_ns, fold
 # STANDALONE RUN
 
 def column_figures(header_lines, netlist_path, netlist_text, folder):
-    """centre_mv and decision_ns from the model's column bench of matched cells at the corner."""
-    from morkey import model
-    found = model.column(header_lines, netlist_path, netlist_text, model.CORNER_LANES,
-                         model.start_offsets(model.CORNER_LANES, model.BIAS_START_MV), folder, "column")
+    """centre_mv and decision_ns from the column bench of matched cells at the corner."""
+    found = column(header_lines, netlist_path, netlist_text, CORNER_LANES, start_offsets(CORNER_LANES, BIAS_START_MV),
+                   folder, "column")
     return -found["flip"], found["ramp_ns"]
 
 
@@ -700,7 +669,7 @@ def main(arguments=None):
             centre, decision = options.centre_mv, options.decision_ns
         found = noise(header, netlist, netlist_text, centre, decision, folder, options.decks, options.seed,
                       options.ts_ns)
-    except (RegenerationError, measure.MeasurementError, spice.SimulationError) as error:
+    except (RegenerationError, ColumnError, measure.MeasurementError, spice.SimulationError) as error:
         sys.exit(f"regeneration: {error}")
     print("Regeneration noise of a matched cell along the power-up, an estimate from seeded transient noise "
           "sized from .noise (ngspice has no periodic noise analysis), schematic cell at the run's corner")
