@@ -1,6 +1,6 @@
 import pytest
 
-from morkey import bias_equivalent, model, spice
+from morkey import bias_equivalent, matched_cell, spice
 from morkey.enrollment import typical_header
 
 BLOCKS = ("bitcell", "bitline_pass", "decoder", "switch", "bias", "column")
@@ -23,10 +23,10 @@ def columns(tmp_path_factory):
     netlist = folder / "blocks.spice"
     netlist.write_text("\n".join((spice.ROOT / f"spice/morkey_{block}.spice").read_text() for block in BLOCKS))
     netlist_text = netlist.read_text()
-    lanes = model.CORNER_LANES
+    lanes = matched_cell.CORNER_LANES
     found = {}
     for code, start_mv in STARTS_MV.items():
-        column = model.column(typical_header(), netlist, netlist_text, lanes, model.start_offsets(lanes, start_mv),
+        column = matched_cell.column(typical_header(), netlist, netlist_text, lanes, matched_cell.start_offsets(lanes, start_mv),
                               folder / f"code{code}", "column", code)
 
         # the bisection scripts of the bench, on the bl lane alone
@@ -34,7 +34,7 @@ def columns(tmp_path_factory):
         with pytest.MonkeyPatch.context() as patch:
             patch.setattr(bias_equivalent, "LANES", [("bl", "bl", 0, None)])
             script = bias_equivalent.search_script({"bl": (centre - BRACKET_MV, centre + BRACKET_MV)}, BRACKET_STEPS)
-            log = spice.run(model.column_deck(typical_header(), netlist, netlist_text, lanes, column["forced_mv"], code,
+            log = spice.run(matched_cell.column_deck(typical_header(), netlist, netlist_text, lanes, column["forced_mv"], code,
                                               script=script), folder / f"code{code}", "bisection")
             flip = bias_equivalent.flip_points(log)["bl"]
         column["bisection_bias"] = -flip - column["flip"]
@@ -50,7 +50,7 @@ def columns(tmp_path_factory):
 def test_column_bias_agrees_with_the_bisection(columns, code):
     column = columns[code]
     assert column["bias_bl"] == pytest.approx(column["bisection_bias"], abs=TOLERANCE_MV)
-    assert max(abs(miss) for miss in column["miss_mv"].values()) <= model.SETTLED_MV
+    assert max(abs(miss) for miss in column["miss_mv"].values()) <= matched_cell.SETTLED_MV
 
 
 def test_two_codes_give_one_gain(columns):

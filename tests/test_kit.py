@@ -116,7 +116,7 @@ def test_bitcell_spread_over_the_array(tmp_path):
         assert 30 <= sigma <= 52
 
 
-def flat_array(drop=None, twice=None):
+def flat_array(drop=None, twice=None, plates=False):
     """A flat, extracted-style morkey_array with devices in shuffled order and source and drain
     swapped on every other device."""
     devices = []
@@ -146,6 +146,10 @@ def flat_array(drop=None, twice=None):
             lines.append(f"X{index}b {drain} {gate} {source} {bulk} sky130_fd_pr__{kind}_01v8 w=0.42 l=0.5")
         if key:
             expected[key] = f"x{index}"
+    if plates:
+        lines += [f"XC{row}_{column}{node} xcell_{row}_{column}_{other} xcell_{row}_{column}_{node} "
+                  "sky130_fd_pr__cap_mim_m3_1 l=1.3 w=1"
+                  for row in range(16) for column in range(16) for node, other in (("q", "qb"), ("qb", "q"))]
     lines += [f"Cw0 BL0 VSS 1e-15", ".ends"]
     return "\n".join(lines), expected
 
@@ -176,3 +180,12 @@ def test_extracted_array_with_a_missing_or_doubled_device_fails():
         kit.device_vectors("xarray", text)
     with pytest.raises(spice.SimulationError):
         kit.device_vectors("xarray", "* no array here\n")
+
+
+def test_node_plates_of_an_extracted_array_are_not_taken_for_devices():
+    text, expected = flat_array(plates=True)
+    vectors = kit.device_vectors("xarray", text)
+    assert len(vectors) == 16 * 16 * 6
+    for key, name in expected.items():
+        assert f".{name}." in vectors[key]
+    assert kit.is_extracted(text)

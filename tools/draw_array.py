@@ -13,13 +13,15 @@ COLUMNS = 16
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "capm": (89, 44), "met4": (71, 20),
 }
 LABELS = {"met1": ((68, 5), (68, 16)), "met2": ((69, 5), (69, 16))}
 
 # LOGIC RULES (um)
 CUT = 0.17            # licon and mcon
 VIA = 0.15
+VIA2 = 0.2            # via2 and via3
 GATE_CUT = 0.055      # licon to gate
 DIFF_END = 0.06       # diff beyond a licon at a contact row
 ENDCAP = 0.13
@@ -29,7 +31,22 @@ NWELL_PDIFF = 0.18
 NWELL_NDIFF = 0.34
 IMPLANT = 0.125
 TAP = 0.41            # square tap with 0.12 around its licon
-CROSS = 0.6           # half width of the cross-coupling zone between the pull-ups
+TRACK = 0.14          # met1 track of the cross-coupling
+
+# MIM RULES (um)
+# Magic keeps metal 3 of another plate 1.34 um from a capm edge, and the kit's deck keeps bottom
+# plates (capm grown by 0.14) 1.2 um apart, so each capm edge stays 0.75 um from every cell edge
+# and from the axis.
+CAP_MARGIN = 0.75
+CAP_RING = 0.14       # metal 3 around capm
+CAP_VIA_SPACE = 0.2   # via2 cut to capm; Magic measures from its larger via2 tile
+CAP_UNRELATED = 1.34
+PLATE_CROSS = 0.6     # smallest half width of the zone between the pull-ups
+STRAP = 0.33          # metal 4 strap over a via3
+MET4_SPACE = 0.3
+WORDLINE_NARROW = 0.15  # word line between the access gates
+WORDLINE_TRIM = 0.1     # overlap of qb's word-line finger
+WORDLINE_LIFT = 0.4   # keeps the upper crossing track 0.5 um from the word line
 
 
 def device_sizes(path, names):
@@ -47,14 +64,15 @@ def device_sizes(path, names):
 
 def read_sizes():
     cell = device_sizes(ROOT / "spice/morkey_bitcell.spice",
-                        ["xpd_q", "xpd_qb", "xpu_q", "xpu_qb", "xax_q", "xax_qb"])
+                        ["xpd_q", "xpd_qb", "xpu_q", "xpu_qb", "xax_q", "xax_qb", "xcap_q", "xcap_qb"])
     passes = device_sizes(ROOT / "spice/morkey_bitline_pass.spice", ["xpass_bl", "xpass_blb"])
-    for left, right in (("xpd_q", "xpd_qb"), ("xpu_q", "xpu_qb"), ("xax_q", "xax_qb")):
+    for left, right in (("xpd_q", "xpd_qb"), ("xpu_q", "xpu_qb"), ("xax_q", "xax_qb"), ("xcap_q", "xcap_qb")):
         if cell[left] != cell[right]:
             raise SystemExit(f"{left} and {right} differ, and the cell is drawn symmetric")
     if passes["xpass_bl"] != passes["xpass_blb"]:
         raise SystemExit("the two pass devices differ, and the pair is drawn symmetric")
-    return {"pd": cell["xpd_q"], "pu": cell["xpu_q"], "ax": cell["xax_q"], "pass": passes["xpass_bl"]}
+    return {"pd": cell["xpd_q"], "pu": cell["xpu_q"], "ax": cell["xax_q"], "cap": cell["xcap_q"],
+            "pass": passes["xpass_bl"]}
 
 
 class Drawing:
@@ -86,26 +104,61 @@ def snap(value):
     return round(value * 200) / 200
 
 
+def device_half_width(sizes, cross):
+    (pd_w, _), (pu_w, _), (ax_w, _) = sizes["pd"], sizes["pu"], sizes["ax"]
+    ndiff_inner = -cross - pu_w - NWELL_PDIFF - NWELL_NDIFF
+    return -min(ndiff_inner - pd_w - ENDCAP - 0.105, ndiff_inner - max(pd_w, ax_w) - DIFF_SPACE / 2)
+
+
 def bitcell_geometry(sizes):
     """Cell outline and the positions that the array and the pass row line up with."""
     (pd_w, pd_l), (pu_w, pu_l), (ax_w, ax_l) = sizes["pd"], sizes["pu"], sizes["ax"]
+    cap_w, cap_l = sizes["cap"]
     g = {}
-    g["pdiff_inner"] = -CROSS
-    g["pdiff_outer"] = -CROSS - pu_w
+
+    # The zone between the pull-ups widens until a plate fits over each half of the cell.
+    half = snap(2 * CAP_MARGIN + cap_w + 0.0049)
+    cross = PLATE_CROSS + max(0.0, half - device_half_width(sizes, PLATE_CROSS))
+    g["cross"] = snap(cross + 0.0049)
+    g["pdiff_inner"] = -g["cross"]
+    g["pdiff_outer"] = -g["cross"] - pu_w
     g["ndiff_inner"] = g["pdiff_outer"] - NWELL_PDIFF - NWELL_NDIFF
     g["column_x"] = g["ndiff_inner"] - min(pd_w, ax_w) / 2
-    g["half_width"] = -snap(min(g["ndiff_inner"] - pd_w - ENDCAP - 0.105,
-                                g["ndiff_inner"] - max(pd_w, ax_w) - DIFF_SPACE / 2))
+    g["half_width"] = snap(device_half_width(sizes, g["cross"]) + 0.0049)
     g["gate_top"] = 0.135 + DIFF_END + CUT + GATE_CUT + pu_l
-    g["wordline"] = (g["gate_top"] + 0.36, g["gate_top"] + 0.36 + ax_l)
+    g["wordline"] = (g["gate_top"] + 0.36 + WORDLINE_LIFT, g["gate_top"] + 0.36 + WORDLINE_LIFT + ax_l)
     g["height"] = g["wordline"][1] + GATE_CUT + CUT + DIFF_END + DIFF_SPACE / 2
     g["vdda_rail"] = 0.135 + DIFF_END + CUT / 2
     g["vss_rail"] = g["gate_top"] - pd_l - GATE_CUT - CUT - DIFF_END - DIFF_SPACE - TAP / 2
+
+    # PLATES
+    # capm of the q plate, with its via2 to the node above it. The plate's metal 3 reaches below
+    # and above the capm, where the two top plate straps land on the other node, one under the
+    # capms and one over them. The capms sit midway between the heights that leave room for
+    # both landings beside Magic's spacing to the plates of the facing rows.
+    low_bottom = (CAP_UNRELATED + STRAP + MET4_SPACE) / 2
+    high_bottom = g["height"] - cap_l - (CAP_UNRELATED + STRAP + MET4_SPACE) / 2
+    bottom = snap((low_bottom + high_bottom) / 2)
+    g["cap"] = (-CAP_MARGIN - cap_w, bottom, -CAP_MARGIN, bottom + cap_l)
+    g["plate_via"] = (-CAP_MARGIN - cap_w / 2, bottom + cap_l + CAP_VIA_SPACE + VIA2 / 2)
+    low_slack = bottom - MET4_SPACE - STRAP - max(CAP_UNRELATED - bottom, DIFF_SPACE / 2 + 0.015)
+    g["landing"] = (snap(bottom - MET4_SPACE - STRAP / 2 - low_slack / 2),
+                    snap(bottom + cap_l + MET4_SPACE + STRAP / 2 + low_slack / 2))
+    g["plate_bottom"] = g["landing"][0] - STRAP / 2
+    g["plate_top"] = g["landing"][1] + STRAP / 2
+    assert g["half_width"] >= 2 * CAP_MARGIN + cap_w - 1e-9, "plates do not fit across the cell"
+    assert low_slack >= -1e-9, "no room for the strap landings"
+    assert g["plate_via"][1] + VIA2 / 2 + 0.065 <= g["plate_top"] + 1e-9, "plate via above its plate"
+    above = 2 * g["height"] - g["cap"][3] - g["plate_top"]
+    below = g["cap"][1] + g["plate_bottom"]
+    for name, gap in (("upper", above), ("lower", below)):
+        assert gap >= CAP_UNRELATED - 1e-9, f"plate of the {name} facing row {gap:.3f} um away"
     return g
 
 
 def draw_bitcell(layout, sizes):
-    """Left half (q side) drawn as a mirror pair, then the cross-coupling, which is not mirrored."""
+    """Left half (q side) drawn as a mirror pair, then the cross-coupling, whose crossing point
+    alone is not mirrored."""
     (pd_w, pd_l), (pu_w, pu_l), (ax_w, ax_l) = sizes["pd"], sizes["pu"], sizes["ax"]
     g = bitcell_geometry(sizes)
     d = Drawing(layout, "morkey_bitcell")
@@ -121,9 +174,7 @@ def draw_bitcell(layout, sizes):
     y_bl = wl_top + GATE_CUT + CUT / 2
     ndiff_bottom = y_vss - CUT / 2 - DIFF_END
     y_ptap = g["vss_rail"]
-    y_gate = gate_top - 0.37
     assert y_ptap - TAP / 2 + 0.09 >= y_vdda + CUT / 2 + 0.03 + 0.14, "rails collide"
-    assert y_ptap + CUT / 2 + 0.03 + 0.14 <= y_gate - CUT / 2 - 0.03, "VSS rail meets the cross-coupling"
     assert 2 * (height - gate_top - 0.285 - NWELL_PDIFF) >= 1.27, "n-wells of facing rows too close"
 
     # WELL AND IMPLANTS
@@ -146,16 +197,34 @@ def draw_bitcell(layout, sizes):
     d.pair("tap", x_n - TAP / 2, y_ptap - TAP / 2, x_n + TAP / 2, y_ptap + TAP / 2)
     d.box("tap", -TAP / 2, 0, TAP / 2, TAP + 0.08)
 
+    # CROSS-COUPLING TRACKS
+    # Each node crosses the axis twice, once on li and once on metal 1: q on li at the node row
+    # and on metal 1 at the lower track, qb the other way round. Both reach the opposite gate
+    # tab, which sits between the tracks, and both come down from their node rows on li at the
+    # same distance from the axis.
+    tab_x = 0.26
+    outer_x = tab_x + 0.42
+    y_tab = y_q - CUT / 2 - 0.17 - CUT / 2
+    y_low = y_ptap + CUT / 2 + 0.03 + 0.14 + 0.115
+    assert y_tab - 0.115 - 0.14 >= y_low + TRACK / 2, "tabs too near the lower track"
+    assert y_tab - CUT / 2 - 0.17 >= y_low + CUT / 2, "tab li too near the lower track"
+    assert y_q - TRACK / 2 - 0.14 >= y_tab + 0.115, "tabs too near the upper track"
+    assert y_tab + CUT / 2 + 0.08 <= gate_top, "tab beyond its gate"
+    assert outer_x + CUT / 2 <= g["cross"] - 0.05, "crossing zone too narrow"
+
     # POLY
     # Each gate line runs from the pull-down across the pull-up and ends in a contact tab
     # inside the cross-coupling zone.
-    d.box("poly", -half, wl_bottom, half, wl_top)
+    # Between the access gates the word line narrows to its lower edge, away from the metal 4
+    # strap of q, which crosses the cell over it and would couple q alone to the word line.
+    wl_inner = g["ndiff_inner"] + ENDCAP
+    d.pair("poly", -half, wl_bottom, wl_inner, wl_top)
+    d.box("poly", wl_inner, wl_bottom, -wl_inner, wl_bottom + WORDLINE_NARROW)
     d.pair("poly", g["ndiff_inner"] - pd_w - ENDCAP, gate_top - pd_l, g["pdiff_outer"], gate_top)
     d.pair("poly", g["pdiff_outer"] - ENDCAP, gate_top - pu_l, g["pdiff_inner"] + ENDCAP, gate_top)
-    tab_x = g["pdiff_inner"] + 0.335
-    d.pair("poly", g["pdiff_inner"] + ENDCAP, y_gate - CUT / 2 - 0.08, tab_x + CUT / 2 + 0.05, gate_top)
-    d.box("npc", g["pdiff_inner"] + ENDCAP, y_gate - CUT / 2 - 0.1, -g["pdiff_inner"] - ENDCAP,
-          y_gate + CUT / 2 + 0.1)
+    d.pair("poly", g["pdiff_inner"] + ENDCAP, y_tab - CUT / 2 - 0.08, -tab_x + CUT / 2 + 0.05, gate_top)
+    d.box("npc", g["pdiff_inner"] + ENDCAP, y_tab - CUT / 2 - 0.1, -g["pdiff_inner"] - ENDCAP,
+          y_tab + CUT / 2 + 0.1)
 
     # CONTACTS
     for y in (y_bl, y_q, y_vss):
@@ -167,8 +236,8 @@ def draw_bitcell(layout, sizes):
     d.cut("licon", x_n, y_ptap)
     d.cut("licon", -x_n, y_ptap)
     d.cut("licon", 0, y_vdda)
-    d.cut("licon", tab_x, y_gate)
-    d.cut("licon", -tab_x, y_gate)
+    d.cut("licon", tab_x, y_tab)
+    d.cut("licon", -tab_x, y_tab)
 
     # BITLINE CONTACTS
     d.pair("li", x_n - 0.165, y_bl - 0.095, x_n + 0.165, y_bl + 0.095)
@@ -183,28 +252,81 @@ def draw_bitcell(layout, sizes):
     d.pair("li", x_n - CUT / 2, y_ptap - CUT / 2 - 0.08, x_n + CUT / 2, y_vss + CUT / 2 + 0.08)
     d.cut("mcon", x_n, y_ptap)
     d.cut("mcon", -x_n, y_ptap)
-    d.box("met1", -half, y_ptap - CUT / 2 - 0.03, half, y_ptap + CUT / 2 + 0.03)
+    # The VSS rail dips toward the VDDA rail between the pull-ups, away from the lower crossing
+    # track, whose metal 1 belongs to q alone and would otherwise load q more than qb.
+    y_dip = y_vdda + CUT / 2 + 0.03 + 0.14 + 0.115
+    dip_x = g["pdiff_outer"] - 0.325
+    d.pair("met1", -half, y_ptap - CUT / 2 - 0.03, dip_x, y_ptap + CUT / 2 + 0.03)
+    d.pair("met1", dip_x - 0.115, y_dip - 0.115, dip_x + 0.115, y_ptap + CUT / 2 + 0.03)
+    d.box("met1", dip_x, y_dip - 0.115, -dip_x, y_dip + 0.115)
     d.box("li", x_p - CUT / 2 - 0.08, y_vdda - CUT / 2, -x_p + CUT / 2 + 0.08, y_vdda + CUT / 2)
     for x in (x_p, 0, -x_p):
         d.cut("mcon", x, y_vdda)
     d.box("met1", -half, y_vdda - CUT / 2 - 0.03, half, y_vdda + CUT / 2 + 0.03)
 
-    # CROSS-COUPLING
-    # Mirror symmetry cannot hold where q and qb cross the axis. q crosses on li to the right
-    # gate tab, and qb crosses on metal 1 to the left one.
-    d.box("li", x_n - CUT / 2 - 0.08, y_q - CUT / 2, -tab_x + 0.165, y_q + CUT / 2)
-    d.box("li", -tab_x - 0.165, y_gate - CUT / 2, -tab_x + 0.165, y_q + CUT / 2)
-    d.box("li", -x_p - CUT / 2 - 0.08, y_q - CUT / 2, -x_n + CUT / 2 + 0.08, y_q + CUT / 2)
-    d.box("li", tab_x - 0.165, y_gate - CUT / 2, tab_x + 0.165, y_gate + CUT / 2)
-    d.cut("mcon", -x_p, y_q)
-    d.cut("mcon", tab_x, y_gate)
-    d.box("met1", tab_x - 0.145, y_q - CUT / 2 - 0.03, -x_p + CUT / 2 + 0.06, y_q + CUT / 2 + 0.03)
-    d.box("met1", tab_x - 0.145, y_gate - CUT / 2 - 0.03, tab_x + 0.145, y_q + CUT / 2 + 0.03)
+    # NODE ROWS AND OUTER DROPS (mirrored)
+    d.pair("li", x_n - CUT / 2 - 0.08, y_q - CUT / 2, -outer_x - CUT / 2, y_q + CUT / 2)
+    d.pair("li", -outer_x - CUT / 2, y_low - CUT / 2, -outer_x + CUT / 2, y_q + CUT / 2)
+    d.pair("li", -tab_x - 0.165, y_tab - CUT / 2, -tab_x + 0.165, y_tab + CUT / 2)
+    d.cut("mcon", tab_x, y_tab)
+    d.cut("mcon", -tab_x, y_tab)
+    d.pair("met1", -tab_x - 0.145, y_tab - 0.115, -tab_x + 0.145, y_tab + 0.115)
 
-    # The right tab gets an mcon and a metal 1 stub like the left one, so both nodes see the
-    # same metal near the VSS rail.
-    d.cut("mcon", -tab_x, y_gate)
-    d.box("met1", -tab_x - 0.145, y_gate - CUT / 2 - 0.03, -tab_x + 0.145, y_q - CUT / 2 - 0.03 - 0.14)
+    # q: li across at the node row to the right tab, metal 1 back along the lower track
+    d.box("li", -outer_x, y_q - CUT / 2, tab_x + CUT / 2, y_q + CUT / 2)
+    d.box("li", tab_x - CUT / 2, y_tab, tab_x + CUT / 2, y_q)
+    d.cut("mcon", -outer_x, y_low)
+    d.box("met1", -outer_x - 0.145, y_low - 0.115, -outer_x + 0.145, y_low + 0.115)
+    d.box("met1", -outer_x, y_low - TRACK / 2, tab_x + TRACK / 2, y_low + TRACK / 2)
+    d.box("met1", tab_x - TRACK / 2, y_low - TRACK / 2, tab_x + TRACK / 2, y_tab)
+
+    # qb: metal 1 across at the node row to the left tab, li back along the lower track
+    d.cut("mcon", outer_x, y_q)
+    d.box("met1", outer_x - 0.145, y_q - 0.115, outer_x + 0.145, y_q + 0.115)
+    d.box("met1", -tab_x - TRACK / 2, y_q - TRACK / 2, outer_x, y_q + TRACK / 2)
+    d.box("met1", -tab_x - TRACK / 2, y_tab, -tab_x + TRACK / 2, y_q + TRACK / 2)
+    d.box("li", -tab_x - CUT / 2, y_low - CUT / 2, outer_x + CUT / 2, y_low + CUT / 2)
+    d.box("li", -tab_x - CUT / 2, y_low, -tab_x + CUT / 2, y_tab)
+    # q's li crossing at the node row and its metal 4 strap lie nearer the word line than
+    # anything of qb, so qb's metal 1 track rises to just over the word line's lower edge, which
+    # brings the two nodes within 1.5 aF of word-line capacitance in the array (single cell: q
+    # 69.1 aF, qb 71.3 aF; the neighbours add about 2 aF to q).
+    d.box("met1", -tab_x - TRACK / 2, y_q, -tab_x + TRACK / 2, wl_bottom + WORDLINE_TRIM)
+
+    # NODE PLATES (mirrored)
+    # Each node rises on its own side to the metal 3 bottom plate of its MIM capacitor.
+    cap_x0, cap_y0, cap_x1, cap_y1 = g["cap"]
+    via_x, via_y = g["plate_via"]
+    d.pair("capm", cap_x0, cap_y0, cap_x1, cap_y1)
+    d.pair("met3", cap_x0 - CAP_RING, g["plate_bottom"], cap_x1 + CAP_RING, g["plate_top"])
+    d.cut("mcon", via_x, y_q)
+    d.cut("mcon", -via_x, y_q)
+    d.pair("met1", via_x - 0.16, y_q - 0.16, via_x + 0.16, y_q + 0.16)
+    d.cut("via", via_x, y_q, VIA)
+    d.cut("via", -via_x, y_q, VIA)
+    d.pair("met2", via_x - 0.14, y_q - 0.16, via_x + 0.14, via_y + 0.185)
+    d.cut("via2", via_x, via_y, VIA2)
+    d.cut("via2", -via_x, via_y, VIA2)
+    columns = [(cap_x0 + cap_x1) / 2 + offset for offset in (-0.2, 0.2)]
+    rows = int((cap_y1 - cap_y0 - 2 * 0.14 + 0.2) // 0.4)
+    first = (cap_y0 + cap_y1) / 2 - (rows - 1) * 0.2
+    for x in columns:
+        for index in range(rows):
+            d.cut("via3", x, first + 0.4 * index, VIA2)
+            d.cut("via3", -x, first + 0.4 * index, VIA2)
+
+    # TOP PLATE STRAPS
+    # A metal 4 strap cannot cross the axis and stay mirror-symmetric, so q's top plate (on qb)
+    # runs under the capms to a via3 on qb's plate, and qb's top plate (on q) runs over them to a
+    # via3 on q's plate. Both nodes keep the same layers and landings, at opposite heights.
+    y_under, y_over = g["landing"]
+    reach = -via_x + STRAP / 2
+    d.box("met4", cap_x0, y_under - STRAP / 2, cap_x1, cap_y1)
+    d.box("met4", cap_x0, y_under - STRAP / 2, reach, y_under + STRAP / 2)
+    d.cut("via3", -via_x, y_under, VIA2)
+    d.box("met4", -cap_x1, cap_y0, -cap_x0, y_over + STRAP / 2)
+    d.box("met4", -reach, y_over - STRAP / 2, -cap_x0, y_over + STRAP / 2)
+    d.cut("via3", via_x, y_over, VIA2)
     return d.cell, g
 
 
@@ -301,9 +423,8 @@ def draw_array(layout, sizes):
 
     # TILES
     # Odd rows are mirrored, so facing rows share their rails at one edge and their bitline
-    # contacts at the other. Odd columns are mirrored too. q then crosses the axis on li in
-    # even columns and on metal 1 in odd ones, and the small wiring difference between the
-    # two nodes cancels over the array instead of skewing every cell the same way.
+    # contacts at the other. Odd columns are mirrored too, so what is left of the crossing's
+    # asymmetry has opposite signs in even and odd columns.
     for row in range(ROWS):
         for column in range(COLUMNS):
             x = half + column * pitch

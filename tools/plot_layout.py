@@ -7,7 +7,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# Front-end and first-metal layers only; metal 2 would hide the cells under the bitlines.
+# Front-end and first-metal layers filled, the node plates (capm) and the metal 4 straps of their
+# top plates as outlines only, so that metal 2 and the plates do not hide the cells.
 SHOWN = {
     (64, 20): ("nwell", 0x8080ff, 0x2020a0, 5),
     (65, 20): ("diff", 0x40c040, 0x107010, 0),
@@ -17,6 +18,8 @@ SHOWN = {
     (67, 20): ("li", 0xb040ff, 0x6010a0, 9),
     (68, 20): ("met1", 0x40a0ff, 0x1060a0, 10),
     (69, 20): ("met2", 0xff9020, 0xa05000, 11),
+    (89, 44): ("capm", 0xffffff, 0x000000, 1),
+    (71, 20): ("met4", 0xffffff, 0xd02090, 1),
 }
 
 
@@ -40,7 +43,7 @@ def main():
     view.set_config("text-visible", "true")
 
     # two columns by two rows at the lower left, with the pass row and the pins
-    view.zoom_box(db.DBox(-1.8, -2.6, 9.4, 6.6))
+    view.zoom_box(db.DBox(-1.8, -2.6, 10.4, 7.4))
     view.save_image(png, 1100, 900)
     print(f"{png}: {os.path.getsize(png)} bytes")
 
