@@ -127,6 +127,22 @@ xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 .meas tran error_mv param='max(err_sel_bl_mv, max(err_sel_blb_mv, max(err_unbiased_mv, err_code15_mv)))'
 .meas tran stored_error_mv param='max(stored_sel_bl_mv, max(stored_sel_blb_mv, max(stored_unbiased_mv, stored_code15_mv)))'
 
+* COLUMN PARITY
+* Each corner cell's stored difference against the settled bus difference, in the unbiased
+* pass and as the mean of the two enrollment passes, where the part that scales with dV and
+* changes sign between the passes drops out. Column 0 is even and column 15 odd.
+.meas tran unbiased_0_0_mv param='1000*(q_0_0_unbiased-qb_0_0_unbiased-bias_bl_unbiased_settled+bias_blb_unbiased_settled)'
+.meas tran centre_0_0_mv param='500*(q_0_0_sel_bl-qb_0_0_sel_bl-bias_bl_sel_bl_settled+bias_blb_sel_bl_settled+q_0_0_sel_blb-qb_0_0_sel_blb-bias_bl_sel_blb_settled+bias_blb_sel_blb_settled)'
+.meas tran unbiased_15_0_mv param='1000*(q_15_0_unbiased-qb_15_0_unbiased-bias_bl_unbiased_settled+bias_blb_unbiased_settled)'
+.meas tran centre_15_0_mv param='500*(q_15_0_sel_bl-qb_15_0_sel_bl-bias_bl_sel_bl_settled+bias_blb_sel_bl_settled+q_15_0_sel_blb-qb_15_0_sel_blb-bias_bl_sel_blb_settled+bias_blb_sel_blb_settled)'
+.meas tran unbiased_0_15_mv param='1000*(q_0_15_unbiased-qb_0_15_unbiased-bias_bl_unbiased_settled+bias_blb_unbiased_settled)'
+.meas tran centre_0_15_mv param='500*(q_0_15_sel_bl-qb_0_15_sel_bl-bias_bl_sel_bl_settled+bias_blb_sel_bl_settled+q_0_15_sel_blb-qb_0_15_sel_blb-bias_bl_sel_blb_settled+bias_blb_sel_blb_settled)'
+.meas tran unbiased_15_15_mv param='1000*(q_15_15_unbiased-qb_15_15_unbiased-bias_bl_unbiased_settled+bias_blb_unbiased_settled)'
+.meas tran centre_15_15_mv param='500*(q_15_15_sel_bl-qb_15_15_sel_bl-bias_bl_sel_bl_settled+bias_blb_sel_bl_settled+q_15_15_sel_blb-qb_15_15_sel_blb-bias_bl_sel_blb_settled+bias_blb_sel_blb_settled)'
+.meas tran stored_even_mv param='max(max(abs(unbiased_0_0_mv), abs(unbiased_15_0_mv)), max(abs(centre_0_0_mv), abs(centre_15_0_mv)))'
+.meas tran stored_odd_mv param='max(max(abs(unbiased_0_15_mv), abs(unbiased_15_15_mv)), max(abs(centre_0_15_mv), abs(centre_15_15_mv)))'
+.meas tran stored_parity_error_mv param='max(stored_even_mv, stored_odd_mv)'
+
 * SUPPLY CURRENT
 .meas tran bias_supply avg i(vdd) from=100n to=115n
 .meas tran key_read_supply avg i(vdd) from=620n to=635n

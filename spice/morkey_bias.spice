@@ -245,15 +245,21 @@ xvcm_4p vcm_3 VSS in_b VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.
 * fingers, 1.07 mV sigma for the difference. The nfet loads are 8/2 at a gm/Id of about 8
 * against 17 for the pair, which refers their 1.2 mV sigma to 0.6 mV at the input. The
 * sink is short for a high second-stage gm, and its width puts x at the level of d at tt,
-* so the systematic offset is below 0.1 mV there. Cc grows with the gm of the pair to
-* hold the unity-gain frequency, and Rz is set for the phase margin at fs_cold.
-* The 60 uA tail (tt) slews the 0.97 pF Cc at about 60 mV/ns and brings the tail up
+* so the systematic offset is below 0.1 mV there. Cc is 0.81 pF (20 x 20 um), cut from
+* 0.97 pF because at ff_hot_low_vdd_high_rc the first pass was still closing in on its level
+* at the loop's own time constant when the word lines closed. Rz rises with 1/Cc to hold the
+* zero, and is set for B on both buses at ss_cold_low_rc, where the margin is least.
+* The 60 uA tail (tt) slews Cc at about 70 mV/ns and brings the tail up
 * quickly at ss_cold, so the start from the discharged bus settles within the Bias phase.
 * The output stage runs at about 126 uA (tt), so that B can source the close-edge channel
 * charge of both buses in the key read and still recover before the access devices turn off.
 * A is sized as B so that the two enrollment sides droop alike.
 * Out is held at VSS while off, which matches the discharged bus and avoids a kick
-* through Cc when the select gates open.
+* through Cc when the select gates open. x is preset by a follower to about one
+* threshold below VDD while off, so the sink conducts from the first nanosecond and
+* the bus does not overshoot while the first stage slews Cc. The loads then return
+* through a foot switch, because x above the pair's threshold would otherwise
+* conduct back through the idle pair into the diode load.
 * The feedback runs through a short resistor, so a testbench can break the loop with
 * a pair of opposed currents at its ends.
 
@@ -275,14 +281,16 @@ xa_fb3 a_d fb_a a_tail a_tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 p
 xa_fb4 a_d fb_a a_tail a_tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xa_fb5 a_d fb_a a_tail a_tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xa_fb6 a_d fb_a a_tail a_tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xa_load_d1 a_d a_d VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xa_load_x1 a_x a_d VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa_load_d1 a_d a_d a_foot VSS sky130_fd_pr__nfet_01v8 w=8 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa_load_x1 a_x a_d a_foot VSS sky130_fd_pr__nfet_01v8 w=8 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* one foot for both loads, so it adds no offset
+xa_foot a_foot en_a VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa_sink out_a a_x VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 ad=5.4375 as=5.4375 pd=38.08 ps=38.08
 xa_source out_a pbias_a VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xa_cc out_a a_z sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xa_rz a_z a_x VSS sky130_fd_pr__res_high_po w=0.35 l=4.0
+xa_cc out_a a_z sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xa_rz a_z a_x VSS sky130_fd_pr__res_high_po w=0.35 l=5.5
 xa_rfb out_a fb_a VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xa_off a_x en_a_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa_preset VDD en_a_n a_x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xa_outoff out_a en_a_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BUFFER B, Vcm
@@ -299,14 +307,15 @@ xb_fb3 b_d fb_b b_tail b_tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 p
 xb_fb4 b_d fb_b b_tail b_tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xb_fb5 b_d fb_b b_tail b_tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xb_fb6 b_d fb_b b_tail b_tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xb_load_d1 b_d b_d VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xb_load_x1 b_x b_d VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb_load_d1 b_d b_d b_foot VSS sky130_fd_pr__nfet_01v8 w=8 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb_load_x1 b_x b_d b_foot VSS sky130_fd_pr__nfet_01v8 w=8 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb_foot b_foot enable VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xb_sink out_b b_x VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 ad=5.4375 as=5.4375 pd=38.08 ps=38.08
 xb_source out_b pbias VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xb_cc out_b b_z sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xb_rz b_z b_x VSS sky130_fd_pr__res_high_po w=0.35 l=4.0
+xb_cc out_b b_z sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xb_rz b_z b_x VSS sky130_fd_pr__res_high_po w=0.35 l=5.5
 xb_rfb out_b fb_b VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xb_off b_x bias_en_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xb_preset VDD bias_en_n b_x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xb_outoff out_b bias_en_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BUS SELECT
