@@ -85,7 +85,122 @@ xpass_c bl_c blb_c bias_bl_c bias_blb_c pass_c 0 morkey_bitline_pass
 xcolumn_c bl_c blb_c pre_n_c sae_c dout_c vdd_bench 0 morkey_column
 cwire_bl_c bl_c 0 8f
 cwire_blb_c blb_c 0 8f
-cwire_rail_c rail_c 0 3.1f
+* Rail and node wiring of one column of the extracted array: the rail carries 26.3 fF a column,
+* and each node 0.37 fF to the rail, 0.50 fF to VSS, 0.31 fF to its bitline and 1.59 fF to the
+* other node of its cell, besides the capacitors of the schematic cell.
+cwire_rail_c rail_c 0 26.3f
+cwire_q_rail_0 xshare_0.q rail_c 0.37f
+cwire_qb_rail_0 xshare_0.qb rail_c 0.37f
+cwire_q_vss_0 xshare_0.q 0 0.5f
+cwire_qb_vss_0 xshare_0.qb 0 0.5f
+cwire_q_bl_0 xshare_0.q bl_c 0.31f
+cwire_qb_blb_0 xshare_0.qb blb_c 0.31f
+cwire_pair_0 xshare_0.q xshare_0.qb 1.59f
+cwire_q_rail_1 xshare_1.q rail_c 0.37f
+cwire_qb_rail_1 xshare_1.qb rail_c 0.37f
+cwire_q_vss_1 xshare_1.q 0 0.5f
+cwire_qb_vss_1 xshare_1.qb 0 0.5f
+cwire_q_bl_1 xshare_1.q bl_c 0.31f
+cwire_qb_blb_1 xshare_1.qb blb_c 0.31f
+cwire_pair_1 xshare_1.q xshare_1.qb 1.59f
+cwire_q_rail_2 xshare_2.q rail_c 0.37f
+cwire_qb_rail_2 xshare_2.qb rail_c 0.37f
+cwire_q_vss_2 xshare_2.q 0 0.5f
+cwire_qb_vss_2 xshare_2.qb 0 0.5f
+cwire_q_bl_2 xshare_2.q bl_c 0.31f
+cwire_qb_blb_2 xshare_2.qb blb_c 0.31f
+cwire_pair_2 xshare_2.q xshare_2.qb 1.59f
+cwire_q_rail_3 xshare_3.q rail_c 0.37f
+cwire_qb_rail_3 xshare_3.qb rail_c 0.37f
+cwire_q_vss_3 xshare_3.q 0 0.5f
+cwire_qb_vss_3 xshare_3.qb 0 0.5f
+cwire_q_bl_3 xshare_3.q bl_c 0.31f
+cwire_qb_blb_3 xshare_3.qb blb_c 0.31f
+cwire_pair_3 xshare_3.q xshare_3.qb 1.59f
+cwire_q_rail_4 xshare_4.q rail_c 0.37f
+cwire_qb_rail_4 xshare_4.qb rail_c 0.37f
+cwire_q_vss_4 xshare_4.q 0 0.5f
+cwire_qb_vss_4 xshare_4.qb 0 0.5f
+cwire_q_bl_4 xshare_4.q bl_c 0.31f
+cwire_qb_blb_4 xshare_4.qb blb_c 0.31f
+cwire_pair_4 xshare_4.q xshare_4.qb 1.59f
+cwire_q_rail_5 xshare_5.q rail_c 0.37f
+cwire_qb_rail_5 xshare_5.qb rail_c 0.37f
+cwire_q_vss_5 xshare_5.q 0 0.5f
+cwire_qb_vss_5 xshare_5.qb 0 0.5f
+cwire_q_bl_5 xshare_5.q bl_c 0.31f
+cwire_qb_blb_5 xshare_5.qb blb_c 0.31f
+cwire_pair_5 xshare_5.q xshare_5.qb 1.59f
+cwire_q_rail_6 xshare_6.q rail_c 0.37f
+cwire_qb_rail_6 xshare_6.qb rail_c 0.37f
+cwire_q_vss_6 xshare_6.q 0 0.5f
+cwire_qb_vss_6 xshare_6.qb 0 0.5f
+cwire_q_bl_6 xshare_6.q bl_c 0.31f
+cwire_qb_blb_6 xshare_6.qb blb_c 0.31f
+cwire_pair_6 xshare_6.q xshare_6.qb 1.59f
+cwire_q_rail_7 xshare_7.q rail_c 0.37f
+cwire_qb_rail_7 xshare_7.qb rail_c 0.37f
+cwire_q_vss_7 xshare_7.q 0 0.5f
+cwire_qb_vss_7 xshare_7.qb 0 0.5f
+cwire_q_bl_7 xshare_7.q bl_c 0.31f
+cwire_qb_blb_7 xshare_7.qb blb_c 0.31f
+cwire_pair_7 xshare_7.q xshare_7.qb 1.59f
+cwire_q_rail_8 xshare_8.q rail_c 0.37f
+cwire_qb_rail_8 xshare_8.qb rail_c 0.37f
+cwire_q_vss_8 xshare_8.q 0 0.5f
+cwire_qb_vss_8 xshare_8.qb 0 0.5f
+cwire_q_bl_8 xshare_8.q bl_c 0.31f
+cwire_qb_blb_8 xshare_8.qb blb_c 0.31f
+cwire_pair_8 xshare_8.q xshare_8.qb 1.59f
+cwire_q_rail_9 xshare_9.q rail_c 0.37f
+cwire_qb_rail_9 xshare_9.qb rail_c 0.37f
+cwire_q_vss_9 xshare_9.q 0 0.5f
+cwire_qb_vss_9 xshare_9.qb 0 0.5f
+cwire_q_bl_9 xshare_9.q bl_c 0.31f
+cwire_qb_blb_9 xshare_9.qb blb_c 0.31f
+cwire_pair_9 xshare_9.q xshare_9.qb 1.59f
+cwire_q_rail_10 xshare_10.q rail_c 0.37f
+cwire_qb_rail_10 xshare_10.qb rail_c 0.37f
+cwire_q_vss_10 xshare_10.q 0 0.5f
+cwire_qb_vss_10 xshare_10.qb 0 0.5f
+cwire_q_bl_10 xshare_10.q bl_c 0.31f
+cwire_qb_blb_10 xshare_10.qb blb_c 0.31f
+cwire_pair_10 xshare_10.q xshare_10.qb 1.59f
+cwire_q_rail_11 xshare_11.q rail_c 0.37f
+cwire_qb_rail_11 xshare_11.qb rail_c 0.37f
+cwire_q_vss_11 xshare_11.q 0 0.5f
+cwire_qb_vss_11 xshare_11.qb 0 0.5f
+cwire_q_bl_11 xshare_11.q bl_c 0.31f
+cwire_qb_blb_11 xshare_11.qb blb_c 0.31f
+cwire_pair_11 xshare_11.q xshare_11.qb 1.59f
+cwire_q_rail_12 xshare_12.q rail_c 0.37f
+cwire_qb_rail_12 xshare_12.qb rail_c 0.37f
+cwire_q_vss_12 xshare_12.q 0 0.5f
+cwire_qb_vss_12 xshare_12.qb 0 0.5f
+cwire_q_bl_12 xshare_12.q bl_c 0.31f
+cwire_qb_blb_12 xshare_12.qb blb_c 0.31f
+cwire_pair_12 xshare_12.q xshare_12.qb 1.59f
+cwire_q_rail_13 xshare_13.q rail_c 0.37f
+cwire_qb_rail_13 xshare_13.qb rail_c 0.37f
+cwire_q_vss_13 xshare_13.q 0 0.5f
+cwire_qb_vss_13 xshare_13.qb 0 0.5f
+cwire_q_bl_13 xshare_13.q bl_c 0.31f
+cwire_qb_blb_13 xshare_13.qb blb_c 0.31f
+cwire_pair_13 xshare_13.q xshare_13.qb 1.59f
+cwire_q_rail_14 xshare_14.q rail_c 0.37f
+cwire_qb_rail_14 xshare_14.qb rail_c 0.37f
+cwire_q_vss_14 xshare_14.q 0 0.5f
+cwire_qb_vss_14 xshare_14.qb 0 0.5f
+cwire_q_bl_14 xshare_14.q bl_c 0.31f
+cwire_qb_blb_14 xshare_14.qb blb_c 0.31f
+cwire_pair_14 xshare_14.q xshare_14.qb 1.59f
+cwire_q_rail_15 xshare_15.q rail_c 0.37f
+cwire_qb_rail_15 xshare_15.qb rail_c 0.37f
+cwire_q_vss_15 xshare_15.q 0 0.5f
+cwire_qb_vss_15 xshare_15.qb 0 0.5f
+cwire_q_bl_15 xshare_15.q bl_c 0.31f
+cwire_qb_blb_15 xshare_15.qb blb_c 0.31f
+cwire_pair_15 xshare_15.q xshare_15.qb 1.59f
 cwire_dout_c dout_c 0 5f
 xbus_bl_c bias_bl_c bus_dis 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbus_blb_c bias_blb_c bus_dis 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
