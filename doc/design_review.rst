@@ -4,7 +4,8 @@ Design review
 The plan was read by reviewers with no part in it, who worked concrete cases through it by hand.
 A second reading of the plan added R11 and R12, and a reading of the reordered release sequence
 added R13 to R17. A review of the built macro added R18 to R22, and a reviewer new to the design
-added R23 to R27. Each case below is kept with the fix that the design carries and the test or run
+added R23 to R27. A review of the noise model added R28 to R31, and a fresh reviewer of the changed
+budgets added R32 to R36. Each case below is kept with the fix that the design carries and the test or run
 that covers it. Where the part that covers a case is not built yet, the case stands in
 ``signoff/pending``.
 
@@ -33,8 +34,8 @@ that covers it. Where the part that covers a case is not built yet, the case sta
      - The extracted array's node capacitance is a project row of ``morkey_array.toml`` (at least
        3.5 fF). The ``model`` bench prints the sampled noise, the noise at the decision point, the
        node gain and the smallest margin in noise sigmas at every corner. The decision noise turned
-       out larger than the sampled part, and ``power_up_errors`` stands in ``signoff/pending``
-       (``doc/design_notes.md``, Model).
+       out larger than the sampled part, so the node capacitance was raised with capacitors between
+       q and qb (R29).
    * - R3
      - With each side driven by its own buffer, the window is centred on the buffers' offset
        difference, which skews the ones and costs margin.
@@ -118,8 +119,7 @@ that covers it. Where the part that covers a case is not built yet, the case sta
        made in the decoder, and the buffers source the charge. PASS falls one clock later (Float),
        and precharge waits for the end of the ramp.
      - ``close_edge`` prints the lowest node and the common-mode difference between the passes on
-       the whole array (project rows ``close_node_min`` and ``close_common_mode``; the second is
-       5.33 mV at sf_hot against 5 mV and stands in ``signoff/pending``). ``bias_equivalent`` loads
+       the whole array (project rows ``close_node_min`` and ``close_common_mode``). ``bias_equivalent`` loads
        each bus and word line as the whole array does and prints ``close_node_min_v`` (project row
        ``column_close_node_min``). ``puf`` prints the common mode at the end of Close in both
        enrollment passes and the key read.
@@ -221,13 +221,97 @@ that covers it. Where the part that covers a case is not built yet, the case sta
    * - R26
      - More node capacitance would break the buffer's phase margin and the energy.
      - medium-high
-     - Not built yet: node capacitance is raised only with ``buffer_loop`` and ``energy`` passing.
-     - Stands in ``signoff/pending``.
+     - The node capacitance was raised with the buffers resized together (a preset second-stage
+       gate and a foot switch in each buffer, Rz of 5 um), and the node gain and both noise parts
+       were measured at two capacitances and three connections before it was drawn.
+     - ``buffer_loop`` (buffer B on both buses) at every corner, ``energy`` at tt, ``bias_startup``
+       and ``close_common_mode`` at every corner; the table of ``doc/design_notes.md`` (Bitcell,
+       Node capacitance at two values).
    * - R27
      - The transient noise at the stated precision does not fit the CPU budget as counted.
      - medium
-     - 384 reads a corner in three decks, 2 ns holds, no sources on the access pair; the matched
-       column and noise runs once a corner and shared by both dies, tt recorded by ``make typical``.
-     - ``.ci/run`` prints the CPU minutes of ``make typical`` and of each configuration, and
+     - 384 reads a corner in three decks, 2 ns holds, no sources on the access pair. Every model
+       run simulates its own matched column and noise (R28).
+     - ``.ci/run`` prints the CPU minutes of the tests and of each configuration, and
        ``doc/cpu_budget.md`` counts them.
-
+   * - R28
+     - The model bench wrote its matched column and regeneration noise to a record under a key of
+       its inputs, and later runs took the record, with tt written by ``make typical`` before the
+       sign-off. Both dies at every corner, and the tap-select fault, were judged on a simulation
+       that their own run did not make, and an input missing from the key would have left a stale
+       record unseen.
+     - high
+     - The record is removed. Every model run and every code-sweep run simulates its own matched
+       blocks at tt and at its corner, and ``make typical`` is gone, so ``.ci/run`` runs only the
+       tests before ``signoff run``. The CPU that this costs is partly found in the puf corner deck
+       (``doc/cpu_budget.md``).
+     - The model bench prints the folder of each block run that it made. ``tests/test_model.py``
+       no longer has a record to test, and no code of ``morkey/`` reads or writes one.
+   * - R29
+     - At 3.37 mV of power-up noise (ff_hot, sf_hot) zero errors needed a window that the corners
+       cannot hold.
+     - high
+     - Two anti-parallel MIM capacitors between q and qb, 1.0 x 1.3 um each, drawn over the cell
+       with each top plate strapped to the other node on metal 4. A capacitor between the nodes
+       adds only differential capacitance and does not move the flip point with its own mismatch;
+       plates on a supply changed the ramp timing and, on VSS, let the pull-ups decide.
+     - The ``model`` bench prints the sampled, regeneration and flicker noise, the node gain and
+       the pull-up weight at every corner, and the project row ``power_up_noise`` holds the total
+       to 2.4 mV on both dies at every corner. ``tests/test_bitcell.py`` moves the flip point by a
+       plate's mismatch sigma and checks it against the cell offset budget.
+   * - R30
+     - The model's e was below the transistors' on every die.
+     - medium
+     - Not built yet: the parity offset and the gain of the extracted array against the schematic
+       column are to be modelled. The drawn cell's parity offset is now held within 0.5 mV by the
+       project row ``array_node_symmetry``.
+     - Stands in ``signoff/pending``. ``model_agreement`` on the fixed dies in CI.
+   * - R31
+     - ``morkey/model.py`` imported ``morkey/regeneration.py``, which imported the model back inside
+       a function for its command line.
+     - low
+     - The column bench of matched cells and the balanced-cell deck that both use moved into
+       ``morkey/matched_cell.py``, below both.
+     - ``tests/test_imports.py`` walks every import of the ``morkey`` package, at top level and
+       inside functions, and fails on a circle. Its own cases catch and name a circle in a made-up
+       package and in a copy of ``morkey`` with the old import put back, pass a package without
+       one, and fail on a file that does not parse.
+   * - R32
+     - A window of 20 to 23 mV on every die cannot hold with 1 mV of bus spread.
+     - high
+     - Not built yet: the window budgeted for the lowest and highest dies, with 0.9 mV sigma of
+       bus difference or less from a mechanism other than larger pairs alone.
+     - Stands in ``signoff/pending``.
+   * - R33
+     - A dV taken from a threshold, or from a resistor into a diode, moves the wrong way with
+       temperature.
+     - high
+     - Not built yet: dV from a self-biased reference that does not follow VDD and rises with
+       temperature against the cell's own gain.
+     - Stands in ``signoff/pending``.
+   * - R34
+     - Buffer B on about 5 pF could not hold phase margin, bias error and energy as it stood.
+     - high
+     - Buffers A and B resized together: each second-stage gate is preset by a follower while the
+       buffer is off and its loads return through a foot switch, so the bus does not overshoot at
+       start-up, Rz went from 4 to 5.5 um and Cc from 0.97 to 0.81 pF, so the first pass settles at
+       the ff, 105 C, 1.62 V, high-RC crossing (0.57 mV) with 63.4 to 76.3 deg at the corners
+       and 62.7 deg at the ss, -40 C, low-RC crossing.
+     - ``buffer_loop`` at every corner (B on both buses), ``bias_startup`` and
+       ``close_common_mode`` at every corner, ``energy`` at tt, and ``make crossings`` for the ss,
+       -40 C, low-RC crossing outside CI.
+   * - R35
+     - A raised window would starve e on the widest die.
+     - medium-high
+     - Pull-downs of 0.5/0.185 um for 48.8 mV of pair sigma in the kit's expressions.
+     - ``cell_offset_sigma`` on both fixed dies, and e on both fixed dies in CI.
+   * - R36
+     - The CPU table did not add up, and CI ran over its aim of 240 CPU-min (221.5 and 277.1 CPU-min
+       on two clean-clone runs).
+     - medium
+     - Budget from measured costs. A digital clock for the puf decks kept every read at tt but
+       failed at ss_cold, so it was not kept. An overrun is recorded, never
+       met by dropping a corner, a sample or precision.
+     - ``.ci/run`` prints the CPU minutes of the tests and of each configuration, and their total
+       against 240. ``doc/cpu_budget.md`` records the counts of each lever and run. The clean-clone
+       run of 64468b9 took 334.6 CPU-min, so the overrun stands.

@@ -7,10 +7,11 @@ value both times are kept. A kept cell's mismatch beats the bias in both directi
 enrolled value on every later unbiased power-up, at every corner, without error correction.
 
 The circuits are hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and
-cap_mim_m3_1. The array and its bitline pass devices are drawn (`tools/draw_array.py`, 75.8 x
-53.6 um, 4062 um2), and every sign-off run simulates the array as extracted from that layout, with
-the decoder, switch, bias generator and columns as schematics. The sequencer is SystemVerilog.
-It acts as its RTL in ngspice's d_cosim, with its outputs driven onto the macro by kit buffer cells
+cap_mim_m3_1. The array and its bitline pass devices are drawn (`tools/draw_array.py`, 83.5 x
+60.0 um, 5008 um2), and every sign-off run simulates the array as extracted from that layout, with
+the decoder, switch, bias generator and columns as schematics. Each cell carries two MIM capacitors
+between its nodes, which cut the noise of a power-up to about half without adding to its mismatch.
+The sequencer is SystemVerilog. It acts as its RTL in ngspice's d_cosim, with its outputs driven onto the macro by kit buffer cells
 at transistor level, in every corner run (unbiased power-up, readout and pattern test) and in
 `make enroll`. The enrollment decks of the benches drive the same controls from sources at its
 phase lengths and read the cells at the end of the ramp, which gives the same e on both dies for a
@@ -47,7 +48,7 @@ clock later, and precharge waits until the ramp is over. The default bias code i
 
 ## Results
 
-The figures below are from the clean-clone `.ci/run` of commit db32ad5 (`signoff run
+The figures below are from the clean-clone `.ci/run` of commit 64468b9 (`signoff run
 signoff/morkey.toml` and `signoff run signoff/morkey_array.toml`), on the two dies of signoff's
 fixed seeds where a row has mismatch. In the whole-macro rows the array and its pass devices are
 extracted from the drawn layout and the decoder, switch, bias generator and columns are
@@ -57,46 +58,50 @@ and maximum over the corners, the model's e against bias code, and the area of e
 
 | Row | Limit | Figure | Corners | Netlist |
 |---|---|---|---|---|
-| Efficiency e | 0.50 to 0.85 | 0.7188, 0.7500 | tt | extracted array |
-| Ones among selected | 40 to 60 % | 55.43, 51.56 % | tt | extracted array |
+| Efficiency e | 0.50 to 0.85 | 0.7539, 0.8203 | tt | extracted array |
+| Ones among selected | 40 to 60 % | 48.70, 47.62 % | tt | extracted array |
 | Flips against enrollment | 0 | 0 on both dies | all five | extracted array |
 | Pattern errors | 0 | 0 on both dies | all five | extracted array |
-| Energy, power-up and 16 reads | 0.5 pJ/bit | 0.4544, 0.4175 pJ/bit | tt | extracted array |
-| Errors in 10^6 power-ups (model), worst of ten noisy enrollments | 0 | 1397 and 1288 (tt), 534 and 43 (ss_cold), 6879 and 21442 (ff_hot), 3988 and 10829 (sf_hot), 560 and 61 (fs_cold), not met | all five | model |
-| Model e against transistors | 0.06 | 0.0157, 0.0156 | tt | model, extracted array |
-| Each die's bias window (model, project row) | 10 to 30 mV | 14.49 to 17.03 mV | tt | model |
+| Energy, power-up and 16 reads | 0.5 pJ/bit | 0.4823, 0.4992 pJ/bit | tt | extracted array |
+| Errors in 10^6 power-ups (model), worst of ten noisy enrollments | 0 | 0 on both dies, smallest margin 6.36 noise sigmas (ff_hot) | all five | model |
+| Power-up noise (model, project row) | 2.4 mV | 1.110 (ss_cold) to 1.753 mV (ff_hot) | all five | model |
+| Model e against transistors | 0.06 | 0.0313, 0.0039 | tt | model, extracted array |
+| Each die's bias window (model, project row) | 10 to 30 mV | 13.17 to 13.57 mV | tt | model |
 | Rail at the first read | 95 % or more | 100 % | all five | extracted array |
-| Cell offset sigma | 30 to 52 mV | 45.68, 44.39 mV | tt | drawn mismatch |
-| Bias equivalent, default code | 10 to 30 mV | 13.19 (sf_hot) to 20.86 mV (fs_cold) | all five | schematic column |
+| Cell offset sigma | 30 to 52 mV | 51.24, 50.49 mV | tt | drawn mismatch |
+| Bias equivalent, default code | 10 to 30 mV | 12.74 (sf_hot) to 16.88 mV (fs_cold) | all five | schematic column |
 | Buffer A offset moving the unbiased flip point | 0.5 mV | 0 to 0.19 mV | all five | schematic |
-| Lowest node through Close, column bench | -0.1 V or more | 0.060 to 0.093 V | all five | schematic |
-| Lowest node through Close, whole array | -0.1 V or more | 0.036 to 0.069 V | all five | extracted array |
-| Common-mode difference at the end of Close | 5 mV | 1.78 to 2.75 mV, 5.33 mV at sf_hot (not met) | all five | extracted array |
+| Lowest node through Close, column bench | -0.1 V or more | 0.059 to 0.093 V | all five | schematic |
+| Lowest node through Close, whole array | -0.1 V or more | 0.057 to 0.084 V | all five | extracted array |
+| Common-mode difference at the end of Close | 5 mV | 1.27 to 3.29 mV | all five | extracted array |
+| Stored difference against the buses by column parity (project row) | 0.5 mV | 0.143 to 0.246 mV | all five | extracted array |
 | Header-off array supply current | 1 nA | 0.198 nA | tt | extracted array |
 | Header-off current, stretch | 40 nA | 0.833 nA | ff_hot | extracted array |
-| Buffer phase margin | 60 deg or more | 70.6 to 78.1 deg | all five | extracted array as load |
-| Bitline bias error at word-line close | 1 mV | 0.071 to 0.765 mV | all five | extracted array as load |
-| Rail 10 to 90 % | 40 to 120 ns | 56.0 to 106.0 ns, one column within 4.1 % | all five | extracted array as load |
-| PWR_EN to 95 % of VDD | 300 ns | 82.8 to 165.7 ns | all five | extracted array as load |
+| Buffer phase margin, B on both buses | 60 deg or more | 63.4 (fs_cold) to 76.3 deg | all five | extracted array as load |
+| Bitline bias error at word-line close | 1 mV | 0.084 to 0.317 mV | all five | extracted array as load |
+| Rail 10 to 90 % | 40 to 120 ns | 59.9 to 103.3 ns | all five | extracted array as load |
+| One column's ramp against the whole array (project row) | 10 % | 10.92 % (not met) | tt | extracted array and schematic column |
+| PWR_EN to 95 % of VDD | 300 ns | 86.7 to 164.1 ns | all five | extracted array as load |
 | Logic bench failures | 0 | 0 of 18 cases | | sequencer RTL and macro model |
 | Unknown outputs after reset | 0 | 0 after 803 resets | | sequencer RTL in Icarus |
 | Routing violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 0.20 ns (slow), 0.24 ns (slow) | slow and fast Liberty, 5 % derate | sequencer, routed and extracted |
-| Cell node capacitance | 3.5 fF or more | 4.40 to 5.31 fF | three | extracted |
+| Cell node capacitance | 3.5 fF or more | 12.10 to 16.69 fF | three | extracted |
 | Array DRC, LVS | 0 errors, match | 0 errors in KLayout and Magic, LVS match | | extracted |
-| Array area | | 4062 um2 (75.8 x 53.6 um) | | drawn |
+| Array area | | 5008 um2 (83.5 x 60.0 um) | | drawn |
 
 The four planted faults are caught in CI: the Miller capacitor on the wrong node (phase margin),
 the tap select wired two code bits low (each die's bias window), a pass device drawn at half width
-(LVS) and the mask compare written as OR (logic bench). The errors row is out of reach at the
-default code. The model's noise of one power-up is 2.56 to 3.38 mV over the corners, from the
-sampled kT/C part, the regeneration noise of seeded transients of matched cells (the upper end of
-its 90 % interval) and flicker, and ten noisy enrollments keep cells 2.1 to 4.0 noise sigmas from
-their flip points (`doc/design_notes.md`, Model). It stands in `signoff/pending` with the
-common-mode row and the parts that are listed there. That run took 221.5 CPU-min in 34.9
-minutes on 8 cores, against the budget of 240: 1.7 for `make typical`, 219.2 for
-`signoff/morkey.toml` and 0.6 for `signoff/morkey_array.toml`, after 4.3 minutes of tests. A
-later clean-clone run of e2e49f3, with the same decks and figures, took 277.1 CPU-min on the same
-host running slower, over the budget (`doc/cpu_budget.md`).
+(LVS) and the mask compare written as OR (logic bench). The model's noise of one power-up is 1.11
+to 1.75 mV over the corners, from the sampled kT/C part, the regeneration noise of seeded
+transients of matched cells (the upper end of its 90 % interval) and flicker, and after ten noisy
+enrollments every selected cell lies at least 6.36 noise sigmas from its flip point, so the errors
+row is met on both dies at every corner (`doc/design_notes.md`, Model). One row is not met and
+stands in `signoff/pending`: one column's share ramps 10.9 % faster than the whole array at tt. The
+list also holds the parts not built yet (the window's reference and spread, R20, R21, R23, R30, R32
+and R33). That run took 334.6 CPU-min in all, over the budget of 240: 11.9 for the tests, 322.0
+for `signoff/morkey.toml` in 47.2 minutes on 8 cores and 0.7 for `signoff/morkey_array.toml`.
+Every model run now simulates its own matched blocks, and no CPU has yet been found to pay for them
+(`doc/cpu_budget.md`).
 
 `signoff sim` labels the puf and model rows "met on the schematic" or "missed on the schematic"
 wherever a bench lists a block without layout, although their decks ran the extracted array, and
@@ -124,17 +129,18 @@ targets outside CI, whose results are recorded in the docs:
 | Target | Runs |
 |---|---|
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges that CI's corners leave out (about 45 CPU-min) |
-| `make sweeps`, `make sweep-plots` | the model at every bias code, both dies, every corner, and the plots of e and the bias equivalent against code (about 8 CPU-min a corner) |
+| `make sweeps`, `make sweep-plots` | the model at every bias code, both dies, every corner, and the plots of e and the bias equivalent against code (about 8 CPU-min a corner while the model's blocks were shared, not yet measured with each run simulating its own) |
 | `make plots` | the array rail against time at three corners |
 | `make flow` | the sequencer through the stock OpenROAD flow, into `build/flow` |
 | `make areas` | the area estimate of each schematic block |
 
 The project needs the `signoff` command, which is its sign-off, and the machine's ngspice, Icarus,
 Verilator, Yosys, OpenROAD flow, Magic, netgen and KLayout. `.ci/run` runs `make test`, then
-`make typical` (the model's matched column and noise at tt, which every model run shares), then
-`signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. Only a last
-line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list.
+`signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. It prints
+the CPU minutes of the tests and of each configuration, and their total against the budget of 240
+CPU-min. No step before the sign-off simulates anything for it: every bench run, the model's
+included, simulates all that its rows use. Only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 

@@ -96,11 +96,12 @@ Three decks, 384 reads, hold sigma to about 13 % either side at 90 % (1.75 to 2.
 at tt, model bench, schematic cells). With the table deck and the flicker run, one noise call takes about 1.6 CPU-min at ss_cold
 and 1.4 at tt. The model bench first ran the typical column and noise in every run and the corner
 ones in both dies' runs: 4.8 CPU-min a run at tt and 5.6 at ss_cold, about 40 CPU-min over the
-budget in all. Those runs are of matched cells, the same for every die, so they now run once a
-corner: `make typical` records tt in 2.0 to 2.4 CPU-min, and the first die's run at each other
-corner records its corner for the second. The model bench then took 2.1 to 2.5 CPU-min a run at tt
-(with the transistor enrollment) and 3.7 CPU-min for both dies at ss_cold (`signoff sim`, two dies
-at a time).
+budget in all. Those runs are of matched cells, the same for every die, and for a while they ran
+once a corner from a record in `build/model/blocks/` (`make typical` wrote tt in 2.0 to 2.4
+CPU-min). The model bench then took 2.1 to 2.5 CPU-min a run at tt (with the transistor
+enrollment) and 3.7 CPU-min for both dies at ss_cold (`signoff sim`, two dies at a time). Benches
+share no results, so the record and `make typical` were removed, and every model run again
+simulates its own matched blocks (Runs without the record, below).
 
 ## CI runs with the regeneration noise
 
@@ -121,18 +122,101 @@ run of db32ad5, 16 to 21 % more for the same work, as the host ran slower. The b
 met by db32ad5's run and missed by 37 CPU-min on e2e49f3's: the sign-off sits within the spread of
 this host's speed, and a run on a slow host goes over the budget.
 
+## Runs without the record
+
+Every model run now simulates its own matched column and noise at tt, and at its corner when that
+is not tt, so about 20 CPU-min come back into CI. We looked for them first in the puf corner deck.
+
+### Levers on the puf corner deck
+
+Each lever was measured on the corner deck of die 1 (seed 1) at tt from `signoff sim
+signoff/morkey.toml puf --corner tt`, extracted array with schematic decoder, switch, bias
+generator and columns, rerun alone from a scratch copy of the deck. A lever was taken only where
+all 48 reads (768 DOUT bits: 16 key reads and 32 pattern reads) were the same bit for bit, with 0
+flips and 0 pattern errors. The CPU seconds are ngspice's own, on a host shared with other runs, so
+the counts are the measure.
+
+| Deck setting | Timepoints | Iterations | CPU s | Reads | Taken |
+|---|---|---|---|---|---|
+| analog clock through a kit buf_1 cell, as before | 7706 | 41810 | 547 | reference | |
+| digital clock from a d_source file | 7577 | 34538 | 432 | the same 768 bits | no, time reversal at ss_cold |
+| the same, with the 23 static command, address and mask inputs bridged without their kit cells | 7626 | 34659 | 458 | the same | no, see below |
+| the same, with 200 ps bridge edges into the control drivers in place of 50 ps | 6966 | 31291 | 384 | | no, see below |
+| digital clock, 2 ns step limit | 7094 | 34276 | 427 | the same | no, 1 % of CPU |
+
+- The analog clock and its input cell switched twice a period, which cost few timepoints but many
+  Newton iterations. The d_source clock gives its edges to the event queue alone, and it cut the
+  iterations by 17 % and the timepoints by 2 %. Its edges are placed 0.1 ns after the
+  old clock's mid-rail crossings, about where the old clock came out of its input cell.
+- Bridging the static inputs without their kit cells saved no iterations, and the Icarus shim of
+  d_cosim reported a time reversal at 195.1 ns (the start of Float), which ngspice prints as an
+  error. Slower bridge edges saved 9 % of the iterations but met the same time reversal. Neither was
+  taken, because a run with that error fails.
+- A 2 ns step limit saved 6 % of the timepoints, but only 1 % of the iterations, and it moved the
+  energy figure from 0.4512 to 0.4573 pJ/bit, so it was not taken either.
+- The deck already saves only the 34 vectors that its figures read, and its end is 3 clocks after
+  DONE, so neither gives more.
+
+With the digital clock the kit cells after the removed one draw their mismatch afresh, and the
+control edges move by a few picoseconds. The key read's common mode at the end of Close moved from
+59.3 to 58.4 mV on die 1 and from 66.5 to 65.5 mV on die 2, and the energy from 0.4544 to 0.4512
+and from 0.4175 to 0.4148 pJ/bit. The array's own draws, which come first, are unchanged.
+
+### Whole runs
+
+The digital clock was run at ss_cold (`signoff sim signoff/morkey.toml puf --corner ss_cold`),
+where the Icarus shim of d_cosim reported a time reversal at 195.1 ns in the corner deck of both
+dies, and the run failed. It was taken out, and the puf decks keep the analog clock through its kit
+cell, whose reads and counts are those of the first row of the table above. No other lever of the
+puf corner deck kept every read, so the CPU of the model's own blocks is not found.
+
+The model bench, each run with its own matched blocks, was timed with `/usr/bin/time` around
+`signoff sim signoff/morkey.toml model --corner tt -j 1` and the same at `--corner ss_cold`, both
+dies one after the other on two cores (block parameters from schematic runs, mismatch of the
+extracted array, cell without node plates):
+
+| Corner | CPU for both dies | CPU a run | Block runs named in the log |
+|---|---|---|---|
+| tt | 546 s | 4.6 CPU-min, with the transistor enrollment | `model/typical` |
+| ss_cold | 646 s | 5.4 CPU-min | `model/typical` and `model/corner` |
+
+Counted from these runs, the model takes about 52 CPU-min in CI (two runs at tt at 4.6 CPU-min
+and eight at the other corners at about 5.4) against about 20 with the record, and the tap-select
+fault reruns the model at tt on both dies. The sign-off is thus counted at about 254 CPU-min on
+the host speed of db32ad5's run, over the budget of 240.
+
+### CI runs without the record
+
+The clean-clone `.ci/run` of the first merge of the plated cell, the resized buffers and the runs
+without the record (cell plates on VDDA) took 356.3 CPU-min in all: 8.2 for the tests, 347.4 for
+`signoff/morkey.toml` in 48.8 minutes and 0.7 for `signoff/morkey_array.toml`, while another
+layout run used two of the eight cores. It failed on its tap-select fault, whose model run
+stopped in ngspice, and on a pending row that no longer failed, so its figures are not taken. 
+
+The clean-clone `.ci/run` of 64468b9 (cell capacitors between q and qb, buffers with 0.81 pF Miller
+capacitors), alone on the machine with an empty HOME, was green (SIGNOFF OPEN for
+`signoff/morkey.toml` with ramp_agreement pending, SIGNOFF PASS for `signoff/morkey_array.toml`)
+and took 334.6 CPU-min in all: 11.9 for the tests in 11.9 minutes, 322.0 for `signoff/morkey.toml`
+in 47.2 minutes on 8 cores and 0.7 for `signoff/morkey_array.toml`. That is 95 CPU-min over the
+budget of 240. The overrun stands: it is recorded here and not met by dropping a corner, a sample
+or a figure's precision. The tests grew from 4.7 to 11.9 CPU-min with the bitcell, parity and
+import tests, and the sign-off from about 254 counted to 322 measured.
+
 ## Budget by bench
 
 | Bench | Runs in CI | Measured a run | Total |
 |---|---|---|---|
-| puf | 5 corners x 2 dies | 11 to 14 CPU-min | about 125 CPU-min |
-| make typical | 1 | 2.0 to 2.4 CPU-min | about 2.4 CPU-min |
-| model | 5 corners x 2 dies | 3.7 CPU-min for both dies at a corner other than tt, 2.1 to 2.5 a run at tt with the transistor enrollment | about 20 CPU-min |
+| puf | 5 corners x 2 dies | 10.4 to 10.7 CPU-min at tt alone, 11 to 14 in CI runs | about 125 CPU-min |
+| model | 5 corners x 2 dies, each with its own matched blocks | 4.6 CPU-min a run at tt with the transistor enrollment, 5.4 at ss_cold | about 52 CPU-min |
 | bias_equivalent | 5 corners | 3.8 CPU-min with the estimate (7 before) | about 20 CPU-min |
 | close_edge | 5 corners | 2 CPU-min | 10 CPU-min |
 | flow | 1 | 10 to 12.5 CPU-min on two threads | 12 CPU-min |
 | logic_bench, reset_test | 1 each | under 1 CPU-min | 1 CPU-min |
 | leakage, buffer_loop, bias_startup, switch_ramp | 16 | under 1 CPU-min | 11 CPU-min |
-| faults: Miller capacitor (buffer_loop, 5 corners), tap select (model at tt, 2 dies, with its own typical blocks), mask compare (logic bench) | | | about 12 CPU-min |
+| faults: Miller capacitor (buffer_loop, 5 corners), tap select (model at tt, 2 dies, 9 CPU-min), mask compare (logic bench) | | | about 12 CPU-min |
 | drawn array (DRC, LVS, extraction, node capacitance, pass-width fault) | 1 | | 1 CPU-min |
-| tests | 1 | 4.7 CPU-min with the column bench and the regeneration source checks | 5 CPU-min |
+| tests | 1 | 11.9 CPU-min in the run of 64468b9 | 12 CPU-min |
+
+The rows add to about 256 CPU-min, against 334.6 measured in the run of 64468b9, so the per-run
+costs above are low for the present design and host. They were measured on the cell without node
+capacitors.

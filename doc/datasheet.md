@@ -158,74 +158,71 @@ clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/morkey.toml`
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| Efficiency e, selected cells over 256 | enrollment at tt | 0.7188 | 0.7344 | 0.7500 | | 0.50 to 0.85 | extracted | 20b2a05 |
-| Ones among selected bits | enrollment at tt | 51.56 | 53.50 | 55.43 | % | 40 to 60 | extracted | 20b2a05 |
-| Cell offset sigma, nfet-equivalent | drawn mismatch of each die | 44.39 | 45.04 | 45.68 | mV | 30 to 52 | extracted | 20b2a05 |
-| Flips among selected cells, unbiased power-up | five corners | 0 | 0 | 0 | | 0 | extracted | 20b2a05 |
-| Errors in 10^6 unbiased power-ups of the selected bits, worst of ten noisy enrollments | five corners | 43 | 1397, 1288 | 21442 | | 0 (not met) | model | db32ad5 |
-| The same with the noiseless enrollment | five corners | 0 | 0, 0 | 165 | | | model | db32ad5 |
-| Smallest selected margin in noise sigmas, worst of ten noisy enrollments | five corners | 2.14 | 3.00, 3.03 | 4.03 | | | model | db32ad5 |
-| Noise of one unbiased power-up, nfet-equivalent | five corners | 2.56 | 2.89 | 3.38 | mV | | model (sampled kT/C from .noise, regeneration from seeded transients at the upper end of its 90 % interval, flicker) | db32ad5 |
-| Static estimate of the same, kept for comparison | five corners | 2.08 | 3.24 | 4.55 | mV | | model (.noise) | db32ad5 |
-| Spread of x(c) - x(tt) | four corners other than tt | 1.03 | | 1.64 | mV | | model | db32ad5 |
-| Model e against the transistor array | tt | 0.0156 | | 0.0157 | | 0.06 | model | db32ad5 |
-| Each die's bias window | tt, both passes | 14.49 | | 17.03 | mV | 10 to 30 | model | db32ad5 |
-| Sequencer logic bench failures | 18 cases | | 0 | | | 0 | RTL and macro model | 42c707d, c99df44 |
-| Unknown outputs after reset | 803 resets | | 0 | | | 0 | RTL, Icarus | 42c707d, c99df44 |
-| Sequencer routing violations | | | 0 | | | 0 | routed | 42c707d, c99df44 |
-| Sequencer setup slack, 5 % derate | slow and fast Liberty | 0.20 | | 1.58 | ns | 0 or more | routed and extracted | 42c707d, c99df44 |
-| Sequencer hold slack, 5 % derate | slow and fast Liberty | 0.24 | | 0.28 | ns | 0 or more | routed and extracted | 42c707d, c99df44 |
-| Pattern read-back errors | five corners | 0 | 0 | 0 | | 0 | extracted | 20b2a05 |
-| Energy, one unbiased power-up and 16 reads | tt | 0.4175 | 0.4360 | 0.4544 | pJ/bit | 0.5 | extracted | 20b2a05 |
-| Energy, one unbiased power-up and 16 reads | five corners | 0.3033 | 0.4360 | 0.6741 | pJ/bit | none | extracted | 60be1bd |
-| Array rail at the first word-line opening | five corners | 100.05 | 100.07 | 100.07 | % of VDD | 95 or more | extracted | 20b2a05, typ 60be1bd |
-| Array rail 10 to 90 % | five corners | 56.0 | 75.4 | 106.0 | ns | 40 to 120 | extracted | 20b2a05, typ 60be1bd |
-| PWR_EN to 95 % of VDD on the rail | five corners | 82.8 | 114.3 | 165.7 | ns | 300 | extracted | 20b2a05, typ 60be1bd |
-| One column's ramp against the whole array | tt | | 4.10 | | % | 10 | extracted | 20b2a05 |
-| Header-off array supply current | tt | | 0.198 | | nA | 1 | extracted | 20b2a05 |
-| Header-off array supply current | ff_hot | | | 0.833 | nA | 40 (stretch) | extracted | 20b2a05 |
-| Bias equivalent, default code | five corners, both passes and neighbour states | 13.19 | 16.95 to 17.07 | 20.86 | mV | 10 to 30 | schematic | c99df44 |
-| Shift of the unbiased flip point, 5 mV forced on buffer A | five corners | 0 | 0 | 0.19 | mV | 0.5 | schematic | c99df44 |
-| Buffer phase margin, array as load | five corners | 70.6 | 75.5 | 78.1 | deg | 60 or more | extracted | 20b2a05, typ 60be1bd |
-| Bitline bias error at word-line close | five corners | 0.071 | 0.203 | 0.765 | mV | 1 | extracted | 20b2a05, typ 60be1bd |
-| Lowest cell node through Close, whole array | five corners | 0.036 | 0.057 | 0.069 | V | -0.1 or more | extracted | 20b2a05, typ 60be1bd |
-| Lowest cell node through Close, column bench | five corners | 0.060 | 0.077 | 0.093 | V | -0.1 or more | schematic | c99df44 |
-| Common-mode difference at the end of Close | five corners | 1.78 | 2.52 | 5.33 | mV | 5 | extracted | 20b2a05 |
-| Cell node capacitance, smaller node | tt, ss_cold, ff_hot | 4.40 | 4.68 | 5.31 | fF | 3.5 or more | extracted | 60be1bd |
+| Efficiency e, selected cells over 256 | enrollment at tt | 0.7539 | 0.7871 | 0.8203 |  | 0.50 to 0.85 | extracted | 64468b9 |
+| Ones among selected bits | enrollment at tt | 47.62 | 48.16 | 48.70 | % | 40 to 60 | extracted | 64468b9 |
+| Cell offset sigma, nfet-equivalent | drawn mismatch of each die | 50.49 | 50.87 | 51.24 | mV | 30 to 52 | extracted | 64468b9 |
+| Flips among selected cells, unbiased power-up | five corners | 0 | 0 | 0 |  | 0 | extracted | 64468b9 |
+| Errors in 10^6 unbiased power-ups of the selected bits, worst of ten noisy enrollments | five corners | 0 | 0, 0 | 0 |  | 0 | model | 64468b9 |
+| The same with the noiseless enrollment | five corners | 0 | 0, 0 | 0 |  |  | model | 64468b9 |
+| Smallest selected margin in noise sigmas, worst of ten noisy enrollments | five corners | 6.36 | 7.89, 8.24 | 10.65 |  |  | model | 64468b9 |
+| Noise of one unbiased power-up, nfet-equivalent | five corners | 1.110 | 1.423 | 1.753 | mV | 2.4 (project row) | model (sampled kT/C from .noise, regeneration from seeded transients at the upper end of its 90 % interval, flicker) | 64468b9 |
+| Static estimate of the same, kept for comparison | five corners | 0.812 | 0.889 | 1.058 | mV |  | model (.noise) | 64468b9 |
+| Spread of x(c) - x(tt) | four corners other than tt | 0.101 |  | 0.438 | mV |  | model | 64468b9 |
+| Model e against the transistor array | tt | 0.0039 |  | 0.0313 |  | 0.06 | model | 64468b9 |
+| Each die's bias window | tt, both passes | 13.17 |  | 13.57 | mV | 10 to 30 | model | 64468b9 |
+| Sequencer logic bench failures | 18 cases |  | 0 |  |  | 0 | RTL and macro model | 42c707d, c99df44, 64468b9 |
+| Unknown outputs after reset | 803 resets |  | 0 |  |  | 0 | RTL, Icarus | 42c707d, c99df44, 64468b9 |
+| Sequencer routing violations |  |  | 0 |  |  | 0 | routed | 42c707d, c99df44, 64468b9 |
+| Sequencer setup slack, 5 % derate | slow and fast Liberty | 0.20 |  | 1.58 | ns | 0 or more | routed and extracted | 42c707d, c99df44 |
+| Sequencer hold slack, 5 % derate | slow and fast Liberty | 0.24 |  | 0.28 | ns | 0 or more | routed and extracted | 42c707d, c99df44 |
+| Pattern read-back errors | five corners | 0 | 0 | 0 |  | 0 | extracted | 64468b9 |
+| Energy, one unbiased power-up and 16 reads | tt | 0.4823 | 0.4908 | 0.4992 | pJ/bit | 0.5 | extracted | 64468b9 |
+| Energy, one unbiased power-up and 16 reads | five corners | 0.3441 | 0.4908 | 0.7201 | pJ/bit | none | extracted | 64468b9 |
+| Array rail at the first word-line opening | five corners | 100 | 100 | 100 | % of VDD | 95 or more | extracted | 64468b9 |
+| Array rail 10 to 90 % | five corners | 59.9 | 86.3 | 103.3 | ns | 40 to 120 | extracted | 64468b9 |
+| PWR_EN to 95 % of VDD on the rail | five corners | 86.7 | 123.0 | 164.1 | ns | 300 | extracted | 64468b9 |
+| One column's ramp against the whole array | tt |  | 10.92 |  | % | 10 (not met) | extracted | 64468b9 |
+| Header-off array supply current | tt |  | 0.198 |  | nA | 1 | extracted | 64468b9 |
+| Header-off array supply current | ff_hot |  |  | 0.833 | nA | 40 (stretch) | extracted | 64468b9 |
+| Bias equivalent, default code | five corners, both passes and neighbour states | 12.74 | 14.89 to 14.90 | 16.88 | mV | 10 to 30 | schematic | 64468b9 |
+| Shift of the unbiased flip point, 5 mV forced on buffer A | five corners | 0 | 0 | 0.19 | mV | 0.5 | schematic | 64468b9 |
+| Buffer phase margin, B on both buses, array as load | five corners | 63.4 | 69.6 | 76.3 | deg | 60 or more | extracted | 64468b9 |
+| Bitline bias error at word-line close | five corners | 0.084 | 0.125 | 0.317 | mV | 1 | extracted | 64468b9 |
+| Stored difference against the buses, larger column parity | five corners | 0.143 | 0.200 | 0.246 | mV | 0.5 | extracted | 64468b9 |
+| Lowest cell node through Close, whole array | five corners | 0.057 | 0.070 | 0.084 | V | -0.1 or more | extracted | 64468b9 |
+| Lowest cell node through Close, column bench | five corners | 0.059 | 0.077 | 0.093 | V | -0.1 or more | schematic | 64468b9 |
+| Common-mode difference at the end of Close | five corners | 1.27 | 2.09 | 3.29 | mV | 5 | extracted | 64468b9 |
+| Cell node capacitance, other node held | tt, ss_cold, ff_hot | 12.10 | 14.08 | 16.69 | fF | 3.5 or more | extracted | 64468b9 |
 
 The runs:
 
-- 20b2a05, recorded in `README.md` and `doc/cpu_budget.md`. The clean-clone run of 8923b46 gave the
-  same figures. Where this run's record gives only a range over the corners, typ comes from the run
-  of 60be1bd.
-- 60be1bd, 219.1 CPU-min of sign-off in 32 minutes. Its figures are read from that run's
+- 64468b9, recorded in `README.md` and `doc/cpu_budget.md`. Its figures are read from that run's
   `build/signoff/morkey/spec/values.csv` and `build/signoff/morkey_array/spec/values.csv` and, for
-  the energy at each corner, from the figures that the puf bench prints for each corner and die. It
-  gave the same min and max as 20b2a05 on every row above that 20b2a05 recorded, except the cell
-  node capacitance. For that row `README.md` gives 4.73, 5.36 and 4.46 fF, the figures of the
-  extracted-figures table in `doc/design_notes.md`, which was written with the first drawing of the
-  array (66ce4ee), before the odd columns were mirrored and the pull-downs shortened.
+  the margins, the noise parts and the energy at each corner, from what the model and puf benches
+  print for each corner and die.
+- 42c707d and c99df44, the runs in which the sequencer's flow last changed. The run of 64468b9
+  gave the same slow-corner slacks (0.2035 and 0.2356 ns).
 
 Notes on the figures:
 
-- The common-mode difference at the end of Close is not met at sf_hot (5.33 mV against 5 mV). It
-  stands in `signoff/pending` (`close_common_mode`) with its cause.
-- The energy limit is set at tt. At ff_hot one power-up and 16 reads take 0.63 to 0.67 pJ/bit and at
-  fs_cold 0.52 to 0.58 pJ/bit. Of the 116.3 pJ at tt on die 1, the 16 reads take 48.5 pJ, Bias
-  28.9 pJ, Close 15.9 pJ, the Ramp 13.5 pJ, Float 5.0 pJ and Reset 4.6 pJ. These figures are from the
-  puf bench of 60be1bd, extracted.
-- Two further dies, of samples 70001 and 70002 (`signoff sim signoff/morkey.toml puf --samples 2
-  --seed 7`, extracted, recorded in `doc/design_notes.md`), gave e of 0.7031 and 0.6914, 46.11 and
-  42.37 % ones, and no flips or pattern errors at tt and fs_cold.
+- The energy limit is set at tt. At ff_hot one power-up and 16 reads take 0.70 to 0.72 pJ/bit and at
+  fs_cold 0.60 to 0.62 pJ/bit. Of the 127.8 pJ at tt on die 2, the 16 reads take 52.9 pJ, Bias
+  28.4 pJ, the Ramp 21.9 pJ, Close 15.2 pJ, Float 4.8 pJ and Reset 4.7 pJ. The capacitors between
+  the cell nodes are charged to VDD in every power-up, about 5.6 pJ by C V^2 (6.7 fF a cell), which
+  the Ramp carries.
+- One column's ramp stands 10.9 % from the whole array's at tt (1.3 % at ss_cold, `signoff sim`),
+  against the project row's 10 %. It stands in `signoff/pending` with what was tried.
 - Each block's shortest bench also ran at the four crossings of the specification's ranges that the
-  corners leave out (`make crossings`, recorded in `doc/design_notes.md`). The bitline bias error at
-  word-line close missed its 1 mV limit there once, at 1.046 mV (ff section, 105 C, 1.62 V, high
-  resistors), and stands in `signoff/pending` (`crossing_bias_startup`).
+  corners leave out (`make crossings`, recorded in `doc/design_notes.md`) before the capacitors
+  were drawn. With them and the smaller Miller capacitors, the bitline bias error at the ff
+  section, 105 C, 1.62 V, high-resistor crossing is 0.57 mV, the phase margin at the ss, -40 C,
+  low-RC crossing 62.7 deg, and the pattern test at the fs, 105 C, 1.62 V crossing gives no errors
+  (`signoff sim crossings/morkey_crossings.toml`, one bench and crossing each).
 - Transient runs in ngspice are noiseless, so the noise of a power-up enters only the model's error
   row. Its sampled part comes from .noise, and its regeneration part from seeded transients of
   matched cells whose sources are sized from .noise (`doc/design_notes.md`, Model). Per corner, in
-  mV (model bench of db32ad5): tt 2.89, ss_cold 2.56, ff_hot 3.37, sf_hot 3.38, fs_cold 2.58, against
-  3.24, 4.55, 2.08, 2.77 and 3.41 from the static estimate.
+  mV: tt 1.423, ss_cold 1.110, ff_hot 1.753, sf_hot 1.590, fs_cold 1.277, against 0.889, 0.812,
+  1.058, 0.995 and 0.830 from the static estimate.
 
 ## Array rail ramp
 
@@ -290,21 +287,22 @@ other blocks are schematic, and their areas are estimates from their devices. `t
 - cap_mim_m3_1: (w + 2 x 0.5 um) x (l + 2 x 0.5 um)
 
 The sum is multiplied by a routing factor of 2.5 for wiring, wells and taps. The same rule on the
-array's own devices gives 1953 um2 against the 4062 um2 that are drawn, a factor of 2.08 for a
-dense, regular layout. The MIM capacitors are counted in full although they could sit over other
+array's own devices gives 4300 um2 against the 5008 um2 that are drawn, a factor of 1.16, because
+the cells' MIM capacitors sit over their transistors while the rule counts them in full. The MIM
+capacitors of the other blocks are counted in full too, although they could sit over other
 devices.
 
 | Block | Instances | Area each (um2) | Area in the macro (um2) | Source |
 |---|---|---|---|---|
-| morkey_array with 16 pass pairs | 1 | 4062 | 4062 | drawn, 75.8 x 53.6 um (`morkey_array.area_um2`, CI run of 20b2a05) |
+| morkey_array with 16 pass pairs | 1 | 5008 | 5008 | drawn, 83.5 x 60.0 um (`morkey_array.area_um2`, CI run of 64468b9) |
 | morkey_decoder | 1 | 1093 | 1093 | estimate from 202 devices |
 | morkey_switch | 1 | 1884 | 1884 | estimate from 61 devices |
-| morkey_bias | 1 | 9040 | 9040 | estimate from 247 devices |
+| morkey_bias | 1 | 8662 | 8662 | estimate from 249 devices |
 | morkey_column | 16 | 86 | 1382 | estimate from 28 devices |
 | morkey_seq | 1 | 112500 | 112500 | core of the OpenROAD flow, 3546 cells at 35 % utilisation (flow bench, CI run of 42c707d) |
-| Macro | | | 129962 | sum of the rows above |
+| Macro | | | 130529 | sum of the rows above |
 
 The macro figure leaves out the wiring between the blocks. The sequencer's core is sized for
 routing at 35 % utilisation and holds 512 flip-flops of mask and row data and 128 of key. The Miller capacitors
-take 1058 of the 3616 um2 device sum of the bias generator (two of 22 x 22 um) and 441 of the
+take 882 of the 3465 um2 device sum of the bias generator (two of 20 x 20 um) and 441 of the
 754 um2 of the switch (one of 20 x 20 um).

@@ -5,6 +5,81 @@ now carries. All figures are from schematic simulations at the corner named.
 
 ## Bitcell
 
+The cell is a 6T cell whose pull-down pair carries the decision, with a MIM plate on each node.
+
+| Device | W/L (um) | Reason |
+|---|---|---|
+| Pull-down pair | 0.5/0.185 | 34.5 mV delvto sigma a device in the kit's expressions, so the cell offset sigma is 48.8 mV with the pull-up term (48 to 52 mV, inside the project row's 30 to 52 mV); W/L 2.7 against 0.84 for the access device keeps reads from flipping the cell |
+| Pull-up pair | 0.42/1.5 | 7.4 mV sigma a device and a small weight in the decision at every corner; weak, so writes through the pass and access devices win |
+| Access pair | 0.42/0.5 | weak against the pull-down for read stability |
+| Node plates | cap_mim_m3_1, 1.0 x 1.3 | 3.3 fF each (2.0 fF/um2 on the plate grown by 0.15 um each way), bottom plate on its own node and top plate on the other, so 6.7 fF lie between q and qb and their own mismatch does not move the flip point |
+
+Figures of the drawn cell on the two fixed dies (die 1, die 2), from the commands named, each run
+simulating its own matched blocks, with the buffers before their Miller capacitors were cut to
+0.81 pF (the figures of the CI run of 64468b9 are in the Model section):
+
+| Figure | Value | Run |
+|---|---|---|
+| Noise of one power-up at tt: sampled, regeneration (upper end of 90 %), flicker, total | 0.692, 1.119, 0.540, 1.423 mV (2.89 mV without capacitors) | `signoff sim signoff/morkey.toml model --corner tt`, model, schematic cell |
+| The same at ff_hot and sf_hot | 0.865, 1.408, 0.585, 1.753 mV; total 1.588 mV | the same with `--corner ff_hot` and `--corner sf_hot` |
+| Node gain, pull-up weight at tt | 1.059, 0.096 | the same, tt |
+| Errors in 10^6 power-ups, worst of ten noisy enrollments, and smallest margin | 0 and 0 with 7.90 and 8.23 noise sigmas at tt, 0 and 0 with 6.37 and 6.64 at ff_hot | the same, tt and ff_hot |
+| Model e against the transistor enrollment | 0.7852 against 0.7500, 0.8164 against 0.8203 | the same, tt, extracted array |
+| Bias window at code 8 | 13.18 to 13.58 mV | the same, tt |
+| e, ones, flips, pattern errors at tt | 0.7500 and 0.8203, 48.96 and 47.62 %, 0 and 0, 0 and 0 | `signoff sim signoff/morkey.toml puf --corner tt`, extracted array |
+| Energy of a power-up and 16 reads | 0.4824 and 0.4985 pJ/bit | the same |
+| Cell offset sigma | 51.24 and 50.49 mV | the same |
+| Node capacitance | 14.08, 16.69 and 12.10 fF at tt, ss_cold and ff_hot | `signoff run signoff/morkey_array.toml`, extracted |
+
+- **Power-up noise too high for zero errors.** The sampled kT/C and the regeneration noise both
+  fall about as C^-1/2, and 3.37 mV at ff_hot and sf_hot needed a factor of about 0.71, so the node
+  capacitance had to double. Each node now has a MIM plate over its own half of the cell. The first
+  plates (1.0 x 1.85 um, 4.6 fF) gave 9.7 to 13.1 fF extracted (tt, ss_cold,
+  ff_hot), 2.2 to 2.5 times the 4.4 to 5.3 fF before, which would have loaded each bus with 3.4 pF
+  at ss_cold against the 2.7 pF that the buffers are sized for. The 1.0 x 1.3 um plates on VDDA gave 8.46 to
+  11.31 fF, 1.9 to 2.1 times (node_capacitance bench, `signoff run signoff/morkey_array.toml`,
+  extracted). Drawn between q and qb, the same plates give 12.10 to 16.69 fF in that bench, which
+  holds the other node still and so counts both capacitors in full. A bus sees them only through the
+  difference between BL and BLB, and in the key read, where B drives both buses to one level, not
+  at all.
+
+- **Cell offset sigma too low for the widest window.** At 26.4 mV of window a sigma of 45 mV gives e
+  of about 0.56, and three binomial sigmas would take it under 0.50. The pull-downs went from
+  0.5/0.2 um to 0.48/0.19 um, 44.7 mV to 49.7 mV of pair sigma in the kit's expressions, but the
+  first fixed die then drew 52.62 mV (49.63 mV on the second, puf bench at tt, extracted array),
+  over the project row's 52 mV. They are now 0.5/0.185 um, 48.8 mV in the kit's expressions. Every
+  redrawing reorders Magic's devices and so deals each fixed die new draws. For the final drawing
+  the two dies give 47.41 and 51.28 mV, from an operating point of the puf bench's own enrollment
+  deck (its header, seed and netlist with the new extracted array, `measure.offset_sigma` with
+  the pull-up weight of 0.2), which reproduced 52.62 and 49.63 mV on the drawing before. The first
+  die thus sits 0.6 mV under the 48 mV that we aimed at, inside the row.
+
+- **Plates on VSS made the pull-ups decide.** With the top plates on VSS the nodes lagged the ramp
+  (0.40 V at 1.12 V of rail in the model's matched column at tt), stayed below the pull-down
+  threshold until the rail was nearly up, and the cell decided 83 ns after the ramp began. The
+  column bench gave a pull-up weight of 0.675 and a bias equivalent of 21.9 and 24.6 mV at code 8
+  (`signoff sim signoff/morkey.toml bias_equivalent --corner tt`, schematic), against about 0.2 and
+  17 mV before, and the model's matched column no longer settled: lane bl was still 12 mV from its
+  flip point after six transients (`signoff sim signoff/morkey.toml model --corner tt`). A single
+  matched cell with the bitlines held at 0.13 V through Close and a 75 ns ramp (tt, schematic) gave
+  a pull-up weight of 0.21 without plates (0.5/0.2 pull-downs) and 0.09, 0.16, 0.32, 0.50 and 0.73
+  with VSS plates 0.6, 0.8, 1.0, 1.15 and 1.3 um long, and a bias gain of 1.64 with the 1.3 um
+  plates against 1.17 without. With the top plates on VDDA the ramp lifts both nodes through the
+  plates, which are matched, and the same cell gives a pull-up weight of 0.065 and a bias gain of
+  1.03. The plates are now on VDDA. They hold the same charge at the end of a power-up either way
+  (the low node's plate is charged to VDD instead of the high node's), so the energy is unchanged.
+
+- **The plate's own mismatch moves the flip point.** The decision is sensitive to the capacitance of
+  each node towards each supply. The forced test of `tests/test_bitcell.py` (matched cells on a
+  ladder of forced pull-down offsets, with the single-cell deck above) moves the flip point by
+  -1.69 mV for 0.072 fF more from q to VDDA, which is one sigma of the plate at the 2.8 % of C over
+  sqrt(W L) that we budget for the MIM. Both plates together take the cell offset sigma from 49.75
+  to 49.81 mV. With the plates on VSS the same step gave 6.82 mV. The kit's ngspice library draws
+  only 0.47 % over sqrt(W L) (sw_mm_cmim), 0.012 fF a plate, so the transistor runs see less. The
+  model reads only delvto and does not see the plates' mismatch. The same deck gives 2.37 mV for
+  0.04 fF more from q to VSS and -0.95 mV for 0.04 fF more from q to VDDA, so a difference between
+  the two nodes' wiring to the supplies shows up in the decision (see Array layout).
+
 - **Node capacitance below 3.5 fF.** With pull-ups of 0.42/1.0 um the cell node measured 3.1 fF
   at word-line close (single-cell .ac at tt, rail at 0 V, nodes at 0.13 V), which sampled too much
   kT/C noise for the edge cells. The pull-ups went to 0.42/1.5 um, which gives 3.8 fF and also
@@ -12,14 +87,14 @@ now carries. All figures are from schematic simulations at the corner named.
 
 - **Cell offset sigma at the floor of the window.** With 0.5/0.25 um pull-downs the cell offset
   sigma was 35 to 36 mV, and the review's case R16 showed that the window, the corner shift and the
-  noise do not close together there. The pull-downs are now 0.5/0.2 um, which gives 44.4 and
-  45.7 mV on the two dies (puf bench at tt, extracted array) and lowers the relative weight of the
+  noise do not close together there. The pull-downs went to 0.5/0.2 um, which gave 44.4 and
+  45.7 mV on the two dies (puf bench at tt, extracted array) and lowered the relative weight of the
   pull-up and access pairs. The efficiency rose from 0.60 and 0.65 to 0.72 and 0.75.
 
 - **Node capacitance at two values.** We compared the node gain and the noise parts at
   two values and three connections of the node capacitance on the model bench (`signoff sim
   signoff/morkey.toml model --schematic`, both fixed dies, block parameters from schematic runs).
-  Every added capacitor was a netlist change of the bitcell only, run on the schematic array, and none is drawn yet.
+  Every added capacitor was a netlist change of the bitcell only, run on the schematic array.
 
   | Cell | Corner | Sampled | Regeneration, upper end | Flicker | Total | Node gain | Pull-up weight | Errors in 10^6 (die 1, die 2) |
   |---|---|---|---|---|---|---|---|---|
@@ -44,9 +119,9 @@ now carries. All figures are from schematic simulations at the corner named.
   anti-parallel 1.0 x 1.0 um capacitors the smallest margin after ten noisy enrollments was 6.57
   noise sigmas (ff_hot, die 2) and the shift x(c) - x(tt) at most 0.41 mV sigma (ss_cold). On two
   further dies (`--seed 5`) it gave zero errors at tt, ff_hot and sf_hot with margins of 5.68 to
-  10.4 sigmas and a model e error of 0 and 0.0078. The drawn cell has no plates yet.
-  Drawing the capacitors between the nodes needs each top plate strapped to the other node's plate,
-  and the two straps must cross the cell's axis at two heights on metal 4.
+  10.4 sigmas and a model e error of 0 and 0.0078. We took the capacitors between the nodes,
+  at 1.0 x 1.3 um, and drew them with each top plate strapped to the other node's plate on metal 4,
+  the two straps crossing the cell's axis at two heights (Array layout).
 
 ## Bias generator
 
@@ -129,6 +204,120 @@ now carries. All figures are from schematic simulations at the corner named.
   reference about 60 uA for the 10 clocks of Bias, Close and Float. A class-AB output would cut the
   quiescent part, but the attempt above failed, and this is open.
 
+The buffers were then resized for the cell with doubled node capacitance. Until that cell is in
+the array, we designed against a scratch copy of the bitcell with a `cap_mim_m3_1` of 1.4 x 1.4 um
+from each node to VSS, simulated as the schematic array. With the word lines open and the pass
+devices on, that load is 2.83 pF a bus against 1.60 pF for the present schematic cell (.ac of the
+array alone at tt, buses at 0.134 V), so B carries about 5.7 pF in the key read. On the present
+load the scratch set-up gave the figures of the present design (B on both buses 70.6 deg at
+fs_cold, bias error 0.80 mV at ss_cold, schematic).
+
+- **Phase margin of B on the doubled load.** With the earlier buffers, B on both buses had 69.1 to
+  72.0 deg at the five corners but 61.9 deg at ss_cold_low_rc, against 65 deg aimed at (buffer_loop,
+  scratch load). Rz of 5.5 um instead of 4 um gave 67 deg or more everywhere, but the bias error at
+  word-line close rose to 2.6 mV at ss_cold and 3.0 mV at ff_hot_low_vdd_high_rc (bias_startup).
+  Halving B's tail in the key read (half of it switched from pbias_a) gave only 64.5 deg, and the
+  key-read bus then slewed so slowly that it stood 36.6 mV short at the close edge (ss_cold).
+- **Bus overshoot at start-up.** The waveforms showed why the bias error would not take a larger
+  Rz. While off, x was held at VSS, so at BIAS_EN the sink was off while the source already ran.
+  The bus rose open loop at the source current until the first stage had slewed Cc up to the
+  sink's threshold, about 0.8 V at 60 uA, and reached 358 mV in pass BL and 301 mV in the key read
+  at ss_cold before it came back down to 134 and 120 mV. x is now preset while off by an nfet
+  follower from VDD to about one threshold below VDD (0.81 V at ss_cold, where x runs at 0.81 V),
+  so the sink conducts at once. In the first run with the preset the bus peaked at 149 to 169 mV,
+  from the tap kick alone, and the bias error at ss_cold is now 0.17 mV against 0.77 mV.
+- **Supply current while off with the preset.** A preset x above the pair's threshold conducted
+  back through the idle pair into the diode load. The bias block then drew about 23 uA more at tt and
+  100 uA more at ff_hot 10 to 15 ns after turn-off, and 37 uA more in the key read at ff_hot through the
+  idle buffer A. The two loads of each buffer now return to VSS through one foot switch (10/0.5)
+  that opens with the buffer, so the path is cut. The block alone at ff_hot with 2.8 pF a bus then
+  draws 2.63 uA 2 us after turn-off against 2.54 uA before, after a preset charge that averages 39 uA
+  from 10 to 20 ns after turn-off, and the key read draws 254.7 uA at tt against 254.0 uA before.
+- **Bypass capacitor on A's input.** A MIM capacitor of about 0.5 pF on in_a absorbed most of the
+  tap kick at ss_cold and raised A's margin to 84 deg or more, but at ff_hot_low_vdd_high_rc the
+  high-resistance string recharged it with a time constant of about 10 ns, and the bias error of
+  the first pass rose to 1.31 mV. It was removed.
+- **Rz for the doubled load.** With the preset, Rz of 5 um (both buffers) holds the bias error,
+  and gives B on both buses 65.3 deg at ss_cold_low_rc.
+
+The buffers as they now stand, on the scratch load of doubled node capacitance (schematic,
+`signoff sim` with a scratch configuration of that load, one bench at a time):
+
+| Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold | Crossings |
+|---|---|---|---|---|---|---|
+| Phase margin, A (deg) | 73.2 | 75.1 | 76.5 | 78.8 | 68.2 | 66.4 to 83.6 |
+| Phase margin, B on one bus (deg) | 75.9 | 76.3 | 82.4 | 83.0 | 68.5 | 66.9 to 91.6 |
+| Phase margin, B on both buses (deg) | 73.0 | 72.5 | 76.7 | 74.3 | 72.0 | 65.3 (ss_cold_low_rc) to 82.9 |
+| Bias error at word-line close (mV) | 0.18 | 0.17 | 0.26 | 0.37 | 0.05 | 0.12 to 0.27, and 1.01 at ff_hot_low_vdd_high_rc |
+| Common-mode difference at the end of Close (mV) | 3.05 | 1.31 | 2.61 | 2.09 | 1.61 | not run |
+| Lowest node through Close (V) | 0.103 | 0.092 | 0.108 | 0.089 | 0.117 | not run |
+| Bias block in the key read (uA) | 254.7 | 177.5 | 363.5 | 217.7 | 294.7 | |
+
+The crossings are ss_cold_low_rc, ff_hot_low_vdd_high_rc, sf_cold_high_vdd and fs_hot_low_vdd of
+`crossings/morkey_crossings.toml`. On the present load (schematic array) the same buffers give
+67.5 to 85.5 deg at the five corners. The bias error of 1.01 mV is that of pass BL, the first
+power-up of the bench, which starts from the operating point with x fully preset. At 1.62 V and
+105 C with high resistors the preset lies about 0.28 V above where x runs, and the loop, at 24 MHz
+of unity gain there, has not caught up by the close edge. It stays in `signoff/pending`.
+
+- **Energy on the doubled load.** One unbiased power-up and 16 reads took 108.8 and 112.9 pJ
+  (0.425 and 0.441 pJ/bit) on the two dies at tt (`signoff sim` of the puf bench with the scratch
+  load, schematic array): Reset 4.06 and 4.07, Bias 25.52 and 28.35, Close 14.12 and 15.17, Float
+  4.34 and 4.79, Ramp 17.11 and 17.16, reads 43.65 and 43.36 pJ. Buffer A was already off in the
+  key read. The same run gave e of 0.418 and 0.426 with the node capacitors on VSS, below the
+  0.5 of the efficiency row, which is the cell's own figure and not the buffers'.
+
+The cell then took its two anti-parallel MIM capacitors between q and qb, drawn and extracted,
+which puts about 2.7 pF on each bus with the word lines open and couples the two buses through
+the cells in enrollment. The figures below are on the extracted array with the schematic bias
+block.
+
+- **First pass at ff_hot_low_vdd_high_rc on the extracted array.** Pass BL left BIAS_BL 1.0 mV and
+  BIAS_BLB 1.47 mV below their settled levels at word-line close, against 1 mV, and the second pass
+  0.35 mV (`signoff sim crossings/morkey_crossings.toml bias_startup --corner
+  ff_hot_low_vdd_high_rc`). We ran a copy of the bench's deck, stopped at 270 ns, with the buffer
+  nodes saved. The tail's start pulled both taps to -0.19 V through the gates of the input pairs,
+  but they were back by 75 ns and stood 0.26 mV above their settled levels at the close edge, so
+  the string is not what is slow. pbias took about 12 ns to reach its level, and x slewed from its
+  preset of 1.26 V to its running level of 0.72 V by about 80 ns, so the bus only began to rise
+  10 ns into Bias and was at 53 mV 20 ns in. From 100 ns on, BIAS_BLB closed in with a time
+  constant of 8 to 10 ns, with 2.25 mV between in_b and fb_b at 119 ns against 0.29 mV settled. The
+  loop itself was still settling, linearly, when the word lines closed.
+- **Fix by a smaller Cc.** Cc of both buffers is now 20 x 20 um (0.81 pF) instead of 22 x 22 um
+  (0.97 pF), which raises the unity-gain frequency and the slew rate by about a fifth, and Rz is
+  5.5 um instead of 5 um to hold the zero. Pass BL then gives 0.37 mV on BIAS_BL and 0.57 mV on
+  BIAS_BLB at the crossing (scratch deck 0.63 mV). The phase margin falls by 3 to 5 deg.
+  Lowering the preset of x toward its running level would shorten the start without costing
+  margin, but the follower's level tracks VDD less the nfet threshold while the running level
+  tracks the sink's threshold and current, and at ss_cold the two already agree, so it was left.
+
+| Figure (command) | Corner | Before | After |
+|---|---|---|---|
+| bias_startup, mV (`signoff sim crossings/morkey_crossings.toml bias_startup --corner ff_hot_low_vdd_high_rc`) | ff_hot_low_vdd_high_rc | 1.47 | 0.57 |
+| bias_startup, mV (`signoff sim signoff/morkey.toml bias_startup --corner tt`) | tt | 0.124 | 0.125 |
+| array_node_symmetry, mV (same run) | tt | 0.20 | 0.20 |
+| buffer_phase_margin, deg (`signoff sim signoff/morkey.toml buffer_loop --corner tt`) | tt | 74.8 | 69.6 |
+| buffer_phase_margin, deg (`signoff sim signoff/morkey.toml buffer_loop --corner ss_cold`) | ss_cold | not rerun | 70.4 |
+| buffer_phase_margin, deg (`signoff sim crossings/morkey_crossings.toml buffer_loop --corner ss_cold_low_rc`) | ss_cold_low_rc | not rerun | 62.7 |
+| bias_startup, mV (`signoff sim signoff/morkey.toml bias_startup --corner ss_cold`) | ss_cold | not rerun | 0.084 |
+| array_node_symmetry, mV (same run) | ss_cold | not rerun | 0.14 |
+| close_common_mode, mV (`signoff sim signoff/morkey.toml close_edge --corner sf_hot`) | sf_hot | 2.58 | 2.51 |
+| close_node_min, V (same run) | sf_hot | not rerun | 0.057 |
+| buffer_offset_rejection, mV (`signoff sim signoff/morkey.toml bias_equivalent --corner tt`) | tt | not rerun | 0 |
+| bias_equivalent, mV (same run) | tt | not rerun | 14.89 to 14.90 |
+
+- **Margin short of its aim.** B on both buses at ss_cold_low_rc has 62.7 deg with the smaller Cc,
+  above the 60 deg limit but short of the 65 deg aimed at, and the clean-clone `.ci/run` of
+  64468b9 gives 63.4 deg at fs_cold and 69.6 to 76.3 deg at the other corners. The other crossings
+  of bias_startup and buffer_loop were not rerun after the change.
+- **Miller fault patch.** The patch moved to the new lines and still fails buffer_phase_margin at
+  7.4 deg (buffer_loop at tt on a patched copy, schematic).
+- **Energy.** One unbiased power-up and 16 reads take 0.4823 and 0.4992 pJ/bit on the two dies
+  (`signoff sim signoff/morkey.toml puf --corner tt`, extracted array), within the 0.5 limit but
+  above the 0.47 aimed at. By phase: Reset 4.65 to 4.67, Bias 25.49 to 28.36, Close 14.1 to 15.2,
+  Float 4.42 to 4.79, Ramp 21.87 to 22.2 and reads 52.6 to 52.91 pJ. Bias, Close and Float match
+  the scratch-load run above, so the rise is in Ramp and the reads, outside the bias block.
+
 ## Switch
 
 - **Rail step on preset overshoot.** The gate first went down to 0.35 V and the rail jumped by
@@ -149,6 +338,20 @@ now carries. All figures are from schematic simulations at the corner named.
   and the switch then draws only leakage. Over the 16 reads of `benches/read_energy.sp` its mean
   supply current is -4 nA at tt and ss_cold, 26 nA at ff_hot, 15 nA at sf_hot and -28 nA at
   fs_cold, where a negative mean is current into the switch supply.
+- **One column's share ramps faster than the array.** With the capacitors between q and qb the
+  whole array's rail took 86.3 ns from 10 to 90 % at tt and one column's share, driven by its own
+  switch, 75.1 ns, 13.0 % apart against the 10 % of the ramp_agreement row (`signoff sim
+  signoff/morkey.toml switch_ramp --corner tt`, extracted array). At ss_cold they were 103.3 and
+  102.0 ns. The share carried only 3.1 fF of rail wiring, from the array before the capacitors. It
+  now carries the extracted wiring of one column (26.3 fF on the rail, and 0.37 fF to the rail,
+  0.50 fF to VSS, 0.31 fF to the bitline and 1.59 fF to the other node on each cell node), which
+  gives 76.9 ns and 10.9 %. A header twice as wide (120 um) left the array at 85.9 ns and the share
+  at 75.3 ns, so the header's drive is not what slows the array. The array's rail dips by about
+  70 mV near 1.5 V at tt and near 1.3 V at ff_hot (`doc/rail_ramp.png`), before the 90 % point.
+  We take the dip to be the cells deciding and charging the capacitors between their nodes, from
+  its level and timing; the cells' current was not probed. At
+  ss_cold the cells decide later, after 95 %, and the two ramps agree. The share's own switch
+  carries one sixteenth of that burst, so it does not dip. The row stands in `signoff/pending`.
 - **Ramp 8 % slower with the reference switch in series.** The second pfet that opens the
   reference cut its current, and the rail 10 to 90 % time went from 75.4 to 81.4 ns at tt. Both
   series pfets are now 2/0.5, which gives 75.5 ns.
@@ -227,6 +430,11 @@ now carries. All figures are from schematic simulations at the corner named.
   clock edge can leave BUSY high with the sequencer idle (seen in an Icarus bench that changed
   START exactly on the edge). A synchroniser would add a clock to every command, so the host must
   drive START from the same clock. This is a condition of use in the datasheet.
+- **Bias phase kept at 6 clocks.** A shorter Bias phase would save about 4.6 pJ a clock in the
+  key read (254.7 uA of the bias block at tt). The slowest settling is at ff_hot_low_vdd_high_rc,
+  where pass BL still stands 1.01 mV from its settled level at the end of the sixth clock on the
+  doubled-capacitance load, and at ss_cold the first run of the preset buffers left 0.42 mV at the
+  end of the fifth (waveform of bias_startup). The phase lengths and read timing are unchanged.
 
 ## Whole-macro runs
 
@@ -351,11 +559,18 @@ and corner, extracted array with the other blocks as schematics). The crossings 
 | Rail 10 to 90 %, PWR_EN to 95 % (ns) | 67.3, 106.4 | 104.2, 155.0 | 67.6, 103.0 | 86.5, 129.1 |
 | One column against the whole array (%) | 5.0 | 4.3 | 3.4 | 4.8 |
 
-- **Bias start-up error at the ff_hot_low_vdd_high_rc crossing.** Both buses stood 1.0 mV above
-  their settled levels at word-line close, so the stored difference is right (within 0.02 mV) but
-  the common level has not settled within the 6 Bias clocks at 1.62 V with high resistors. The case
-  is listed in `signoff/pending` (`crossing_bias_startup`). A longer Bias phase or a faster string
-  settling are the candidates, and both cost energy in the key read.
+- **Bias start-up error at the ff_hot_low_vdd_high_rc crossing.** The table above is from the
+  array without node capacitors. Both buses stood 1.0 mV above their settled levels at word-line
+  close there, and with the capacitors between the nodes pass BL gave 1.47 mV. The buffers' loop
+  was too slow at 1.62 V and 105 C. With the Miller capacitors cut to 0.81 pF (Bias generator) the
+  same bench gives 0.57 mV, and buffer_loop at ss_cold_low_rc gives 62.7 deg with B on both buses
+  (`signoff sim crossings/morkey_crossings.toml bias_startup --corner ff_hot_low_vdd_high_rc` and
+  `buffer_loop --corner ss_cold_low_rc`, extracted array). The other crossings were not rerun after
+  that change.
+- **Writes with the capacitors between the nodes.** A write must now also charge 6.7 fF between q
+  and qb. The puf bench at fs_hot_low_vdd (`signoff sim crossings/morkey_crossings.toml puf --corner
+  fs_hot_low_vdd`, extracted array, with the buffers before their Miller capacitors were cut) gave
+  0 pattern errors and 0 flips on both dies, and CI's pattern row covers fs_cold.
 - The first bias_equivalent run at sf_cold_high_vdd gave no figure, because its ngspice was stopped
   by the machine running out of memory while a CI run held eight whole-macro decks of 2.2 GB each.
   The rerun alone gave the figure in the table.
@@ -368,29 +583,52 @@ which takes W and L of every device from `spice/morkey_bitcell.spice` and
 (`make doc/layout.png`) shows two columns and two rows at the lower left, with the pass row and
 the pins.
 
-The cell is 4.55 um wide and 3.2 um tall (14.6 um2) and is mirror-symmetric about its vertical axis
+The cell is 5.03 um wide and 3.6 um tall (18.1 um2) and is mirror-symmetric about its vertical axis
 except where q and qb cross it. Each half holds, from the cell edge inwards, the nfet stack under
 its bitline (access device above the pull-down, one contact row between them) and then the long
-pull-up in the n-well, which is shared by both halves at the centre. Odd rows are mirrored, so two
-facing rows share their supply rails at one edge and put their bitline contacts back to back at the
-other. Odd columns are mirrored too, for the reason given below.
+pull-up in the n-well, which is shared by both halves at the centre. Above the devices each half
+carries the MIM plate of its own node, whose top plate is strapped to the other node. Odd rows are mirrored, so two facing rows share their supply
+rails at one edge and put their bitline contacts back to back at the other. Odd columns are
+mirrored too, for the reason given below.
 
 | Layer | Contents |
 |---|---|
-| poly | word line across the cell (the access gates), one gate line for each inverter with a contact tab beside the axis |
-| li | node strap from the access and pull-down drain to the pull-up drain, the drop from each pull-down source to its p-tap, the VDDA strap over the pull-up sources and the n-tap |
-| met1 | VSS rail (over the p-taps) and VDDA rail (over the pull-up sources), bitline contact pads |
-| met2 | BL and BLB near the two cell edges, over the nfet stacks |
+| poly | word line across the cell (the access gates), 0.15 um tall between them, one gate line for each inverter with a contact tab beside the axis |
+| li | node row from the access and pull-down drain to the pull-up drain, the drop of each node towards the crossing, the drop from each pull-down source to its p-tap, the VDDA strap over the pull-up sources and the n-tap |
+| met1 | VSS rail (over the p-taps, dipping towards the VDDA rail between the pull-ups) and VDDA rail (over the pull-up sources), bitline contact pads, the metal 1 half of the crossing, and qb's finger from it to 0.1 um over the word line |
+| met2 | BL and BLB near the two cell edges, over the nfet stacks, and a stub from each node row up to its plate |
+| met3, capm | one bottom plate a node (the node itself) over its half of the cell, with a 1.0 x 1.3 um capm on it and room below and above the capm for a strap landing |
+| met4 | each top plate with its strap to a via3 on the other node's plate, q's top plate below the capms and qb's above them |
 | n-tap, p-tap | one n-tap on the axis at the rail edge, shared with the facing row, and one p-tap below each nfet stack |
 
-The cross-coupling cannot be mirrored, because any wire that crosses the axis meets its own mirror
-image there. In the drawn cell the left node crosses on li to the right gate tab, and the right node
-crosses on metal 1 to the left one. Both tabs carry an mcon and metal 1 over their licon, so the two
-nodes see the same metal near the VSS rail, and what differs is the layer of the crossing path. That
-leaves 0.027 fF more wiring on the node that crosses on metal 1. Because odd columns are mirrored, qb is
-that node in even columns and q in odd ones, so the difference alternates from column to column and
-cancels over the array (the mean wiring of q and qb over the 256 cells agrees within 0.0001 fF)
-instead of skewing every cell the same way.
+No wire can cross the axis and stay mirror-symmetric, because it meets its own mirror image there.
+Each node therefore crosses twice, once on li and once on metal 1, so both nodes use the same layers.
+q runs on li along its node row across the axis to the right gate tab and comes back on metal 1
+along a lower track, and qb does the same with the layers exchanged, so the two tracks are stacks
+of li under metal 1 with the owners swapped. The gate tabs sit between the tracks, and both nodes
+come down from their node rows on li at the same distance from the axis. The word line is drawn
+0.4 um further from the node row than before, so the upper track lies 0.54 um from it. Because odd
+columns are mirrored, what difference is left alternates from column to column.
+
+Each plate's capm stays 0.75 um from the cell edges and from the axis, which meets Magic's 1.34 um
+from the metal 3 of another plate and the deck's 1.2 um between bottom plates (capm grown by
+0.14 um). The node reaches its bottom plate through an mcon and a via on its node row, a metal 2
+stub and a via2 0.2 um above the capm. Each top plate carries eight via3 to its own metal 4.
+
+The top plates are tied across the axis, q's top plate to qb and qb's to q. A metal 4 strap that
+crosses the axis meets its mirror image, so the two straps cross at two heights. q's top plate
+runs down past the lower edge of its capm and along a strap under the capms to a via3 on qb's metal 3
+plate. qb's top plate runs up past the upper edge of its capm and along a strap over the capms to a
+via3 on q's plate. Both bottom plates are drawn as a mirror pair and reach 0.8 um below and 0.8 um
+above their capms, so each node has the same metal 3, one landing and one strap of its own metal 4
+overhead. The capms were raised by 0.4 um (bottom edge 1.15 um from the cell's VDDA edge) to make
+room for the lower landing, and they sit midway between the heights where Magic's 1.34 um to the
+plates of the facing rows is just met below and above. The cell keeps its 5.03 x 3.6 um.
+
+The asymmetry left is in what the two straps pass over. The strap on qb (under the capms) runs
+over the VDDA rail and the pull-up sources, and the strap on q (over the capms) runs over the word
+line. Both cross BL and BLB on metal 2. Because odd columns are
+mirrored, the sign of what is left alternates from column to column.
 
 The 16 pass pairs sit in a row below row 0. Each device lies under its bitline and its partner is its
 mirror image about the column axis. PASS is a poly line across the row. BIAS_BL and BIAS_BLB are
@@ -402,34 +640,51 @@ has.
 
 ### Extracted figures
 
-From `signoff run signoff/morkey_array.toml` (extracted, C only) and `signoff extract`:
+From `signoff run signoff/morkey_array.toml` (extracted, C only) on the drawing with the 1.0 x 1.3 um
+plates between q and qb and their straps crossing at two heights:
 
-| Quantity | Extracted | Schematic estimate before |
+| Quantity | Extracted, plates between the nodes |
+|---|---|
+| Cell node capacitance, node_capacitance bench (smaller node) | 14.04 fF at tt, 16.65 fF at ss_cold, 12.05 fF at ff_hot |
+| q against qb of cell 7_7, node_capacitance bench at tt | 14.040 and 14.069 fF (0.20 % apart) |
+| Stored difference against the buses at the end of Close, even and odd columns, tt (bias_startup) | 0.530 and 0.338 mV |
+| Array area (`morkey_array.area_um2`) | 5008 um2 (83.5 x 60.0 um) |
+
+The node_capacitance bench holds the other node while it drives one, so the 6.7 fF between the
+nodes counts in full. The even columns' 0.530 mV is above the 0.5 mV that we aim for. Its cause
+has not been traced, and the straps' surroundings (see above) are the first suspect. The bitline, word-line, bus and PASS wiring
+figures below were not measured again on this drawing.
+
+The figures of the drawing with the plates on VDDA and the metal 4 sheet were:
+
+| Quantity | Extracted | Before the plates |
 |---|---|---|
-| Cell node capacitance, node_capacitance bench (smaller node) | 4.73 fF at tt, 5.36 fF at ss_cold, 4.46 fF at ff_hot | 3.80 fF at tt (same bench with `--schematic`) |
-| q against qb of cell 7_7 (odd column), tt | 4.753 and 4.725 fF | equal |
-| Bitline wiring | 8.33 to 8.35 fF, 8.23 fF for BL0 and 8.19 fF for BLB15 | 8 fF |
-| Word-line wiring | 13.9 fF | 10 fF |
-| VDDA wiring | 467 fF, of which 279 fF to VSS | 50 fF |
-| BIAS_BL, BIAS_BLB wiring | 18.3, 19.1 fF, of which 11.6 fF between the two buses | 20 fF each |
-| PASS wiring | 7.3 fF | none |
-| Array area (`morkey_array.area_um2`) | 4062 um2 | |
+| Cell node capacitance, node_capacitance bench (smaller node) | 9.65 fF at tt, 11.31 fF at ss_cold, 8.46 fF at ff_hot | 4.70, 5.31, 4.40 fF |
+| q against qb of cell 7_7, node_capacitance bench at tt | 9.654 and 9.693 fF (0.40 % apart) | 4.704 and 4.676 fF |
+| Word line of the own row to q and to qb, cell 7_7 | 72.2 and 74.4 aF | 97.4 and 107.4 aF |
+| Own bitline to q, complement to qb, cell 7_7 | 177.8 and 178.7 aF | 35.3 and 32.8 aF |
+| Stored difference against the buses at the end of Close, larger of even and odd columns (bias_startup, final drawing) | 0.190 (tt), 0.115 (ss_cold), 0.263 (ff_hot), 0.112 (sf_hot), 0.180 mV (fs_cold) | 1.2 to 1.6 mV either way at tt |
+| Bitline wiring | 12.4 fF, 12.1 fF for BL0 and 12.2 fF for BLB15 | 8.3 fF |
+| Word-line wiring | 15.0 fF | 13.9 fF |
+| VDDA wiring, besides the 1.71 pF of the plates | 906 fF, of which 400 fF to VSS | 467 fF |
+| BIAS_BL, BIAS_BLB wiring | 19.9, 20.6 fF, of which 12.4 fF between the two buses | 18.3, 19.1 fF |
+| PASS wiring | 8.5 fF | 7.3 fF |
+| Array area (`morkey_array.area_um2`) | 5014 um2 (83.6 x 60.0 um) | 4062 um2 |
 
-The whole run (DRC, LVS, extraction, the node capacitance row at three corners and the planted
-fault) took 31 s of user and 10 s of system CPU, 16 s on the clock. Inside `signoff sim
-signoff/morkey.toml leakage --corner tt` the extraction and match of the array took about 2.3 s of
-a 43 s run, and the header-off current came out at 0.186 nA with the extracted array, as on the
-schematic. The other short benches of the models configuration, each run once with `signoff sim
-signoff/morkey.toml BENCH --corner tt` on the extracted array, gave a rail 10 to 90 % time of
-75.4 ns (one column within 4.1 %) and PWR_EN to 95 % in 114 ns, a buffer phase margin of 68.0 deg
-and a bias error of 0.054 mV. They were not run at the other corners.
+The plates add 3.3 fF of MIM and about 1.6 fF of wiring to each node, most of it the metal 3 plate
+over the bitline, the supplies and the other node. The bitline gains about 4 fF from the plates
+above it. The stored-difference figures are the bias_startup bench's `stored_even_mv` and
+`stored_odd_mv` (`signoff sim signoff/morkey.toml bias_startup --corner tt`): each corner cell's
+stored difference against the settled bus difference, in the unbiased pass and as the mean of the
+two enrollment passes, where the bias generator's own error, which scales with dV and changes sign
+between the passes, drops out. The whole array run took 30 s of user CPU and 17 s on the clock.
 
 ### Device names after extraction
 
 The extracted netlist is flat. Its nets keep the schematic's names (`xcell_7_7_q`, `BL7`, `WL7`),
-but its devices are numbered (`X0` to `X1567`), and the numbers follow Magic's extraction order,
-not the schematic. Each device maps back to exactly one schematic device by its nets, which was
-checked for all 1568 devices of the current layout:
+but its devices are numbered (`X0` to `X2079` with the plates), and the numbers follow Magic's
+extraction order, not the schematic. Each transistor maps back to exactly one schematic device by
+its nets, which was checked for all 1568 transistors of the layout before the plates:
 
 | Extracted device | Schematic device |
 |---|---|
@@ -443,10 +698,27 @@ Source and drain are in either order. With the 0.5/0.25 um pull-downs of the fir
 0.5/0.2 um the same device is `X1098`, so the numbers change with the layout. The puf bench
 therefore builds the map from the netlist of its own run (`morkey/kit.py`), refuses an array in
 which a device is missing or doubled, and reads the drawn mismatch of each device as
-`@m.xmacro.xarray.xN.msky130_fd_pr__nfet_01v8[delvto]`.
+`@m.xmacro.xarray.xN.msky130_fd_pr__nfet_01v8[delvto]`. The 512 node plates extract as
+`XN VSS xcell_R_C_q sky130_fd_pr__cap_mim_m3_1 l=1.3 w=1`, top plate first, and the map passes
+over them (`tests/test_kit.py`).
 
 ### Failures met
 
+- **Stored difference of the even columns above 0.5 mV with the plates between the nodes.** The
+  bias_startup bench at tt on the extracted array gave -0.530 mV in even columns and +0.338 mV in
+  odd ones, about -0.10 mV common to both and ±0.43 mV by parity. In the extracted netlist q of
+  every even cell had 104 aF to its word line and qb 93 aF, and the other way round in odd
+  columns. With those capacitors set equal in a copy of the same deck, the figures fell to -0.12
+  and +0.12 mV, so the word line's fall at close was the cause. A single cell extracted alone, plain
+  and mirrored, gave q 100 aF and qb 91 aF in both orientations: q's metal 4 strap crosses the cell
+  over the word line, and q's li crossing at the node row lies nearer to it than qb's metal 1
+  crossing. Odd columns are mirrored with q and qb exchanged, so the sign alternates. We narrowed
+  the word line to 0.15 um between the access gates, at its lower edge, away from the strap
+  (single cell: q 69 aF, qb 64 aF), and let qb's metal 1 crossing rise to 0.1 um over the word
+  line's lower edge (q 69 aF, qb 71 aF; the neighbours add about 2 aF to q in the array). The
+  extracted array then gives 75.7 and 74.4 aF in even cells and 74.5 and 73.0 aF in odd ones, and
+  -0.20 and +0.01 mV of stored difference (`signoff sim signoff/morkey.toml bias_startup --corner
+  tt`, DRC 0 and LVS matching in `signoff run signoff/morkey_array.toml`).
 - **Magic licon.8a at the gate tabs.** The tab under each cross-coupling contact overlapped the
   licon by 0.05 um at its lower edge and at the axis side, and the rule wants 0.08 um on both sides
   in one direction. The tab now extends 0.08 um below the licon.
@@ -466,6 +738,30 @@ which a device is missing or doubled, and reads the drawn mismatch of each devic
   was 0.98 fF on q and 1.06 fF on qb, most of the difference to VSS, and every cell had the same
   sign. The right tab got an mcon and a metal 1 stub too, which left 0.027 fF, and mirroring the odd
   columns makes its sign alternate.
+- **Plate rules.** Two plates side by side need 1.48 um between capm edges (bottom plates 1.2 um
+  apart once grown by 0.14 um), and a plate is at least 1.0 um wide, so the cell grew from 4.55 to
+  5.03 um by widening the zone between the pull-ups. The word line moved up 0.4 um, which made room
+  for a 1.3 um plate height and took the upper crossing track away from the word line.
+- **Magic capm.8 at the plate via.** With the via2 cut 0.12 um above the capm, Magic flagged every
+  plate, because it measures from its own via2 tile, which is larger than the cut. The cut now sits
+  0.2 um from the capm. The metal 1 pad under the node's via (0.29 x 0.23 um) failed met1.6 and via.4a
+  and is now 0.32 um square.
+- **q and qb crossing on different layers.** q crossed the axis on li and qb on metal 1, next to the
+  word line, and cell 7_7 saw 97.4 aF from its word line on q against 107.4 aF on qb. The stored
+  difference of the extracted array stood 1.2 to 1.6 mV off the bus difference, one way on even
+  columns and the other on odd ones (bias_startup at tt). The double crossing with the word line
+  moved away gives 72.2 and 74.4 aF and at most 0.26 mV over the five corners.
+- **Node capacitance unequal by 0.79 %.** With the double crossing, the metal 1 half of q's lower
+  track ran 0.14 um from the VSS rail, and cell 7_7 had 9.642 fF on q against 9.718 fF on qb at tt,
+  with q's side holding 101 aF more to VSS and 31 aF less to VDDA. The rail now dips towards the VDDA
+  rail between the pull-ups, which leaves 0.40 % (61 aF more to VSS and 28 aF less to VDDA on the
+  side that crosses on li at the node row, with the plates on VDDA). Extending that node's li drop
+  below the lower track added to VSS and VDDA alike, and a VSS finger of metal 1 over the other
+  node's drop coupled more to the tab beside it, so neither was kept. By the sensitivities of the
+  single-cell deck in Bitcell (59 mV/fF to VSS, -24 mV/fF to VDDA), what is left is worth about
+  4 mV of flip point, with opposite signs in even and odd columns. The model does not see it, and
+  it is open. The cell before the plates had 24 aF more to VSS and 15 aF less to VDDA on one node,
+  whose effect on its decision we did not measure.
 - **Outer bitlines lighter.** BL0 and BLB15 had 7.5 fF of wiring against 8.3 fF for the others,
   because they had no neighbouring bitline, so the two lines of the outer columns differed. The
   dummy lines bring them to 8.2 fF.
@@ -659,11 +955,11 @@ limit of 0.06.
   both passes, and reads each enrollment's selected cells at the corner. power_up_errors takes the
   largest count of the ten and the bench prints each enrollment's smallest margin; the noiseless
   enrollment is kept for model_agreement, which compares it with the transistor enrollment.
-- **Matched blocks run once a corner.** The column and noise runs are of matched cells, the same
-  for every die. The first run at a corner records them in `build/model/blocks/`, under a key of
-  their subcircuits, the corner's header, the lanes' start and the bench's code, and the other
-  die's run takes the record under a file lock; `make typical` records tt before the benches start.
-  A planted fault in one of those blocks changes the key, so its runs make their own.
+- **Matched blocks in every run.** The column and noise runs are of matched cells, the same for
+  every die. For a while the first run at a corner recorded them in `build/model/blocks/` and the
+  other die's run took the record, with tt written by `make typical` before the sign-off. Benches
+  share no results, so the record and `make typical` were removed. Every model run now simulates
+  its own matched column and noise at tt and at its corner, and prints the folder of each block run.
 - **Four further dies.** The model bench ran at tt on the dies of `--seed 2` and `--seed 4`
   (`signoff sim signoff/morkey.toml model --corner tt --samples 2` on the code of 2d1ac84,
   extracted array in the transistor enrollment), beside the two fixed dies:
@@ -693,5 +989,20 @@ limit of 0.06.
 
   At the hot corners the regeneration noise (2.41 and 2.40 mV, intervals up to 2.82 and 2.80 mV)
   and the power-up noise lie above the static estimate; at the cold corners they lie below.
-  power_up_errors stays in `signoff/pending` with these figures.
+- **Errors and margins with the capacitors between the nodes.** The same figures for the drawn cell
+  (Bitcell), each from `signoff sim signoff/morkey.toml model --corner NAME` on both fixed dies
+  (model, schematic blocks, mismatch of the extracted array; dies 1 and 2 in that order):
+
+| Corner | Sampled, regeneration (upper end), flicker | Power-up noise | Node gain | Pull-up weight | Shift sigma | Errors in 10^6, worst of ten | Smallest margin, noisy |
+|---|---|---|---|---|---|---|---|
+| tt | 0.692, 1.119, 0.540 mV | 1.423 mV | 1.059 | 0.096 | 0 | 0, 0 | 7.90, 8.23 sigma |
+| ss_cold | 0.568, 0.830, 0.471 mV | 1.110 mV | 1.105 | 0.136 | 0.415, 0.438 mV | 0, 0 | 10.10, 10.65 sigma |
+| ff_hot | 0.865, 1.408, 0.585 mV | 1.753 mV | 1.055 | 0.089 | 0.100, 0.103 mV | 0, 0 | 6.37, 6.64 sigma |
+| sf_hot | 0.805, 1.246, 0.566 mV | 1.588 mV | 1.085 | 0.106 | 0.109, 0.117 mV | 0, 0 | 6.98, 7.67 sigma |
+| fs_cold | 0.600, 0.976, 0.563 mV | 1.277 mV | 1.068 | 0.105 | 0.100, 0.104 mV | 0, 0 | 8.79, 9.38 sigma |
+
+  The project row power_up_noise holds the total to 2.4 mV on both dies at every corner. On two
+  further dies (`signoff sim signoff/morkey.toml model --corner ff_hot --seed 5 --samples 2`,
+  samples 50001 and 50002) the model gave 0 errors with margins of 6.74 and 7.31 noise sigmas,
+  model e of 0.754 and 0.731, and windows of 14.28 to 15.22 mV.
 
