@@ -314,4 +314,4 @@ that covers it. Where the part that covers a case is not built yet, the case sta
        met by dropping a corner, a sample or precision.
      - ``.ci/run`` prints the CPU minutes of the tests and of each configuration, and their total
        against 240. ``doc/cpu_budget.md`` records the counts of each lever and run. The clean-clone
-       run of 64468b9 took 334.6 CPU-min, so the overrun stands.
+       run of cc18c56 took 328.1 CPU-min, so the overrun stands.

@@ -48,7 +48,7 @@ clock later, and precharge waits until the ramp is over. The default bias code i
 
 ## Results
 
-The figures below are from the clean-clone `.ci/run` of commit 64468b9 (`signoff run
+The figures below are from the clean-clone `.ci/run` of commit cc18c56 (`signoff run
 signoff/morkey.toml` and `signoff run signoff/morkey_array.toml`), on the two dies of signoff's
 fixed seeds where a row has mismatch. In the whole-macro rows the array and its pass devices are
 extracted from the drawn layout and the decoder, switch, bias generator and columns are
@@ -98,8 +98,9 @@ enrollments every selected cell lies at least 6.36 noise sigmas from its flip po
 row is met on both dies at every corner (`doc/design_notes.md`, Model). One row is not met and
 stands in `signoff/pending`: one column's share ramps 10.9 % faster than the whole array at tt. The
 list also holds the parts not built yet (the window's reference and spread, R20, R21, R23, R30, R32
-and R33). That run took 334.6 CPU-min in all, over the budget of 240: 11.9 for the tests, 322.0
-for `signoff/morkey.toml` in 47.2 minutes on 8 cores and 0.7 for `signoff/morkey_array.toml`.
+and R33). That run took 328.1 CPU-min in all, over the budget of 240: 9.4 for the tests, 318.0
+for `signoff/morkey.toml` in 68.3 minutes on 8 cores shared with other runs and 0.7 for
+`signoff/morkey_array.toml`.
 Every model run now simulates its own matched blocks, and no CPU has yet been found to pay for them
 (`doc/cpu_budget.md`).
 

@@ -193,14 +193,20 @@ without the record (cell plates on VDDA) took 356.3 CPU-min in all: 8.2 for the 
 layout run used two of the eight cores. It failed on its tap-select fault, whose model run
 stopped in ngspice, and on a pending row that no longer failed, so its figures are not taken. 
 
-The clean-clone `.ci/run` of 64468b9 (cell capacitors between q and qb, buffers with 0.81 pF Miller
-capacitors), alone on the machine with an empty HOME, was green (SIGNOFF OPEN for
-`signoff/morkey.toml` with ramp_agreement pending, SIGNOFF PASS for `signoff/morkey_array.toml`)
-and took 334.6 CPU-min in all: 11.9 for the tests in 11.9 minutes, 322.0 for `signoff/morkey.toml`
-in 47.2 minutes on 8 cores and 0.7 for `signoff/morkey_array.toml`. That is 95 CPU-min over the
-budget of 240. The overrun stands: it is recorded here and not met by dropping a corner, a sample
-or a figure's precision. The tests grew from 4.7 to 11.9 CPU-min with the bitcell, parity and
-import tests, and the sign-off from about 254 counted to 322 measured.
+The clean-clone `.ci/run` of cc18c56 (cell capacitors between q and qb, buffers with 0.81 pF
+Miller capacitors), with an empty HOME, was green (SIGNOFF OPEN for `signoff/morkey.toml` with
+ramp_agreement pending, SIGNOFF PASS for `signoff/morkey_array.toml`) and took 328.1 CPU-min in
+all: 9.4 for the tests in 9.4 minutes, 318.0 for `signoff/morkey.toml` in 68.3 minutes and 0.7
+for `signoff/morkey_array.toml`. Three design runs of two cores each shared the machine with it,
+which is why its wall time is longer than before. That is 88 CPU-min over the budget of 240. The
+overrun stands: it is recorded here and not met by dropping a corner, a sample or a figure's
+precision. The tests grew from 4.7 to 9.4 CPU-min with the bitcell, parity and import tests, and
+the sign-off from about 254 counted to 318 measured.
+
+An earlier clean-clone run of the same commit, beside the same design runs, failed: the kernel
+killed one of its ngspice processes for memory (puf at ss_cold, sample 1, ngspice exit -9), so
+three rows of that run gave no value and its figures are not taken. A puf deck holds about 2 GB,
+so eight of them with the design runs' own decks passed the machine's 23 GB.
 
 ## Budget by bench
 
@@ -215,8 +221,8 @@ import tests, and the sign-off from about 254 counted to 322 measured.
 | leakage, buffer_loop, bias_startup, switch_ramp | 16 | under 1 CPU-min | 11 CPU-min |
 | faults: Miller capacitor (buffer_loop, 5 corners), tap select (model at tt, 2 dies, 9 CPU-min), mask compare (logic bench) | | | about 12 CPU-min |
 | drawn array (DRC, LVS, extraction, node capacitance, pass-width fault) | 1 | | 1 CPU-min |
-| tests | 1 | 11.9 CPU-min in the run of 64468b9 | 12 CPU-min |
+| tests | 1 | 9.4 CPU-min in the run of cc18c56 | 10 CPU-min |
 
-The rows add to about 256 CPU-min, against 334.6 measured in the run of 64468b9, so the per-run
+The rows add to about 254 CPU-min, against 328.1 measured in the run of cc18c56, so the per-run
 costs above are low for the present design and host. They were measured on the cell without node
 capacitors.

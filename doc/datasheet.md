@@ -158,49 +158,49 @@ clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/morkey.toml`
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| Efficiency e, selected cells over 256 | enrollment at tt | 0.7539 | 0.7871 | 0.8203 |  | 0.50 to 0.85 | extracted | 64468b9 |
-| Ones among selected bits | enrollment at tt | 47.62 | 48.16 | 48.70 | % | 40 to 60 | extracted | 64468b9 |
-| Cell offset sigma, nfet-equivalent | drawn mismatch of each die | 50.49 | 50.87 | 51.24 | mV | 30 to 52 | extracted | 64468b9 |
-| Flips among selected cells, unbiased power-up | five corners | 0 | 0 | 0 |  | 0 | extracted | 64468b9 |
-| Errors in 10^6 unbiased power-ups of the selected bits, worst of ten noisy enrollments | five corners | 0 | 0, 0 | 0 |  | 0 | model | 64468b9 |
-| The same with the noiseless enrollment | five corners | 0 | 0, 0 | 0 |  |  | model | 64468b9 |
-| Smallest selected margin in noise sigmas, worst of ten noisy enrollments | five corners | 6.36 | 7.89, 8.24 | 10.65 |  |  | model | 64468b9 |
-| Noise of one unbiased power-up, nfet-equivalent | five corners | 1.110 | 1.423 | 1.753 | mV | 2.4 (project row) | model (sampled kT/C from .noise, regeneration from seeded transients at the upper end of its 90 % interval, flicker) | 64468b9 |
-| Static estimate of the same, kept for comparison | five corners | 0.812 | 0.889 | 1.058 | mV |  | model (.noise) | 64468b9 |
-| Spread of x(c) - x(tt) | four corners other than tt | 0.101 |  | 0.438 | mV |  | model | 64468b9 |
-| Model e against the transistor array | tt | 0.0039 |  | 0.0313 |  | 0.06 | model | 64468b9 |
-| Each die's bias window | tt, both passes | 13.17 |  | 13.57 | mV | 10 to 30 | model | 64468b9 |
-| Sequencer logic bench failures | 18 cases |  | 0 |  |  | 0 | RTL and macro model | 42c707d, c99df44, 64468b9 |
-| Unknown outputs after reset | 803 resets |  | 0 |  |  | 0 | RTL, Icarus | 42c707d, c99df44, 64468b9 |
-| Sequencer routing violations |  |  | 0 |  |  | 0 | routed | 42c707d, c99df44, 64468b9 |
+| Efficiency e, selected cells over 256 | enrollment at tt | 0.7539 | 0.7871 | 0.8203 |  | 0.50 to 0.85 | extracted | cc18c56 |
+| Ones among selected bits | enrollment at tt | 47.62 | 48.16 | 48.70 | % | 40 to 60 | extracted | cc18c56 |
+| Cell offset sigma, nfet-equivalent | drawn mismatch of each die | 50.49 | 50.87 | 51.24 | mV | 30 to 52 | extracted | cc18c56 |
+| Flips among selected cells, unbiased power-up | five corners | 0 | 0 | 0 |  | 0 | extracted | cc18c56 |
+| Errors in 10^6 unbiased power-ups of the selected bits, worst of ten noisy enrollments | five corners | 0 | 0, 0 | 0 |  | 0 | model | cc18c56 |
+| The same with the noiseless enrollment | five corners | 0 | 0, 0 | 0 |  |  | model | cc18c56 |
+| Smallest selected margin in noise sigmas, worst of ten noisy enrollments | five corners | 6.36 | 7.89, 8.24 | 10.65 |  |  | model | cc18c56 |
+| Noise of one unbiased power-up, nfet-equivalent | five corners | 1.110 | 1.423 | 1.753 | mV | 2.4 (project row) | model (sampled kT/C from .noise, regeneration from seeded transients at the upper end of its 90 % interval, flicker) | cc18c56 |
+| Static estimate of the same, kept for comparison | five corners | 0.812 | 0.889 | 1.058 | mV |  | model (.noise) | cc18c56 |
+| Spread of x(c) - x(tt) | four corners other than tt | 0.101 |  | 0.438 | mV |  | model | cc18c56 |
+| Model e against the transistor array | tt | 0.0039 |  | 0.0313 |  | 0.06 | model | cc18c56 |
+| Each die's bias window | tt, both passes | 13.17 |  | 13.57 | mV | 10 to 30 | model | cc18c56 |
+| Sequencer logic bench failures | 18 cases |  | 0 |  |  | 0 | RTL and macro model | 42c707d, c99df44, cc18c56 |
+| Unknown outputs after reset | 803 resets |  | 0 |  |  | 0 | RTL, Icarus | 42c707d, c99df44, cc18c56 |
+| Sequencer routing violations |  |  | 0 |  |  | 0 | routed | 42c707d, c99df44, cc18c56 |
 | Sequencer setup slack, 5 % derate | slow and fast Liberty | 0.20 |  | 1.58 | ns | 0 or more | routed and extracted | 42c707d, c99df44 |
 | Sequencer hold slack, 5 % derate | slow and fast Liberty | 0.24 |  | 0.28 | ns | 0 or more | routed and extracted | 42c707d, c99df44 |
-| Pattern read-back errors | five corners | 0 | 0 | 0 |  | 0 | extracted | 64468b9 |
-| Energy, one unbiased power-up and 16 reads | tt | 0.4823 | 0.4908 | 0.4992 | pJ/bit | 0.5 | extracted | 64468b9 |
-| Energy, one unbiased power-up and 16 reads | five corners | 0.3441 | 0.4908 | 0.7201 | pJ/bit | none | extracted | 64468b9 |
-| Array rail at the first word-line opening | five corners | 100 | 100 | 100 | % of VDD | 95 or more | extracted | 64468b9 |
-| Array rail 10 to 90 % | five corners | 59.9 | 86.3 | 103.3 | ns | 40 to 120 | extracted | 64468b9 |
-| PWR_EN to 95 % of VDD on the rail | five corners | 86.7 | 123.0 | 164.1 | ns | 300 | extracted | 64468b9 |
-| One column's ramp against the whole array | tt |  | 10.92 |  | % | 10 (not met) | extracted | 64468b9 |
-| Header-off array supply current | tt |  | 0.198 |  | nA | 1 | extracted | 64468b9 |
-| Header-off array supply current | ff_hot |  |  | 0.833 | nA | 40 (stretch) | extracted | 64468b9 |
-| Bias equivalent, default code | five corners, both passes and neighbour states | 12.74 | 14.89 to 14.90 | 16.88 | mV | 10 to 30 | schematic | 64468b9 |
-| Shift of the unbiased flip point, 5 mV forced on buffer A | five corners | 0 | 0 | 0.19 | mV | 0.5 | schematic | 64468b9 |
-| Buffer phase margin, B on both buses, array as load | five corners | 63.4 | 69.6 | 76.3 | deg | 60 or more | extracted | 64468b9 |
-| Bitline bias error at word-line close | five corners | 0.084 | 0.125 | 0.317 | mV | 1 | extracted | 64468b9 |
-| Stored difference against the buses, larger column parity | five corners | 0.143 | 0.200 | 0.246 | mV | 0.5 | extracted | 64468b9 |
-| Lowest cell node through Close, whole array | five corners | 0.057 | 0.070 | 0.084 | V | -0.1 or more | extracted | 64468b9 |
-| Lowest cell node through Close, column bench | five corners | 0.059 | 0.077 | 0.093 | V | -0.1 or more | schematic | 64468b9 |
-| Common-mode difference at the end of Close | five corners | 1.27 | 2.09 | 3.29 | mV | 5 | extracted | 64468b9 |
-| Cell node capacitance, other node held | tt, ss_cold, ff_hot | 12.10 | 14.08 | 16.69 | fF | 3.5 or more | extracted | 64468b9 |
+| Pattern read-back errors | five corners | 0 | 0 | 0 |  | 0 | extracted | cc18c56 |
+| Energy, one unbiased power-up and 16 reads | tt | 0.4823 | 0.4908 | 0.4992 | pJ/bit | 0.5 | extracted | cc18c56 |
+| Energy, one unbiased power-up and 16 reads | five corners | 0.3441 | 0.4908 | 0.7201 | pJ/bit | none | extracted | cc18c56 |
+| Array rail at the first word-line opening | five corners | 100 | 100 | 100 | % of VDD | 95 or more | extracted | cc18c56 |
+| Array rail 10 to 90 % | five corners | 59.9 | 86.3 | 103.3 | ns | 40 to 120 | extracted | cc18c56 |
+| PWR_EN to 95 % of VDD on the rail | five corners | 86.7 | 123.0 | 164.1 | ns | 300 | extracted | cc18c56 |
+| One column's ramp against the whole array | tt |  | 10.92 |  | % | 10 (not met) | extracted | cc18c56 |
+| Header-off array supply current | tt |  | 0.198 |  | nA | 1 | extracted | cc18c56 |
+| Header-off array supply current | ff_hot |  |  | 0.833 | nA | 40 (stretch) | extracted | cc18c56 |
+| Bias equivalent, default code | five corners, both passes and neighbour states | 12.74 | 14.89 to 14.90 | 16.88 | mV | 10 to 30 | schematic | cc18c56 |
+| Shift of the unbiased flip point, 5 mV forced on buffer A | five corners | 0 | 0 | 0.19 | mV | 0.5 | schematic | cc18c56 |
+| Buffer phase margin, B on both buses, array as load | five corners | 63.4 | 69.6 | 76.3 | deg | 60 or more | extracted | cc18c56 |
+| Bitline bias error at word-line close | five corners | 0.084 | 0.125 | 0.317 | mV | 1 | extracted | cc18c56 |
+| Stored difference against the buses, larger column parity | five corners | 0.143 | 0.200 | 0.246 | mV | 0.5 | extracted | cc18c56 |
+| Lowest cell node through Close, whole array | five corners | 0.057 | 0.070 | 0.084 | V | -0.1 or more | extracted | cc18c56 |
+| Lowest cell node through Close, column bench | five corners | 0.059 | 0.077 | 0.093 | V | -0.1 or more | schematic | cc18c56 |
+| Common-mode difference at the end of Close | five corners | 1.27 | 2.09 | 3.29 | mV | 5 | extracted | cc18c56 |
+| Cell node capacitance, other node held | tt, ss_cold, ff_hot | 12.10 | 14.08 | 16.69 | fF | 3.5 or more | extracted | cc18c56 |
 
 The runs:
 
-- 64468b9, recorded in `README.md` and `doc/cpu_budget.md`. Its figures are read from that run's
+- cc18c56, recorded in `README.md` and `doc/cpu_budget.md`. Its figures are read from that run's
   `build/signoff/morkey/spec/values.csv` and `build/signoff/morkey_array/spec/values.csv` and, for
   the margins, the noise parts and the energy at each corner, from what the model and puf benches
   print for each corner and die.
-- 42c707d and c99df44, the runs in which the sequencer's flow last changed. The run of 64468b9
+- 42c707d and c99df44, the runs in which the sequencer's flow last changed. The run of cc18c56
   gave the same slow-corner slacks (0.2035 and 0.2356 ns).
 
 Notes on the figures:
@@ -294,7 +294,7 @@ devices.
 
 | Block | Instances | Area each (um2) | Area in the macro (um2) | Source |
 |---|---|---|---|---|
-| morkey_array with 16 pass pairs | 1 | 5008 | 5008 | drawn, 83.5 x 60.0 um (`morkey_array.area_um2`, CI run of 64468b9) |
+| morkey_array with 16 pass pairs | 1 | 5008 | 5008 | drawn, 83.5 x 60.0 um (`morkey_array.area_um2`, CI run of cc18c56) |
 | morkey_decoder | 1 | 1093 | 1093 | estimate from 202 devices |
 | morkey_switch | 1 | 1884 | 1884 | estimate from 61 devices |
 | morkey_bias | 1 | 8662 | 8662 | estimate from 249 devices |

@@ -16,7 +16,7 @@ The cell is a 6T cell whose pull-down pair carries the decision, with a MIM plat
 
 Figures of the drawn cell on the two fixed dies (die 1, die 2), from the commands named, each run
 simulating its own matched blocks, with the buffers before their Miller capacitors were cut to
-0.81 pF (the figures of the CI run of 64468b9 are in the Model section):
+0.81 pF (the figures of the CI run of cc18c56 are in the Model section):
 
 | Figure | Value | Run |
 |---|---|---|
@@ -308,7 +308,7 @@ block.
 
 - **Margin short of its aim.** B on both buses at ss_cold_low_rc has 62.7 deg with the smaller Cc,
   above the 60 deg limit but short of the 65 deg aimed at, and the clean-clone `.ci/run` of
-  64468b9 gives 63.4 deg at fs_cold and 69.6 to 76.3 deg at the other corners. The other crossings
+  cc18c56 gives 63.4 deg at fs_cold and 69.6 to 76.3 deg at the other corners. The other crossings
   of bias_startup and buffer_loop were not rerun after the change.
 - **Miller fault patch.** The patch moved to the new lines and still fails buffer_phase_margin at
   7.4 deg (buffer_loop at tt on a patched copy, schematic).
