@@ -88,7 +88,7 @@ test: setup all
 # Each block's shortest bench at the crossings of the ranges that CI's corners leave out. Runs
 # outside CI, one bench and one corner at a time; the logs go to build/crossings/.
 CROSSING_BENCHES := switch_ramp leakage buffer_loop bias_startup close_edge bias_equivalent
-CROSSING_CORNERS := ss_cold_low_rc ff_hot_low_vdd_high_rc sf_cold_high_vdd fs_hot_low_vdd
+CROSSING_CORNERS := ss_cold_low_rc ss_cold_high_vdd ff_hot_low_vdd_high_rc sf_cold_high_vdd fs_hot_low_vdd
 
 crossings: all
 	@mkdir -p build/crossings

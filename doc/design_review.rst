@@ -5,7 +5,7 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
 A second reading of the plan added R11 and R12, and a reading of the reordered release sequence
 added R13 to R17. A review of the built macro added R18 to R22, and a reviewer new to the design
 added R23 to R27. A review of the noise model added R28 to R31, and a fresh reviewer of the changed
-budgets added R32 to R36. Each case below is kept with the fix that the design carries and the test or run
+budgets added R32 to R36. A reading of the loop bench added R37. Each case below is kept with the fix that the design carries and the test or run
 that covers it. Where the part that covers a case is not built yet, the case stands in
 ``signoff/pending``.
 
@@ -151,7 +151,8 @@ that covers it. Where the part that covers a case is not built yet, the case sta
    * - R17
      - Buffer B drives both buses in the key read, and a phase margin taken with one bus misses it.
      - medium
-     - B's output stage is sized for both buses.
+     - B's output stage is sized for both buses, and half of B's tail is off when B drives both,
+       so its first stage's gm halves with the doubled load.
      - ``buffer_loop`` takes B's loop with both buses and all word lines open, which is kept after
        every resize.
    * - R18
@@ -294,10 +295,10 @@ that covers it. Where the part that covers a case is not built yet, the case sta
      - high
      - Buffers A and B resized together: each second-stage gate is preset by a follower while the
        buffer is off and its loads return through a foot switch, so the bus does not overshoot at
-       start-up, Rz went from 4 to 5.5 um and Cc from 0.97 to 0.81 pF, so the first pass settles at
-       the ff, 105 C, 1.62 V, high-RC crossing (0.57 mV) with 63.4 to 76.3 deg at the corners
-       and 62.7 deg at the ss, -40 C, low-RC crossing.
-     - ``buffer_loop`` at every corner (B on both buses), ``bias_startup`` and
+       start-up, Rz went from 4 to 5.5 um and Cc from 0.97 to 0.81 pF, and half of B's tail runs
+       only in enrollment. The first pass settles at the ff, 105 C, 1.62 V, high-RC crossing
+       (0.53 mV), with 63.3 to 77.8 deg at the corners and 63.0 deg or more at the crossings.
+     - ``buffer_loop`` at every corner (every mode of A and B), ``bias_startup`` and
        ``close_common_mode`` at every corner, ``energy`` at tt, and ``make crossings`` for the ss,
        -40 C, low-RC crossing outside CI.
    * - R35
@@ -315,3 +316,8 @@ that covers it. Where the part that covers a case is not built yet, the case sta
      - ``.ci/run`` prints the CPU minutes of the tests and of each configuration, and their total
        against 240. ``doc/cpu_budget.md`` records the counts of each lever and run. The clean-clone
        run of cc18c56 took 328.1 CPU-min, so the overrun stands.
+   * - R37
+     - The loop bench read A + Zout/Zfb: 68 deg for B on both buses at fs_cold, against 50.
+     - high
+     - Double injection. Half of B's tail is off on both buses.
+     - ``tests/test_loop.py``, ``buffer_loop``.

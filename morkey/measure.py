@@ -188,3 +188,58 @@ def offset_sigma(pulldown_q, pulldown_qb, pullup_q, pullup_qb, pullup_weight):
 def fraction_outside(sigma, window):
     """Expected efficiency 2 Q(window / sigma) of a normal offset."""
     return math.erfc(window / sigma / math.sqrt(2))
+
+
+# LOOP GAIN
+
+def loop_gain(voltage_x, voltage_y, current_x, current_y):
+    """Loop gain from Middlebrook's double injection at one break of the loop.
+
+    x is the side of the break that the loop's signal arrives at (the amplifier output) and y
+    the side it leaves from. The voltages come from the run with the series voltage source, and
+    the currents, both taken in the direction from x to y, from the run with the shunt current
+    source. The result is exact whatever the impedances on either side of the break.
+    """
+    arrays = [np.asarray(value, dtype=complex) for value in (voltage_x, voltage_y, current_x, current_y)]
+    if len({array.shape for array in arrays}) != 1 or arrays[0].ndim != 1 or arrays[0].size < 2:
+        raise MeasurementError("the four injection vectors differ in length or hold fewer than two points")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise MeasurementError("an injection vector is not finite")
+    voltage_x, voltage_y, current_x, current_y = arrays
+    if np.any(voltage_y == 0) or np.any(current_y == 0):
+        raise MeasurementError("no signal reached the y side of the break")
+    voltage_ratio = -voltage_x / voltage_y
+    current_ratio = -current_x / current_y
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def phase_margin(frequency, gain):
+    """Smallest phase margin over every unity-gain crossing of a loop gain, in degrees, and
+    the frequency of that crossing.
+
+    The loop gain is that of a negative-feedback loop (positive and above one at the lowest
+    frequency); anything else is refused rather than read.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.shape != gain.shape or frequency.size < 2 or np.any(np.diff(frequency) <= 0) \
+            or frequency[0] <= 0:
+        raise MeasurementError("the frequency vector is not a rising positive sweep matching the gain")
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if magnitude[0] <= 1 or abs(phase[0]) > 45:
+        raise MeasurementError(f"the loop gain at {frequency[0]:g} Hz is {magnitude[0]:.3g} at {phase[0]:.1f} deg, "
+                               "not a negative-feedback gain above one")
+    log_f = np.log10(frequency)
+    log_m = np.log10(magnitude)
+    index = np.nonzero(np.sign(log_m[:-1]) != np.sign(log_m[1:]))[0]
+    if len(index) == 0:
+        raise MeasurementError("the loop gain never crosses unity inside the sweep")
+    margins = []
+    for i in index:
+        share = log_m[i] / (log_m[i] - log_m[i + 1])
+        at = log_f[i] + share * (log_f[i + 1] - log_f[i])
+        angle = phase[i] + share * (phase[i + 1] - phase[i])
+        margin = 180.0 + angle
+        margins.append((margin - 360.0 * math.floor((margin + 180.0) / 360.0), 10 ** at))
+    return min(margins)

@@ -245,10 +245,11 @@ xvcm_4p vcm_3 VSS in_b VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.
 * fingers, 1.07 mV sigma for the difference. The nfet loads are 8/2 at a gm/Id of about 8
 * against 17 for the pair, which refers their 1.2 mV sigma to 0.6 mV at the input. The
 * sink is short for a high second-stage gm, and its width puts x at the level of d at tt,
-* so the systematic offset is below 0.1 mV there. Cc is 0.81 pF (20 x 20 um), cut from
-* 0.97 pF because at ff_hot_low_vdd_high_rc the first pass was still closing in on its level
-* at the loop's own time constant when the word lines closed. Rz rises with 1/Cc to hold the
-* zero, and is set for B on both buses at ss_cold_low_rc, where the margin is least.
+* so the systematic offset is below 0.1 mV there with the whole tail. Cc is 0.81 pF
+* (20 x 20 um), cut from 0.97 pF because at ff_hot_low_vdd_high_rc the first pass was still
+* closing in on its level at the loop's own time constant when the word lines closed. Above
+* the Rz zero the first stage is loaded by Rz rather than Cc, so the unity-gain frequency
+* goes as gm1 Rz gm2 / Cload, and Rz trades the margin at fs_cold against ss_cold_low_rc.
 * The 60 uA tail (tt) slews Cc at about 70 mV/ns and brings the tail up
 * quickly at ss_cold, so the start from the discharged bus settles within the Bias phase.
 * The output stage runs at about 126 uA (tt), so that B can source the close-edge channel
@@ -260,8 +261,7 @@ xvcm_4p vcm_3 VSS in_b VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.
 * the bus does not overshoot while the first stage slews Cc. The loads then return
 * through a foot switch, because x above the pair's threshold would otherwise
 * conduct back through the idle pair into the diode load.
-* The feedback runs through a short resistor, so a testbench can break the loop with
-* a pair of opposed currents at its ends.
+* The feedback runs through a short resistor, where a testbench breaks the loop.
 
 * BUFFER A, Vcm + dV
 * bias gates switched from pbias, so A draws nothing outside the enrollment passes
@@ -294,7 +294,11 @@ xa_preset VDD en_a_n a_x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 xa_outoff out_a en_a_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BUFFER B, Vcm
-xb_tail b_tail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.25 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* Half of B's tail runs only in the enrollment passes. With B on both buses the load doubles,
+* and halving gm1 with it holds the phase margin (50 to 63 deg at fs_cold). B then sits
+* 0.85 mV above Vcm at tt, the same on both buses.
+xb_tail_1 b_tail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.25 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xb_tail_2 b_tail pbias_a VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.25 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xb_in1 b_x in_b b_tail b_tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xb_in2 b_x in_b b_tail b_tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xb_in3 b_x in_b b_tail b_tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58

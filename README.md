@@ -77,7 +77,7 @@ and maximum over the corners, the model's e against bias code, and the area of e
 | Stored difference against the buses by column parity (project row) | 0.5 mV | 0.143 to 0.246 mV | all five | extracted array |
 | Header-off array supply current | 1 nA | 0.198 nA | tt | extracted array |
 | Header-off current, stretch | 40 nA | 0.833 nA | ff_hot | extracted array |
-| Buffer phase margin, B on both buses | 60 deg or more | 63.4 (fs_cold) to 76.3 deg | all five | extracted array as load |
+| Buffer phase margin, every mode of A and B | 60 deg or more | 63.3 (fs_cold) to 77.8 deg (`signoff sim`) | all five | extracted array and columns as load |
 | Bitline bias error at word-line close | 1 mV | 0.084 to 0.317 mV | all five | extracted array as load |
 | Rail 10 to 90 % | 40 to 120 ns | 59.9 to 103.3 ns | all five | extracted array as load |
 | One column's ramp against the whole array (project row) | 10 % | 10.92 % (not met) | tt | extracted array and schematic column |
@@ -152,7 +152,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `model/` | the real-number model: the cell equations, the array model of the `model` bench and the macro model of the logic bench |
 | `flow/` | the OpenROAD design configuration, SDC and Tcl of the sequencer |
 | `benches/` | plain ngspice decks that signoff runs, and the logic bench and reset test of the sequencer |
-| `morkey/` | the command benches (`puf`, `bias_equivalent`, `model`, `logic_bench`, `reset_test`, `flow`), the regeneration noise of the model bench, measurements and the enrollment job |
+| `morkey/` | the command benches (`puf`, `bias_equivalent`, `buffer_loop`, `model`, `logic_bench`, `reset_test`, `flow`), the regeneration noise of the model bench, measurements and the enrollment job |
 | `tools/` | generators of the array netlist, its layout, the logic bench's cell files, the plots and the area estimate |
 | `tests/` | pytest tests; `tests/cases/` holds the inputs that they do not make at run time, and `tests/faults/` the planted faults |
 | `doc/` | datasheet, design review table, design notes, CPU budget and the plots |

@@ -218,11 +218,12 @@ so eight of them with the design runs' own decks passed the machine's 23 GB.
 | close_edge | 5 corners | 2 CPU-min | 10 CPU-min |
 | flow | 1 | 10 to 12.5 CPU-min on two threads | 12 CPU-min |
 | logic_bench, reset_test | 1 each | under 1 CPU-min | 1 CPU-min |
-| leakage, buffer_loop, bias_startup, switch_ramp | 16 | under 1 CPU-min | 11 CPU-min |
-| faults: Miller capacitor (buffer_loop, 5 corners), tap select (model at tt, 2 dies, 9 CPU-min), mask compare (logic bench) | | | about 12 CPU-min |
+| leakage, bias_startup, switch_ramp | 11 | under 1 CPU-min | 8 CPU-min |
+| buffer_loop | 5 corners | 1.6 CPU-min with its extraction (`signoff sim` at fs_cold, 12 .ac runs with KLU) | 8 CPU-min |
+| faults: Miller capacitor (buffer_loop, 5 corners, 8 CPU-min), tap select (model at tt, 2 dies, 9 CPU-min), mask compare (logic bench) | | | about 18 CPU-min |
 | drawn array (DRC, LVS, extraction, node capacitance, pass-width fault) | 1 | | 1 CPU-min |
 | tests | 1 | 9.4 CPU-min in the run of cc18c56 | 10 CPU-min |
 
-The rows add to about 254 CPU-min, against 328.1 measured in the run of cc18c56, so the per-run
+The rows add to about 265 CPU-min, against 328.1 measured in the run of cc18c56, so the per-run
 costs above are low for the present design and host. They were measured on the cell without node
 capacitors.

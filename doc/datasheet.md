@@ -186,7 +186,7 @@ clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/morkey.toml`
 | Header-off array supply current | ff_hot |  |  | 0.833 | nA | 40 (stretch) | extracted | cc18c56 |
 | Bias equivalent, default code | five corners, both passes and neighbour states | 12.74 | 14.89 to 14.90 | 16.88 | mV | 10 to 30 | schematic | cc18c56 |
 | Shift of the unbiased flip point, 5 mV forced on buffer A | five corners | 0 | 0 | 0.19 | mV | 0.5 | schematic | cc18c56 |
-| Buffer phase margin, B on both buses, array as load | five corners | 63.4 | 69.6 | 76.3 | deg | 60 or more | extracted | cc18c56 |
+| Buffer phase margin, worst of A and B in both enrollment passes, A at code 15 and B on both buses, array and columns as load | five corners | 63.3 | 72.8 | 77.8 | deg | 60 or more | extracted | signoff sim |
 | Bitline bias error at word-line close | five corners | 0.084 | 0.125 | 0.317 | mV | 1 | extracted | cc18c56 |
 | Stored difference against the buses, larger column parity | five corners | 0.143 | 0.200 | 0.246 | mV | 0.5 | extracted | cc18c56 |
 | Lowest cell node through Close, whole array | five corners | 0.057 | 0.070 | 0.084 | V | -0.1 or more | extracted | cc18c56 |
@@ -200,6 +200,8 @@ The runs:
   `build/signoff/morkey/spec/values.csv` and `build/signoff/morkey_array/spec/values.csv` and, for
   the margins, the noise parts and the energy at each corner, from what the model and puf benches
   print for each corner and die.
+- signoff sim, `signoff sim signoff/morkey.toml BENCH --corner C` at each corner, one bench and
+  corner a run, on the bias generator with B's split tail, before a clean-clone CI run of it.
 - 42c707d and c99df44, the runs in which the sequencer's flow last changed. The run of cc18c56
   gave the same slow-corner slacks (0.2035 and 0.2356 ns).
 
@@ -212,12 +214,15 @@ Notes on the figures:
   the Ramp carries.
 - One column's ramp stands 10.9 % from the whole array's at tt (1.3 % at ss_cold, `signoff sim`),
   against the project row's 10 %. It stands in `signoff/pending` with what was tried.
-- Each block's shortest bench also ran at the four crossings of the specification's ranges that the
-  corners leave out (`make crossings`, recorded in `doc/design_notes.md`) before the capacitors
-  were drawn. With them and the smaller Miller capacitors, the bitline bias error at the ff
-  section, 105 C, 1.62 V, high-resistor crossing is 0.57 mV, the phase margin at the ss, -40 C,
-  low-RC crossing 62.7 deg, and the pattern test at the fs, 105 C, 1.62 V crossing gives no errors
-  (`signoff sim crossings/morkey_crossings.toml`, one bench and crossing each).
+- Each block's shortest bench also ran at the crossings of the specification's ranges that the
+  corners leave out (`make crossings`, recorded in `doc/design_notes.md`). With the present bias
+  generator, buffer_loop, bias_startup and close_edge ran at all five (ss, -40 C, 1.62 V with low
+  and 1.98 V with typical resistors and capacitors, ff, 105 C, 1.62 V with high ones, sf, -40 C,
+  1.98 V and fs, 105 C, 1.62 V): every buffer in every mode has 63.0 to 84.4 deg, the bitline bias
+  error at word-line close is 0.080 to 0.531 mV and the common-mode difference at the end of Close
+  1.60 to 3.72 mV (`signoff sim crossings/morkey_crossings.toml`, one bench and crossing each). The
+  other benches last ran at the crossings before the capacitors between the cell nodes were drawn,
+  and the pattern test at the fs, 105 C, 1.62 V crossing then gave no errors.
 - Transient runs in ngspice are noiseless, so the noise of a power-up enters only the model's error
   row. Its sampled part comes from .noise, and its regeneration part from seeded transients of
   matched cells whose sources are sized from .noise (`doc/design_notes.md`, Model). Per corner, in
@@ -297,10 +302,10 @@ devices.
 | morkey_array with 16 pass pairs | 1 | 5008 | 5008 | drawn, 83.5 x 60.0 um (`morkey_array.area_um2`, CI run of cc18c56) |
 | morkey_decoder | 1 | 1093 | 1093 | estimate from 202 devices |
 | morkey_switch | 1 | 1884 | 1884 | estimate from 61 devices |
-| morkey_bias | 1 | 8662 | 8662 | estimate from 249 devices |
+| morkey_bias | 1 | 8663 | 8663 | estimate from 250 devices |
 | morkey_column | 16 | 86 | 1382 | estimate from 28 devices |
 | morkey_seq | 1 | 112500 | 112500 | core of the OpenROAD flow, 3546 cells at 35 % utilisation (flow bench, CI run of 42c707d) |
-| Macro | | | 130529 | sum of the rows above |
+| Macro | | | 130530 | sum of the rows above |
 
 The macro figure leaves out the wiring between the blocks. The sequencer's core is sized for
 routing at 35 % utilisation and holds 512 flip-flops of mask and row data and 128 of key. The Miller capacitors

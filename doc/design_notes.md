@@ -318,6 +318,76 @@ block.
   Float 4.42 to 4.79, Ramp 21.87 to 22.2 and reads 52.6 to 52.91 pJ. Bias, Close and Float match
   the scratch-load run above, so the rise is in Ramp and the reads, outside the bias block.
 
+### Loop gain by double injection
+
+- **The loop bench read the forward gain alone.** buffer_loop drove equal and opposite currents
+  into the two ends of each feedback resistor and took -v(out)/v(fb). Solving the two nodes gives
+  A + Zout/Zfb, which leaves out the pole of the feedback resistor into the six fb gates and the
+  loading of the output by that network. On a loop of known margin (an ideal amplifier of 100 V/V
+  with a pole at 1 MHz, 1 kOhm into 2 pF, then 3 kOhm into a 0.5 pF gate, exact margin 20.86 deg)
+  it read 51.2 deg. The circuit had been sized against that figure.
+- **Double injection.** buffer_loop is now a command bench (`morkey/buffer_loop.py`). It breaks
+  each loop between the buffer output and its feedback resistor, runs one .ac with a series voltage
+  source and one with a shunt current source, and combines them by Middlebrook's formula,
+  T = (Tv Ti - 1) / (Tv + Ti + 2), in `morkey/measure.py`. It reads 20.86 deg on the loop above at
+  either end of the 3 kOhm resistor (`tests/test_loop.py`), and broken at the gate end of B's
+  resistor it gave the same 50.32 deg at fs_cold as at the output end. It takes every buffer in
+  every mode (pass BL and pass BLB at code 8, A at code 15, B on both buses) with the extracted
+  array and the 16 columns (PRE_N high, SAE low) as load. KLU gives the same loop gain as Sparse 1.3
+  to six digits and cuts a run to about 1.6 CPU-min a corner.
+- **The fault it showed.** With the buffers of cc18c56, B on both buses had 62.9 deg at tt,
+  62.3 at ss_cold, 69.8 at ff_hot, 72.3 at sf_hot and 50.3 at fs_cold, and 56.2 deg at
+  ss_cold_low_rc, while every enrollment mode had 63.7 deg or more at the corners and crossings
+  (the bench's deck run at each corner's header, extracted array; fs_cold also by `signoff sim`).
+  At fs_cold the pfet pair is fast and cold (gm1 of 0.70 mS for the pair) and the nfet sink slow
+  (gm2 1.6 mS at 147 uA). Above the Rz zero the first stage is loaded by Rz rather than Cc, and on
+  two buses B crossed unity at nearly the frequency of one bus (116 against 122 MHz) but with
+  14 deg more phase lag from the halved output pole.
+- **Attempts.** B on both buses, in deg, from the same runs:
+
+| B's compensation in the key read | fs_cold | ss_cold_low_rc | tt |
+|---|---|---|---|
+| as before (18 um tail, Cc 0.81 pF, Rz 5.5 um) | 50.3 | 56.2 | 62.9 |
+| Cc doubled (20 x 40 um) | 56.6 | 75.1 | 76.6 |
+| two thirds of the tail | 57.7 | 60.1 | 69.9 |
+| half of the tail, Rz 4 um | 65.1 | 57.9 | 69.7 |
+| half of the tail, Rz 7 um | 57.4 | 65.8 | 74.8 |
+| half of the tail, Rz 5.5 um (kept) | 63.6 | 63.0 | 74.4 |
+| a third of the tail | 72.5 | 67.2 | 79.0 |
+
+  A third of the tail crossed unity at 26 MHz at tt and would leave the 1.62 V, 105 C crossings
+  near 12 MHz, where the first pass already settles with little to spare, so it was not taken.
+- **Fix.** B's tail is two 9/0.25 halves, and the second takes its gate from pbias_a, which is on
+  only in the enrollment passes. With B on both buses its gm1 halves with the doubled load, and it
+  crosses at 38 MHz with 74.4 deg at tt. The enrollment passes are unchanged. In the key read
+  x stands 59 mV above d, so B sits 0.85 mV above Vcm at tt, the same on both buses, and the bias
+  generator draws 30 uA less.
+
+The buffers with the fix, extracted array (`signoff sim signoff/morkey.toml` at the corners and
+`signoff sim crossings/morkey_crossings.toml` at the crossings, one bench and corner each):
+
+| Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold | ss_cold_low_rc | ss_cold_high_vdd | ff_hot_low_vdd_high_rc | sf_cold_high_vdd | fs_hot_low_vdd |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Phase margin, worst mode (deg) | 72.8 | 74.2 | 72.2 | 77.8 | 63.3 | 63.0 | 64.1 | 84.4 | 63.6 | 79.4 |
+| Phase margin, B on both buses (deg) | 74.4 | 74.2 | 77.3 | 78.9 | 63.6 | 63.0 | 64.1 | 86.3 | 65.0 | 87.6 |
+| Bias error at word-line close (mV) | 0.125 | 0.084 | 0.207 | 0.210 | 0.211 | 0.080 | 0.161 | 0.531 | 0.241 | 0.111 |
+| Stored difference, larger parity (mV) | 0.201 | 0.143 | 0.246 | 0.153 | 0.207 | 0.225 | 0.222 | 0.044 | 0.197 | 0.225 |
+| Common-mode difference at the end of Close (mV) | 3.87 | 3.80 | 2.30 | 3.73 | 2.94 | 3.72 | 2.23 | 2.94 | 1.60 | 1.90 |
+| Lowest node through Close (V) | 0.070 | 0.060 | 0.075 | 0.057 | 0.084 | 0.059 | 0.086 | 0.048 | 0.094 | 0.050 |
+
+- The common-mode difference rose by up to about 1 mV against the CI run of cc18c56 (1.27 to
+  3.29 mV), because B recovers from the close-edge droop more slowly in the key read. It stays
+  within 5 mV.
+- The worst mode is now an enrollment mode at four of the five corners. The 65 deg aim is missed
+  at fs_cold (63.3 deg, B in pass BL) and at three crossings (63.0 to 64.1 deg). The 60 deg
+  limit holds everywhere.
+- bias_equivalent at tt gave 14.93 to 14.97 mV and buffer_offset_rejection 0 mV. The puf bench at
+  tt gave e 0.7500 and 0.8008, ones 48.96 and 47.80 %, no flips and no pattern errors, and
+  0.4601 and 0.4749 pJ/bit, Bias, Close and Float taking 3.58, 1.89 and 0.60 pJ less than in
+  cc18c56 on die 2. The new device changes the order of the bias generator's mismatch draws,
+  so its dies are not those of cc18c56 (the array's are, since it comes first).
+- The Miller-capacitor fault reads 2.7 deg for A at tt with the new measurement.
+
 ## Switch
 
 - **Rail step on preset overshoot.** The gate first went down to 0.35 V and the rail jumped by
