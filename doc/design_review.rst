@@ -5,7 +5,7 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
 A second reading of the plan added R11 and R12, and a reading of the reordered release sequence
 added R13 to R17. A review of the built macro added R18 to R22, and a reviewer new to the design
 added R23 to R27. A review of the noise model added R28 to R31, and a fresh reviewer of the changed
-budgets added R32 to R36. A reading of the loop bench added R37. Each case below is kept with the fix that the design carries and the test or run
+budgets added R32 to R36. Readings of the loop bench and of the energy added R37 and R38. Each case below is kept with the fix that the design carries and the test or run
 that covers it. Where the part that covers a case is not built yet, the case stands in
 ``signoff/pending``.
 
@@ -321,3 +321,8 @@ that covers it. Where the part that covers a case is not built yet, the case sta
      - high
      - Double injection. Half of B's tail is off on both buses.
      - ``tests/test_loop.py``, ``buffer_loop``.
+   * - R38
+     - Energy held only without wiring between blocks: 0.5083 pJ/bit on die 2 with wire loads.
+     - medium
+     - Wire loads between blocks. Half of B's tail is off in the key read.
+     - ``energy`` of ``puf`` at tt.

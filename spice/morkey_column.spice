@@ -1,5 +1,10 @@
 .subckt morkey_column BL BLB PRE_N SAE DOUT VDD VSS
 
+* BITLINE WIRING
+* 16.5 um from the column's top edge to the sense amplifier inputs at 0.14 fF/um
+cwire_bl BL VSS 2.3f
+cwire_blb BLB VSS 2.3f
+
 * PRECHARGE AND EQUALISE
 * L of 0.5 um keeps the off current of these devices in the pA range at ff_hot.
 xpre_bl BL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78

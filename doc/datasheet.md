@@ -176,7 +176,7 @@ clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/morkey.toml`
 | Sequencer setup slack, 5 % derate | slow and fast Liberty | 0.20 |  | 1.58 | ns | 0 or more | routed and extracted | 42c707d, c99df44 |
 | Sequencer hold slack, 5 % derate | slow and fast Liberty | 0.24 |  | 0.28 | ns | 0 or more | routed and extracted | 42c707d, c99df44 |
 | Pattern read-back errors | five corners | 0 | 0 | 0 |  | 0 | extracted | cc18c56 |
-| Energy, one unbiased power-up and 16 reads | tt | 0.4823 | 0.4908 | 0.4992 | pJ/bit | 0.5 | extracted | cc18c56 |
+| Energy, one unbiased power-up and 16 reads | tt | 0.4697 | 0.4775 | 0.4853 | pJ/bit | 0.5 | extracted | signoff sim |
 | Energy, one unbiased power-up and 16 reads | five corners | 0.3441 | 0.4908 | 0.7201 | pJ/bit | none | extracted | cc18c56 |
 | Array rail at the first word-line opening | five corners | 100 | 100 | 100 | % of VDD | 95 or more | extracted | cc18c56 |
 | Array rail 10 to 90 % | five corners | 59.9 | 86.3 | 103.3 | ns | 40 to 120 | extracted | cc18c56 |
@@ -207,11 +207,14 @@ The runs:
 
 Notes on the figures:
 
-- The energy limit is set at tt. At ff_hot one power-up and 16 reads take 0.70 to 0.72 pJ/bit and at
-  fs_cold 0.60 to 0.62 pJ/bit. Of the 127.8 pJ at tt on die 2, the 16 reads take 52.9 pJ, Bias
-  28.4 pJ, the Ramp 21.9 pJ, Close 15.2 pJ, Float 4.8 pJ and Reset 4.7 pJ. The capacitors between
-  the cell nodes are charged to VDD in every power-up, about 5.6 pJ by C V^2 (6.7 fF a cell), which
-  the Ramp carries.
+- The energy limit is set at tt. The whole-macro decks carry an estimated wire load on every net
+  between the blocks, and the column its own bitline wiring (`spice/morkey_macro.spice`,
+  `spice/morkey_column.spice`). Of the 124.3 pJ at tt on die 2, the 16 reads take 54.4 pJ, Bias
+  25.1 pJ, the Ramp 22.7 pJ, Close 13.0 pJ, Float 4.2 pJ and Reset 4.8 pJ. In each read one bitline
+  of each pair swings fully, so each femtofarad on a bitline costs about 0.0036 pJ/bit. The
+  capacitors between the cell nodes are charged to VDD in every power-up, about 5.6 pJ by C V^2
+  (6.7 fF a cell), which the Ramp carries. The five-corner row is from the run of cc18c56, without
+  the wire loads and with the whole tail of buffer B in the key read.
 - One column's ramp stands 10.9 % from the whole array's at tt (1.3 % at ss_cold, `signoff sim`),
   against the project row's 10 %. It stands in `signoff/pending` with what was tried.
 - Each block's shortest bench also ran at the crossings of the specification's ranges that the

@@ -592,6 +592,33 @@ The buffers with the fix, extracted array (`signoff sim signoff/morkey.toml` at 
 - **Extracted array slower to simulate.** The extracted array carries 5993 coupling capacitors. The
   same power-up took 187 s of CPU on the extracted array against 156 s on the schematic, for about
   the same iterations (13298 and 13700), so an iteration costs about 20 % more.
+- **Energy met only with no wiring between the blocks.** The macro netlist connected its blocks
+  with no wire load and the column carried none on its bitlines, so the puf bench counted no
+  wiring outside the extracted array, and die 2 stood 0.0008 pJ/bit under the limit. Each femtofarad
+  on each bitline costs about 0.0036 pJ/bit, because in every read one bitline of each pair
+  discharges to 0 V within about 1.5 ns of the word line opening at tt and the precharge restores
+  it. `spice/morkey_macro.spice` now carries an estimated wire load on every net between the
+  blocks and `spice/morkey_column.spice` its own bitline wiring (2.3 fF a bitline), each with its
+  basis. With them, `signoff sim signoff/morkey.toml puf --corner tt` gave:
+
+| Bias generator | Die 1 (pJ/bit) | Die 2 (pJ/bit) | Reads, die 2 (pJ) |
+|---|---|---|---|
+| cc18c56, no wire loads (CI run of cc18c56) | 0.4823 | 0.4992 | 52.91 |
+| cc18c56, wire loads | 0.4911 | 0.5083 (not met) | 54.89 |
+| half of B's tail off in the key read, no wire loads | 0.4601 | 0.4749 | 51.89 |
+| half of B's tail off in the key read, wire loads | 0.4697 | 0.4853 | 54.41 |
+
+  The wire loads add about 0.009 pJ/bit, 2.5 pJ of it in the reads. The phase-margin fix (Bias
+  generator, Loop gain by double injection) takes 30 uA out of the key read's Bias, Close and Float
+  phases, 3.6 pJ on die 2, which more than pays for them, so the row is met on both dies with
+  0.0147 pJ/bit to spare on die 2. e, ones, flips and pattern errors are the same with and without
+  the wire loads on both dies (0.7500 and 0.8008, 48.96 and 47.80 %, 0 and 0), and one column's
+  ramp stands 10.93 % from the whole array's at tt against 10.92 % before.
+- **Read swing not limited.** The reads are the largest part (54.4 pJ on die 2), and most of it is
+  the full swing of one bitline a column and the sense amplifier's own nodes. A word-line pulse short
+  enough to stop a bitline at a few hundred millivolts at tt would be a fraction of a nanosecond,
+  and would need a replica column to track the cell current at ss_cold, where the sense amplifier
+  needs 150 mV. That was not built.
 
 ## Two further dies
 
