@@ -62,7 +62,7 @@ and maximum over the corners, the model's e against bias code, and the area of e
 | Ones among selected | 40 to 60 % | 48.70, 47.62 % | tt | extracted array |
 | Flips against enrollment | 0 | 0 on both dies | all five | extracted array |
 | Pattern errors | 0 | 0 on both dies | all five | extracted array |
-| Energy, power-up and 16 reads | 0.5 pJ/bit | 0.4697, 0.4853 pJ/bit (`signoff sim`) | tt | extracted array, wire loads between the blocks |
+| Energy of one power-up and 16 reads, from the macro's VDD pin between the start of Reset and the end of the 16th read (the analog blocks, without the sequencer and the kit cells driving its controls) | 0.5 pJ/bit | 0.4697, 0.4853 pJ/bit (`signoff sim`) | tt | extracted array, wire loads between the blocks |
 | Errors in 10^6 power-ups (model), worst of ten noisy enrollments | 0 | 0 on both dies, smallest margin 6.36 noise sigmas (ff_hot) | all five | model |
 | Power-up noise (model, project row) | 2.4 mV | 1.110 (ss_cold) to 1.753 mV (ff_hot) | all five | model |
 | Model e against transistors | 0.06 | 0.0313, 0.0039 | tt | model, extracted array |

@@ -176,8 +176,8 @@ clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/morkey.toml`
 | Sequencer setup slack, 5 % derate | slow and fast Liberty | 0.20 |  | 1.58 | ns | 0 or more | routed and extracted | 42c707d, c99df44 |
 | Sequencer hold slack, 5 % derate | slow and fast Liberty | 0.24 |  | 0.28 | ns | 0 or more | routed and extracted | 42c707d, c99df44 |
 | Pattern read-back errors | five corners | 0 | 0 | 0 |  | 0 | extracted | cc18c56 |
-| Energy, one unbiased power-up and 16 reads | tt | 0.4697 | 0.4775 | 0.4853 | pJ/bit | 0.5 | extracted | signoff sim |
-| Energy, one unbiased power-up and 16 reads | five corners | 0.3441 | 0.4908 | 0.7201 | pJ/bit | none | extracted | cc18c56 |
+| Energy, one unbiased power-up and 16 reads, over 256 bits | tt, from the macro's VDD pin (the five analog blocks), start of Reset to the end of the 16th read, the sequencer and the kit cells that drive its controls not counted | 0.4697 | 0.4775 | 0.4853 | pJ/bit | 0.5 | extracted | signoff sim |
+| Energy, one unbiased power-up and 16 reads, over 256 bits | five corners, counted as above | 0.3441 | 0.4908 | 0.7201 | pJ/bit | none | extracted | cc18c56 |
 | Array rail at the first word-line opening | five corners | 100 | 100 | 100 | % of VDD | 95 or more | extracted | cc18c56 |
 | Array rail 10 to 90 % | five corners | 59.9 | 86.3 | 103.3 | ns | 40 to 120 | extracted | cc18c56 |
 | PWR_EN to 95 % of VDD on the rail | five corners | 86.7 | 123.0 | 164.1 | ns | 300 | extracted | cc18c56 |
