@@ -614,6 +614,9 @@ The buffers with the fix, extracted array (`signoff sim signoff/morkey.toml` at 
   0.0147 pJ/bit to spare on die 2. e, ones, flips and pattern errors are the same with and without
   the wire loads on both dies (0.7500 and 0.8008, 48.96 and 47.80 %, 0 and 0), and one column's
   ramp stands 10.93 % from the whole array's at tt against 10.92 % before.
+  Two further dies with the wire loads (`signoff sim signoff/morkey.toml puf --corner tt --seed 5
+  --samples 2`) gave 0.4655 and 0.4696 pJ/bit, e of 0.7227 and 0.7539, ones of 48.11 and 46.63 %,
+  and no flips or pattern errors.
 - **Read swing not limited.** The reads are the largest part (54.4 pJ on die 2), and most of it is
   the full swing of one bitline a column and the sense amplifier's own nodes. A word-line pulse short
   enough to stop a bitline at a few hundred millivolts at tt would be a fraction of a nanosecond,
