@@ -1,4 +1,5 @@
 """The matched cell of the model and regeneration benches: its column bench and the balanced cell."""
+import math
 import pathlib
 
 import numpy as np
@@ -101,7 +102,9 @@ def column_deck(header, netlist, netlist_text, lanes, forced_mv, code=DEFAULT_CO
     for lane in column_lanes:
         lines += bias_equivalent.lane(*lane)
     saved = column_vectors(lanes)
-    stop = min(stop_ns, times()["PRE"]) if stop_ns else times()["PRE"]
+    # An end time of many digits (249.1648573617 ns at ff_hot) left ngspice a last step of
+    # 1e-21 s, which it stopped on as too small, so the end is rounded up to a whole nanosecond.
+    stop = math.ceil(min(stop_ns, times()["PRE"]) if stop_ns else times()["PRE"])
     script = script or ["run", "rusage all", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                         f"wrdata {output} " + " ".join(saved)]
     lines += [

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from morkey import bias_equivalent, macro, matched_cell
+from morkey import bias_equivalent, macro, matched_cell, spice
 
 ROW = bias_equivalent.FORCED_ROW
 TRUE = {"flip": 0.4, "pull_up_weight": 0.25, "access_weight": -0.09, "bias_bl": 17.0, "bias_blb": 18.5}
@@ -245,3 +245,16 @@ def test_a_column_that_does_not_settle_in_its_transients_fails():
     guess = matched_cell.start_offsets(matched_cell.TYPICAL_LANES, 1.6 * TRUE["bias_bl"])
     with pytest.raises(matched_cell.ColumnError):
         matched_cell.settle(saturating_reader, matched_cell.TYPICAL_LANES, guess, transients=2)
+
+
+# DECK END
+
+@pytest.mark.parametrize("stop_ns, expected", [(249.1648573617, "250"), (240.0, "240"), (None, "460"),
+                                               (1000.0, "460")])
+def test_column_deck_ends_on_a_whole_nanosecond_no_later_than_the_first_read(stop_ns, expected):
+    netlist_text = "\n".join((spice.ROOT / f"spice/morkey_{cell}.spice").read_text()
+                             for cell in ("bitcell", "bitline_pass", "decoder", "switch", "bias", "column"))
+    deck = matched_cell.column_deck(["* header"], "cells.spice", netlist_text, matched_cell.TYPICAL_LANES,
+                                    start(), stop_ns=stop_ns)
+    assert f"\n.tran 1n {expected}n\n" in deck
+    assert macro.times()["PRE"] == 460

@@ -910,6 +910,11 @@ operating point of the whole macro.
 - **A start time that set a 20 ps step.** `tran` with a start time takes its largest step from the
   saved span, so the enrollment ran at 20 ps steps for over four minutes. The deck now saves every
   point of both passes, which are short.
+- **A column deck stopped on its last step.** In the clean-clone CI run of 029fe92 the second
+  transient of the matched column at ff_hot ended at 249.1648573617 ns, the last decision plus
+  20 ns, and ngspice stopped there with "Timestep too small" (a step of 1.25e-21 s) on both dies,
+  so power_up_errors and power_up_noise gave no value at ff_hot. The same deck ended at 250 ns ran
+  through. The column decks now end on a whole nanosecond, rounded up.
 - **Noise.** ngspice has no periodic noise analysis, so the noise is an estimate from two .noise
   runs of one matched cell. The node noise with the word lines open and the rail at 0 V, integrated
   over every frequency, is what the word lines sample: 1.40 mV on the node difference at tt, 1.67 mV
