@@ -48,39 +48,39 @@ clock later, and precharge waits until the ramp is over. The default bias code i
 
 ## Results
 
-The figures below are from the clean-clone `.ci/run` of commit cc18c56 (`signoff run
+The figures below are from the clean-clone `.ci/run` of commit db07c68 (`signoff run
 signoff/morkey.toml` and `signoff run signoff/morkey_array.toml`), on the two dies of signoff's
 fixed seeds where a row has mismatch. In the whole-macro rows the array and its pass devices are
 extracted from the drawn layout and the decoder, switch, bias generator and columns are
-schematics. The model rows take their block parameters from schematic runs and the mismatch of the
-extracted array. The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical
+schematics, with estimated wire loads on the nets between the blocks. The model rows take their
+block parameters from schematic runs and the mismatch of the extracted array. The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical
 and maximum over the corners, the model's e against bias code, and the area of each block.
 
 | Row | Limit | Figure | Corners | Netlist |
 |---|---|---|---|---|
-| Efficiency e | 0.50 to 0.85 | 0.7539, 0.8203 | tt | extracted array |
-| Ones among selected | 40 to 60 % | 48.70, 47.62 % | tt | extracted array |
+| Efficiency e | 0.50 to 0.85 | 0.7500, 0.8008 | tt | extracted array |
+| Ones among selected | 40 to 60 % | 48.96, 47.80 % | tt | extracted array |
 | Flips against enrollment | 0 | 0 on both dies | all five | extracted array |
 | Pattern errors | 0 | 0 on both dies | all five | extracted array |
-| Energy of one power-up and 16 reads, from the macro's VDD pin between the start of Reset and the end of the 16th read (the analog blocks, without the sequencer and the kit cells driving its controls) | 0.5 pJ/bit | 0.4697, 0.4853 pJ/bit (`signoff sim`) | tt | extracted array, wire loads between the blocks |
-| Errors in 10^6 power-ups (model), worst of ten noisy enrollments | 0 | 0 on both dies, smallest margin 6.36 noise sigmas (ff_hot) | all five | model |
-| Power-up noise (model, project row) | 2.4 mV | 1.110 (ss_cold) to 1.753 mV (ff_hot) | all five | model |
-| Model e against transistors | 0.06 | 0.0313, 0.0039 | tt | model, extracted array |
-| Each die's bias window (model, project row) | 10 to 30 mV | 13.17 to 13.57 mV | tt | model |
+| Energy of one power-up and 16 reads, from the macro's VDD pin between the start of Reset and the end of the 16th read (the analog blocks, without the sequencer and the kit cells driving its controls) | 0.5 pJ/bit | 0.4697, 0.4853 pJ/bit | tt | extracted array |
+| Errors in 10^6 power-ups (model), worst of ten noisy enrollments | 0 | 0 on both dies, smallest margin 6.91 noise sigmas (ff_hot) | all five | model |
+| Power-up noise (model, project row) | 2.4 mV | 1.109 (ss_cold) to 1.809 mV (ff_hot) | all five | model |
+| Model e against transistors | 0.06 | 0.0234, 0.0039 | tt | model, extracted array |
+| Each die's bias window (model, project row) | 10 to 30 mV | 14.09 to 14.30 mV | tt | model |
 | Rail at the first read | 95 % or more | 100 % | all five | extracted array |
 | Cell offset sigma | 30 to 52 mV | 51.24, 50.49 mV | tt | drawn mismatch |
-| Bias equivalent, default code | 10 to 30 mV | 12.74 (sf_hot) to 16.88 mV (fs_cold) | all five | schematic column |
-| Buffer A offset moving the unbiased flip point | 0.5 mV | 0 to 0.19 mV | all five | schematic |
+| Bias equivalent, default code | 10 to 30 mV | 12.86 (sf_hot) to 16.88 mV (fs_cold) | all five | schematic column |
+| Buffer A offset moving the unbiased flip point | 0.5 mV | 0 to 0.25 mV | all five | schematic |
 | Lowest node through Close, column bench | -0.1 V or more | 0.059 to 0.093 V | all five | schematic |
 | Lowest node through Close, whole array | -0.1 V or more | 0.057 to 0.084 V | all five | extracted array |
-| Common-mode difference at the end of Close | 5 mV | 1.27 to 3.29 mV | all five | extracted array |
+| Common-mode difference at the end of Close | 5 mV | 2.33 to 3.87 mV | all five | extracted array |
 | Stored difference against the buses by column parity (project row) | 0.5 mV | 0.143 to 0.246 mV | all five | extracted array |
 | Header-off array supply current | 1 nA | 0.198 nA | tt | extracted array |
 | Header-off current, stretch | 40 nA | 0.833 nA | ff_hot | extracted array |
-| Buffer phase margin, every mode of A and B | 60 deg or more | 63.3 (fs_cold) to 77.8 deg (`signoff sim`) | all five | extracted array and columns as load |
-| Bitline bias error at word-line close | 1 mV | 0.084 to 0.317 mV | all five | extracted array as load |
+| Buffer phase margin, every mode of A and B | 60 deg or more | 63.4 (fs_cold) to 77.6 deg | all five | extracted array and columns as load |
+| Bitline bias error at word-line close | 1 mV | 0.084 to 0.211 mV | all five | extracted array as load |
 | Rail 10 to 90 % | 40 to 120 ns | 59.9 to 103.3 ns | all five | extracted array as load |
-| One column's ramp against the whole array (project row) | 10 % | 10.92 % (not met) | tt | extracted array and schematic column |
+| One column's ramp against the whole array (project row) | 10 % | 10.93 % (not met) | tt | extracted array and schematic column |
 | PWR_EN to 95 % of VDD | 300 ns | 86.7 to 164.1 ns | all five | extracted array as load |
 | Logic bench failures | 0 | 0 of 18 cases | | sequencer RTL and macro model |
 | Unknown outputs after reset | 0 | 0 after 803 resets | | sequencer RTL in Icarus |
@@ -92,15 +92,14 @@ and maximum over the corners, the model's e against bias code, and the area of e
 The four planted faults are caught in CI: the Miller capacitor on the wrong node (phase margin),
 the tap select wired two code bits low (each die's bias window), a pass device drawn at half width
 (LVS) and the mask compare written as OR (logic bench). The model's noise of one power-up is 1.11
-to 1.75 mV over the corners, from the sampled kT/C part, the regeneration noise of seeded
+to 1.81 mV over the corners, from the sampled kT/C part, the regeneration noise of seeded
 transients of matched cells (the upper end of its 90 % interval) and flicker, and after ten noisy
-enrollments every selected cell lies at least 6.36 noise sigmas from its flip point, so the errors
+enrollments every selected cell lies at least 6.91 noise sigmas from its flip point, so the errors
 row is met on both dies at every corner (`doc/design_notes.md`, Model). One row is not met and
 stands in `signoff/pending`: one column's share ramps 10.9 % faster than the whole array at tt. The
 list also holds the parts not built yet (the window's reference and spread, R20, R21, R23, R30, R32
-and R33). That run took 328.1 CPU-min in all, over the budget of 240: 9.4 for the tests, 318.0
-for `signoff/morkey.toml` in 68.3 minutes on 8 cores shared with other runs and 0.7 for
-`signoff/morkey_array.toml`.
+and R33). That run took 371.6 CPU-min in all, over the budget of 240: 8.9 for the tests, 361.8
+for `signoff/morkey.toml` in 53.8 minutes on 8 cores and 0.9 for `signoff/morkey_array.toml`.
 Every model run now simulates its own matched blocks, and no CPU has yet been found to pay for them
 (`doc/cpu_budget.md`).
 
@@ -129,7 +128,7 @@ targets outside CI, whose results are recorded in the docs:
 
 | Target | Runs |
 |---|---|
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges that CI's corners leave out (about 45 CPU-min) |
+| `make crossings` | each block's shortest bench at the five crossings of the specification's ranges that CI's corners leave out (about 45 CPU-min for four, not timed whole since ss at -40 C and 1.98 V was added) |
 | `make sweeps`, `make sweep-plots` | the model at every bias code, both dies, every corner, and the plots of e and the bias equivalent against code (about 8 CPU-min a corner while the model's blocks were shared, not yet measured with each run simulating its own) |
 | `make plots` | the array rail against time at three corners |
 | `make flow` | the sequencer through the stock OpenROAD flow, into `build/flow` |

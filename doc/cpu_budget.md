@@ -208,11 +208,30 @@ killed one of its ngspice processes for memory (puf at ss_cold, sample 1, ngspic
 three rows of that run gave no value and its figures are not taken. A puf deck holds about 2 GB,
 so eight of them with the design runs' own decks passed the machine's 23 GB.
 
+### Runs with the split tail and the wire loads
+
+The clean-clone `.ci/run` of 029fe92 (the loop bench by double injection, half of buffer B's tail
+off in the key read, the wire loads between the blocks), with an empty HOME and nothing else on the
+machine, failed: the model's column deck at ff_hot stopped on its last step on both dies
+(`doc/design_notes.md`, Model), so power_up_errors and power_up_noise had no value there. It took
+293.5 CPU-min in all with those two model runs cut short: 7.4 for the tests, 285.5 for
+`signoff/morkey.toml` in 42.0 minutes and 0.6 for `signoff/morkey_array.toml`.
+
+The clean-clone `.ci/run` of db07c68, with the column decks ending on a whole nanosecond, was
+green (SIGNOFF OPEN for `signoff/morkey.toml` with ramp_agreement pending, SIGNOFF PASS for
+`signoff/morkey_array.toml`) and took 371.6 CPU-min in all, alone on the machine: 8.9 for the
+tests in 8.9 minutes, 361.8 for `signoff/morkey.toml` in 53.8 minutes and 0.9 for
+`signoff/morkey_array.toml`. That is 131.6 CPU-min over the budget of 240, and the overrun stands.
+The puf decks alone took 9665 s of ngspice CPU by their own counts (161 CPU-min for ten runs, 15.4
+to 18.5 a run), with 45765 to 55912 iterations in a corner deck at 16 to 18 ms an iteration, and
+the model's transients 1754 s. buffer_loop runs twelve .ac analyses a corner where the old deck ran
+three, about 1.6 CPU-min against 1.4 with the extraction, and its fault reruns it at five corners.
+
 ## Budget by bench
 
 | Bench | Runs in CI | Measured a run | Total |
 |---|---|---|---|
-| puf | 5 corners x 2 dies | 10.4 to 10.7 CPU-min at tt alone, 11 to 14 in CI runs | about 125 CPU-min |
+| puf | 5 corners x 2 dies | 15.4 to 18.5 CPU-min in the CI run of db07c68 (ngspice's own count) | about 160 CPU-min |
 | model | 5 corners x 2 dies, each with its own matched blocks | 4.6 CPU-min a run at tt with the transistor enrollment, 5.4 at ss_cold | about 52 CPU-min |
 | bias_equivalent | 5 corners | 3.8 CPU-min with the estimate (7 before) | about 20 CPU-min |
 | close_edge | 5 corners | 2 CPU-min | 10 CPU-min |
@@ -222,8 +241,8 @@ so eight of them with the design runs' own decks passed the machine's 23 GB.
 | buffer_loop | 5 corners | 1.6 CPU-min with its extraction (`signoff sim` at fs_cold, 12 .ac runs with KLU) | 8 CPU-min |
 | faults: Miller capacitor (buffer_loop, 5 corners, 8 CPU-min), tap select (model at tt, 2 dies, 9 CPU-min), mask compare (logic bench) | | | about 18 CPU-min |
 | drawn array (DRC, LVS, extraction, node capacitance, pass-width fault) | 1 | | 1 CPU-min |
-| tests | 1 | 9.4 CPU-min in the run of cc18c56 | 10 CPU-min |
+| tests | 1 | 8.9 CPU-min in the run of db07c68 | 10 CPU-min |
 
-The rows add to about 265 CPU-min, against 328.1 measured in the run of cc18c56, so the per-run
-costs above are low for the present design and host. They were measured on the cell without node
-capacitors.
+The rows add to about 300 CPU-min, against 371.6 measured in the run of db07c68, so the rows other
+than puf, which were measured on the cell without node capacitors, are low for the present design
+and host.

@@ -158,51 +158,49 @@ clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/morkey.toml`
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| Efficiency e, selected cells over 256 | enrollment at tt | 0.7539 | 0.7871 | 0.8203 |  | 0.50 to 0.85 | extracted | cc18c56 |
-| Ones among selected bits | enrollment at tt | 47.62 | 48.16 | 48.70 | % | 40 to 60 | extracted | cc18c56 |
-| Cell offset sigma, nfet-equivalent | drawn mismatch of each die | 50.49 | 50.87 | 51.24 | mV | 30 to 52 | extracted | cc18c56 |
-| Flips among selected cells, unbiased power-up | five corners | 0 | 0 | 0 |  | 0 | extracted | cc18c56 |
-| Errors in 10^6 unbiased power-ups of the selected bits, worst of ten noisy enrollments | five corners | 0 | 0, 0 | 0 |  | 0 | model | cc18c56 |
-| The same with the noiseless enrollment | five corners | 0 | 0, 0 | 0 |  |  | model | cc18c56 |
-| Smallest selected margin in noise sigmas, worst of ten noisy enrollments | five corners | 6.36 | 7.89, 8.24 | 10.65 |  |  | model | cc18c56 |
-| Noise of one unbiased power-up, nfet-equivalent | five corners | 1.110 | 1.423 | 1.753 | mV | 2.4 (project row) | model (sampled kT/C from .noise, regeneration from seeded transients at the upper end of its 90 % interval, flicker) | cc18c56 |
-| Static estimate of the same, kept for comparison | five corners | 0.812 | 0.889 | 1.058 | mV |  | model (.noise) | cc18c56 |
-| Spread of x(c) - x(tt) | four corners other than tt | 0.101 |  | 0.438 | mV |  | model | cc18c56 |
-| Model e against the transistor array | tt | 0.0039 |  | 0.0313 |  | 0.06 | model | cc18c56 |
-| Each die's bias window | tt, both passes | 13.17 |  | 13.57 | mV | 10 to 30 | model | cc18c56 |
-| Sequencer logic bench failures | 18 cases |  | 0 |  |  | 0 | RTL and macro model | 42c707d, c99df44, cc18c56 |
-| Unknown outputs after reset | 803 resets |  | 0 |  |  | 0 | RTL, Icarus | 42c707d, c99df44, cc18c56 |
-| Sequencer routing violations |  |  | 0 |  |  | 0 | routed | 42c707d, c99df44, cc18c56 |
+| Efficiency e, selected cells over 256 | enrollment at tt | 0.7500 | 0.7754 | 0.8008 |  | 0.50 to 0.85 | extracted | db07c68 |
+| Ones among selected bits | enrollment at tt | 47.80 | 48.38 | 48.96 | % | 40 to 60 | extracted | db07c68 |
+| Cell offset sigma, nfet-equivalent | drawn mismatch of each die | 50.49 | 50.87 | 51.24 | mV | 30 to 52 | extracted | db07c68 |
+| Flips among selected cells, unbiased power-up | five corners | 0 | 0 | 0 |  | 0 | extracted | db07c68 |
+| Errors in 10^6 unbiased power-ups of the selected bits, worst of ten noisy enrollments | five corners | 0 | 0, 0 | 0 |  | 0 | model | db07c68 |
+| The same with the noiseless enrollment | five corners | 0 | 0, 0 | 0 |  |  | model | db07c68 |
+| Smallest selected margin in noise sigmas, worst of ten noisy enrollments | five corners | 6.91 | 9.61, 9.23 | 11.66 |  |  | model | db07c68 |
+| Noise of one unbiased power-up, nfet-equivalent | five corners | 1.109 | 1.329 | 1.809 | mV | 2.4 (project row) | model (sampled kT/C from .noise, regeneration from seeded transients at the upper end of its 90 % interval, flicker) | db07c68 |
+| Static estimate of the same, kept for comparison | five corners | 0.812 | 0.889 | 1.058 | mV |  | model (.noise) | db07c68 |
+| Spread of x(c) - x(tt) | four corners other than tt | 0.082 |  | 0.428 | mV |  | model | db07c68 |
+| Model e against the transistor array | tt | 0.0039 |  | 0.0234 |  | 0.06 | model | db07c68 |
+| Each die's bias window | tt, both passes | 14.09 |  | 14.30 | mV | 10 to 30 | model | db07c68 |
+| Sequencer logic bench failures | 18 cases |  | 0 |  |  | 0 | RTL and macro model | 42c707d, c99df44, db07c68 |
+| Unknown outputs after reset | 803 resets |  | 0 |  |  | 0 | RTL, Icarus | 42c707d, c99df44, db07c68 |
+| Sequencer routing violations |  |  | 0 |  |  | 0 | routed | 42c707d, c99df44, db07c68 |
 | Sequencer setup slack, 5 % derate | slow and fast Liberty | 0.20 |  | 1.58 | ns | 0 or more | routed and extracted | 42c707d, c99df44 |
 | Sequencer hold slack, 5 % derate | slow and fast Liberty | 0.24 |  | 0.28 | ns | 0 or more | routed and extracted | 42c707d, c99df44 |
-| Pattern read-back errors | five corners | 0 | 0 | 0 |  | 0 | extracted | cc18c56 |
-| Energy, one unbiased power-up and 16 reads, over 256 bits | tt, from the macro's VDD pin (the five analog blocks), start of Reset to the end of the 16th read, the sequencer and the kit cells that drive its controls not counted | 0.4697 | 0.4775 | 0.4853 | pJ/bit | 0.5 | extracted | signoff sim |
-| Energy, one unbiased power-up and 16 reads, over 256 bits | five corners, counted as above | 0.3441 | 0.4908 | 0.7201 | pJ/bit | none | extracted | cc18c56 |
-| Array rail at the first word-line opening | five corners | 100 | 100 | 100 | % of VDD | 95 or more | extracted | cc18c56 |
-| Array rail 10 to 90 % | five corners | 59.9 | 86.3 | 103.3 | ns | 40 to 120 | extracted | cc18c56 |
-| PWR_EN to 95 % of VDD on the rail | five corners | 86.7 | 123.0 | 164.1 | ns | 300 | extracted | cc18c56 |
-| One column's ramp against the whole array | tt |  | 10.92 |  | % | 10 (not met) | extracted | cc18c56 |
-| Header-off array supply current | tt |  | 0.198 |  | nA | 1 | extracted | cc18c56 |
-| Header-off array supply current | ff_hot |  |  | 0.833 | nA | 40 (stretch) | extracted | cc18c56 |
-| Bias equivalent, default code | five corners, both passes and neighbour states | 12.74 | 14.89 to 14.90 | 16.88 | mV | 10 to 30 | schematic | cc18c56 |
-| Shift of the unbiased flip point, 5 mV forced on buffer A | five corners | 0 | 0 | 0.19 | mV | 0.5 | schematic | cc18c56 |
-| Buffer phase margin, worst of A and B in both enrollment passes, A at code 15 and B on both buses, array and columns as load | five corners | 63.3 | 72.8 | 77.8 | deg | 60 or more | extracted | signoff sim |
-| Bitline bias error at word-line close | five corners | 0.084 | 0.125 | 0.317 | mV | 1 | extracted | cc18c56 |
-| Stored difference against the buses, larger column parity | five corners | 0.143 | 0.200 | 0.246 | mV | 0.5 | extracted | cc18c56 |
-| Lowest cell node through Close, whole array | five corners | 0.057 | 0.070 | 0.084 | V | -0.1 or more | extracted | cc18c56 |
-| Lowest cell node through Close, column bench | five corners | 0.059 | 0.077 | 0.093 | V | -0.1 or more | schematic | cc18c56 |
-| Common-mode difference at the end of Close | five corners | 1.27 | 2.09 | 3.29 | mV | 5 | extracted | cc18c56 |
-| Cell node capacitance, other node held | tt, ss_cold, ff_hot | 12.10 | 14.08 | 16.69 | fF | 3.5 or more | extracted | cc18c56 |
+| Pattern read-back errors | five corners | 0 | 0 | 0 |  | 0 | extracted | db07c68 |
+| Energy, one unbiased power-up and 16 reads, over 256 bits | tt, from the macro's VDD pin (the five analog blocks), start of Reset to the end of the 16th read, the sequencer and the kit cells that drive its controls not counted | 0.4697 | 0.4775 | 0.4853 | pJ/bit | 0.5 | extracted | db07c68 |
+| Energy, one unbiased power-up and 16 reads, over 256 bits | five corners, counted as above | 0.3421 | 0.4775 | 0.6979 | pJ/bit | none | extracted | db07c68 |
+| Array rail at the first word-line opening | five corners | 100 | 100 | 100 | % of VDD | 95 or more | extracted | db07c68 |
+| Array rail 10 to 90 % | five corners | 59.9 | 86.3 | 103.3 | ns | 40 to 120 | extracted | db07c68 |
+| PWR_EN to 95 % of VDD on the rail | five corners | 86.7 | 123.0 | 164.1 | ns | 300 | extracted | db07c68 |
+| One column's ramp against the whole array | tt |  | 10.93 |  | % | 10 (not met) | extracted | db07c68 |
+| Header-off array supply current | tt |  | 0.198 |  | nA | 1 | extracted | db07c68 |
+| Header-off array supply current | ff_hot |  |  | 0.833 | nA | 40 (stretch) | extracted | db07c68 |
+| Bias equivalent, default code | five corners, both passes and neighbour states | 12.86 | 14.93 to 14.97 | 16.88 | mV | 10 to 30 | schematic | db07c68 |
+| Shift of the unbiased flip point, 5 mV forced on buffer A | five corners | 0 | 0 | 0.25 | mV | 0.5 | schematic | db07c68 |
+| Buffer phase margin, worst of A and B in both enrollment passes, A at code 15 and B on both buses, array and columns as load | five corners | 63.4 | 72.7 | 77.6 | deg | 60 or more | extracted | db07c68 |
+| Bitline bias error at word-line close | five corners | 0.084 | 0.125 | 0.211 | mV | 1 | extracted | db07c68 |
+| Stored difference against the buses, larger column parity | five corners | 0.143 | 0.201 | 0.246 | mV | 0.5 | extracted | db07c68 |
+| Lowest cell node through Close, whole array | five corners | 0.057 | 0.071 | 0.084 | V | -0.1 or more | extracted | db07c68 |
+| Lowest cell node through Close, column bench | five corners | 0.059 | 0.077 | 0.093 | V | -0.1 or more | schematic | db07c68 |
+| Common-mode difference at the end of Close | five corners | 2.33 | 3.87 | 3.87 | mV | 5 | extracted | db07c68 |
+| Cell node capacitance, other node held | tt, ss_cold, ff_hot | 12.10 | 14.08 | 16.69 | fF | 3.5 or more | extracted | db07c68 |
 
 The runs:
 
-- cc18c56, recorded in `README.md` and `doc/cpu_budget.md`. Its figures are read from that run's
+- db07c68, recorded in `README.md` and `doc/cpu_budget.md`. Its figures are read from that run's
   `build/signoff/morkey/spec/values.csv` and `build/signoff/morkey_array/spec/values.csv` and, for
   the margins, the noise parts and the energy at each corner, from what the model and puf benches
   print for each corner and die.
-- signoff sim, `signoff sim signoff/morkey.toml BENCH --corner C` at each corner, one bench and
-  corner a run, on the bias generator with B's split tail, before a clean-clone CI run of it.
-- 42c707d and c99df44, the runs in which the sequencer's flow last changed. The run of cc18c56
+- 42c707d and c99df44, the runs in which the sequencer's flow last changed. The run of db07c68
   gave the same slow-corner slacks (0.2035 and 0.2356 ns).
 
 Notes on the figures:
@@ -213,8 +211,8 @@ Notes on the figures:
   25.1 pJ, the Ramp 22.7 pJ, Close 13.0 pJ, Float 4.2 pJ and Reset 4.8 pJ. In each read one bitline
   of each pair swings fully, so each femtofarad on a bitline costs about 0.0036 pJ/bit. The
   capacitors between the cell nodes are charged to VDD in every power-up, about 5.6 pJ by C V^2
-  (6.7 fF a cell), which the Ramp carries. The five-corner row is from the run of cc18c56, without
-  the wire loads and with the whole tail of buffer B in the key read.
+  (6.7 fF a cell), which the Ramp carries. At ff_hot one power-up and 16 reads take 0.68 to
+  0.70 pJ/bit and at fs_cold 0.58 to 0.61 pJ/bit.
 - One column's ramp stands 10.9 % from the whole array's at tt (1.3 % at ss_cold, `signoff sim`),
   against the project row's 10 %. It stands in `signoff/pending` with what was tried.
 - Each block's shortest bench also ran at the crossings of the specification's ranges that the
@@ -223,13 +221,14 @@ Notes on the figures:
   and 1.98 V with typical resistors and capacitors, ff, 105 C, 1.62 V with high ones, sf, -40 C,
   1.98 V and fs, 105 C, 1.62 V): every buffer in every mode has 63.0 to 84.4 deg, the bitline bias
   error at word-line close is 0.080 to 0.531 mV and the common-mode difference at the end of Close
-  1.60 to 3.72 mV (`signoff sim crossings/morkey_crossings.toml`, one bench and crossing each). The
-  other benches last ran at the crossings before the capacitors between the cell nodes were drawn,
-  and the pattern test at the fs, 105 C, 1.62 V crossing then gave no errors.
+  1.60 to 3.72 mV (`signoff sim crossings/morkey_crossings.toml`, one bench and crossing each,
+  before the column carried its own bitline wiring). The other benches last ran at the crossings
+  before the capacitors between the cell nodes were drawn, and the pattern test at the fs, 105 C,
+  1.62 V crossing then gave no errors.
 - Transient runs in ngspice are noiseless, so the noise of a power-up enters only the model's error
   row. Its sampled part comes from .noise, and its regeneration part from seeded transients of
   matched cells whose sources are sized from .noise (`doc/design_notes.md`, Model). Per corner, in
-  mV: tt 1.423, ss_cold 1.110, ff_hot 1.753, sf_hot 1.590, fs_cold 1.277, against 0.889, 0.812,
+  mV: tt 1.329, ss_cold 1.109, ff_hot 1.809, sf_hot 1.589, fs_cold 1.149, against 0.889, 0.812,
   1.058, 0.995 and 0.830 from the static estimate.
 
 ## Array rail ramp
@@ -302,7 +301,7 @@ devices.
 
 | Block | Instances | Area each (um2) | Area in the macro (um2) | Source |
 |---|---|---|---|---|
-| morkey_array with 16 pass pairs | 1 | 5008 | 5008 | drawn, 83.5 x 60.0 um (`morkey_array.area_um2`, CI run of cc18c56) |
+| morkey_array with 16 pass pairs | 1 | 5008 | 5008 | drawn, 83.5 x 60.0 um (`morkey_array.area_um2`, CI run of db07c68) |
 | morkey_decoder | 1 | 1093 | 1093 | estimate from 202 devices |
 | morkey_switch | 1 | 1884 | 1884 | estimate from 61 devices |
 | morkey_bias | 1 | 8663 | 8663 | estimate from 250 devices |

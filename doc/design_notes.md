@@ -387,6 +387,9 @@ The buffers with the fix, extracted array (`signoff sim signoff/morkey.toml` at 
   cc18c56 on die 2. The new device changes the order of the bias generator's mismatch draws,
   so its dies are not those of cc18c56 (the array's are, since it comes first).
 - The Miller-capacitor fault reads 2.7 deg for A at tt with the new measurement.
+- The clean-clone CI run of db07c68, with the column's own bitline wiring, gave 63.39 deg at
+  fs_cold (B in pass BLB) to 77.62 deg at sf_hot as the worst mode of each corner, and 63.59 to
+  78.58 deg for B on both buses, and the planted Miller fault was caught.
 
 ## Switch
 
@@ -617,6 +620,12 @@ The buffers with the fix, extracted array (`signoff sim signoff/morkey.toml` at 
   Two further dies with the wire loads (`signoff sim signoff/morkey.toml puf --corner tt --seed 5
   --samples 2`) gave 0.4655 and 0.4696 pJ/bit, e of 0.7227 and 0.7539, ones of 48.11 and 46.63 %,
   and no flips or pattern errors.
+  The clean-clone CI run of db07c68 gave the same energy, 0.3421 to 0.6979 pJ/bit over the
+  corners. The model's matched decks carry the column's wiring too, and there the noise of one
+  power-up is 1.109 to 1.809 mV (1.110 to 1.753 in cc18c56), the smallest margin 6.91 noise sigmas
+  at ff_hot (6.36) and each die's window 14.09 to 14.30 mV (13.17 to 13.57). The bias generator's
+  dies are not those of cc18c56, so these changes are not the wiring's alone, and they were not
+  taken apart.
 - **Read swing not limited.** The reads are the largest part (54.4 pJ on die 2), and most of it is
   the full swing of one bitline a column and the sense amplifier's own nodes. A word-line pulse short
   enough to stop a bitline at a few hundred millivolts at tt would be a fraction of a nanosecond,
