@@ -77,12 +77,12 @@ def injection_runs(buffer, tag, sweep=SWEEP):
 
 def read_loop(folder, tag):
     """Frequency and loop gain of one break from its two tables."""
-    columns = ("real(vx)", "imag(vx)", "real(vy)", "imag(vy)")
+    columns = ("frequency", "real(vx)", "imag(vx)", "real(vy)", "imag(vy)")
     voltage = measure.read_table(pathlib.Path(folder) / f"voltage_{tag}.txt", columns)
-    columns = ("real(ix)", "imag(ix)", "real(iy)", "imag(iy)")
+    columns = ("frequency", "real(ix)", "imag(ix)", "real(iy)", "imag(iy)")
     current = measure.read_table(pathlib.Path(folder) / f"current_{tag}.txt", columns)
-    frequency = voltage["frequency"] if "frequency" in voltage else None
-    if frequency is None or "frequency" not in current or not np.array_equal(frequency, current["frequency"]):
+    frequency = voltage["frequency"]
+    if not np.array_equal(frequency, current["frequency"]):
         raise measure.MeasurementError(f"the two runs of {tag} do not share one frequency sweep")
     gain = measure.loop_gain(voltage["real(vx)"] + 1j * voltage["imag(vx)"],
                              voltage["real(vy)"] + 1j * voltage["imag(vy)"],
@@ -101,14 +101,14 @@ def control_levels(sel_bl, sel_blb, code):
 
 
 def deck(header, netlist_path, netlist_text):
-    first = control_levels(*MODES[0][1:4])
     lines = [
         "* buffer_loop: double injection at each buffer's feedback resistor",
         f".include {header}",
         f".include {netlist_path}",
         broken_bias(netlist_text),
         "vsupply vdd 0 {vdd}",
-        *[f"v{name} {name}_source 0 dc {{{'vdd' if first[name] else 0}}}" for name in CONTROLS],
+        # every mode sets every control below, before its own runs
+        *[f"v{name} {name}_source 0 dc 0" for name in CONTROLS],
         *[f"r{name} {name}_source {name} {SOURCE_OHMS}" for name in CONTROLS],
         "vword word_source 0 dc {vdd}",
         *[f"rwl{row} word_source wl{row} {SOURCE_OHMS}" for row in range(measure.ROWS)],
